@@ -1,0 +1,29 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from elerin.common_mode import decay_factor
+from elerin.rawfile import read
+from elerin.spectrum import sample_phase_ends
+
+STEP_TIME = 100.3e-9
+
+vdd = float(os.environ["SIGNOFF_VDD"])
+data = read(Path(os.environ["SIGNOFF_DIR"]) / "cm_step.raw")
+t = data["time"]
+
+factors = []
+for name, p, n, phase in (("v1", "v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.p2)"),
+                          ("v2", "v(outp)", "v(outn)", "v(xdut.p1)")):
+    common = (data[p] + data[n]) / 2
+    samples = sample_phase_ends(t, common, data[phase], vdd=vdd, hold_check=False)
+    ends = sample_phase_ends(t, t, data[phase], vdd=vdd, hold_check=False)
+    start = int(np.argmax(ends > STEP_TIME))
+    factor = decay_factor(samples, start)
+    factors.append(factor)
+    print(f"cm_decay_{name} = {factor:.4f}")
+print(f"cm_decay = {max(factors):.4f}")

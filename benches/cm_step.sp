@@ -1,0 +1,38 @@
+common-mode step, both inputs up by 50 mV
+.include spice/elerin_int1.spice
+.include spice/elerin_int2.spice
+.include spice/elerin.spice
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+vclk clk0 0 pulse(0 {vdd} 0 50p 50p 4.95n 10n)
+rclk clk0 clk 50
+
+* the step lands early in the phase 1 of cycle 10
+vip inp0 0 pwl(0 0.6 100.3n 0.6 100.35n 0.65)
+vin inn0 0 pwl(0 0.6 100.3n 0.6 100.35n 0.65)
+rinp inp0 inp 100
+rinn inn0 inn 100
+vte test_en 0 0
+vti tinj 0 0
+vtp tpol 0 0
+
+xdut vdd vss clk inp inn outp outn test_en tinj tpol win_hi win_lo elerin
+
+* next stage on the second integrator
+vncm ncm 0 0.6
+xlp outp lbp xdut.p1 xdut.p1b vdd vss elerin_tgate wn=10u wp=20u
+xlrp ncm lbp xdut.p2 xdut.p2b vdd vss elerin_tgate wn=4u wp=8u
+xclp lbp vss cap_cmim w=16.28u l=16.28u
+xln outn lbn xdut.p1 xdut.p1b vdd vss elerin_tgate wn=10u wp=20u
+xlrn ncm lbn xdut.p2 xdut.p2b vdd vss elerin_tgate wn=4u wp=8u
+xcln lbn vss cap_cmim w=16.28u l=16.28u
+
+.nodeset v(xdut.v1p)=0.6 v(xdut.v1n)=0.6 v(outp)=0.6 v(outn)=0.6 v(xdut.p1)=0 v(xdut.p2)={vdd} v(xdut.p1b)={vdd} v(xdut.p2b)=0
+
+.control
+save v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.p1) v(xdut.p2)
+tran 0.1n 500n
+write cm_step.raw v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.p1) v(xdut.p2)
+.endc

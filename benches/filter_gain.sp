@@ -1,0 +1,46 @@
+filter gain, two-tone coherent record
+.include spice/elerin_int1.spice
+.include spice/elerin_int2.spice
+.include spice/elerin.spice
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* clock, 100 MHz through 50 ohm, 50 ps edges
+vclk clk0 0 pulse(0 {vdd} 0 50p 50p 4.95n 10n)
+rclk clk0 clk 50
+
+* two tones at bins 2 and 20 of a 200-sample record, 0.2 V differential each
+.param a1=0.1 a2=0.1 vin_cm=0.6
+vtp inp0 0 sin({vin_cm} {a1} 1meg 0 0 0)
+vtp2 inp1 inp0 sin(0 {a2} 10meg 0 0 0)
+vtn inn0 0 sin({vin_cm} {-a1} 1meg 0 0 0)
+vtn2 inn1 inn0 sin(0 {-a2} 10meg 0 0 0)
+rinp inp1 inp 100
+rinn inn1 inn 100
+
+* test inputs held off
+vte test_en 0 0
+vti tinj 0 0
+vtp3 tpol 0 0
+
+xdut vdd vss clk inp inn outp outn test_en tinj tpol win_hi win_lo elerin
+
+* next stage: a 0.4 pF sampling capacitor per side, reset to mid-rail in phase 2
+vncm ncm 0 0.6
+xlp outp lbp xdut.p1 xdut.p1b vdd vss elerin_tgate wn=10u wp=20u
+xlrp ncm lbp xdut.p2 xdut.p2b vdd vss elerin_tgate wn=4u wp=8u
+xclp lbp vss cap_cmim w=16.28u l=16.28u
+xln outn lbn xdut.p1 xdut.p1b vdd vss elerin_tgate wn=10u wp=20u
+xlrn ncm lbn xdut.p2 xdut.p2b vdd vss elerin_tgate wn=4u wp=8u
+xcln lbn vss cap_cmim w=16.28u l=16.28u
+
+* start with every integrator output at mid-rail
+.nodeset v(xdut.v1p)=0.6 v(xdut.v1n)=0.6 v(outp)=0.6 v(outn)=0.6 v(xdut.p1)=0 v(xdut.p2)={vdd} v(xdut.p1b)={vdd} v(xdut.p2b)=0
+
+.control
+save v(outp) v(outn) v(inp) v(inn) v(xdut.p1) v(xdut.v1p) v(xdut.v1n)
+tran 0.1n 2.4u
+write filter_gain.raw v(outp) v(outn) v(inp) v(inn) v(xdut.p1) v(xdut.v1p) v(xdut.v1n)
+rusage totcputime
+.endc

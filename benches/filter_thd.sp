@@ -1,0 +1,44 @@
+filter distortion and power, one coherent tone
+.include spice/elerin_int1.spice
+.include spice/elerin_int2.spice
+.include spice/elerin.spice
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* clock, 100 MHz through 50 ohm, 50 ps edges
+vclk clk0 0 pulse(0 {vdd} 0 50p 50p 4.95n 10n)
+rclk clk0 clk 50
+
+* 1 Vpp differential at 1.953125 MHz, bin 5 of a 256-sample record
+.param amp=0.25 vin_cm=0.6
+vtp inp1 0 sin({vin_cm} {amp} 1.953125meg 0 0 0)
+vtn inn1 0 sin({vin_cm} {-amp} 1.953125meg 0 0 0)
+rinp inp1 inp 100
+rinn inn1 inn 100
+
+* test inputs held off
+vte test_en 0 0
+vti tinj 0 0
+vtp3 tpol 0 0
+
+xdut vdd vss clk inp inn outp outn test_en tinj tpol win_hi win_lo elerin
+
+* next stage: a 0.4 pF sampling capacitor per side, reset to mid-rail in phase 2
+vncm ncm 0 0.6
+xlp outp lbp xdut.p1 xdut.p1b vdd vss elerin_tgate wn=10u wp=20u
+xlrp ncm lbp xdut.p2 xdut.p2b vdd vss elerin_tgate wn=4u wp=8u
+xclp lbp vss cap_cmim w=16.28u l=16.28u
+xln outn lbn xdut.p1 xdut.p1b vdd vss elerin_tgate wn=10u wp=20u
+xlrn ncm lbn xdut.p2 xdut.p2b vdd vss elerin_tgate wn=4u wp=8u
+xcln lbn vss cap_cmim w=16.28u l=16.28u
+
+* start with every integrator output at mid-rail
+.nodeset v(xdut.v1p)=0.6 v(xdut.v1n)=0.6 v(outp)=0.6 v(outn)=0.6 v(xdut.p1)=0 v(xdut.p2)={vdd} v(xdut.p1b)={vdd} v(xdut.p2b)=0
+
+.control
+save v(outp) v(outn) v(xdut.p1) v(xdut.v1p) v(xdut.v1n) i(vdd)
+tran 0.1n 2.96u
+write filter_thd.raw v(outp) v(outn) v(xdut.p1) v(xdut.v1p) v(xdut.v1n) i(vdd)
+rusage totcputime
+.endc

@@ -1,0 +1,23 @@
+.subckt elerin vdd vss clk inp inn outp outn test_en tinj tpol win_hi win_lo
+
+xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb p1f p1fb p2f p2fb strobe vdd vss elerin_clkgen
+xbias vcm vcmx vbp vbn vdd vss elerin_bias
+
+* damped LDI loop, cross-coupled feedback from the second integrator
+xint1 inp inn outn outp v1p v1n vg1p vg1n p1 p1b p1e p1eb p2 p2b p2e p2eb
++ tinj tpol test_en vcm vcmx vbp vbn vdd vss elerin_int1
+xint2 v1p v1n outp outn p1 p1b p1e p1eb p2 p2b p2e p2eb vcm vcmx vbp vbn vdd vss elerin_int2
+
+* self-test window, auto-zeroed on the cycles without injection
+xwin vg1p vg1n strobe az test_en win_hi win_lo vdd vss elerin_window
+xazn az tinj vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xazp az tinj vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* wire load estimate
+cw1 v1p vss 30f
+cw2 v1n vss 30f
+cw3 outp vss 30f
+cw4 outn vss 30f
+cw5 vcm vss 50f
+cw6 vcmx vss 50f
+.ends elerin

@@ -1,0 +1,189 @@
+import numpy as np
+import pytest
+
+from conftest import VDD, integrator, logic, truncate, write_raw
+from elerin import MeasurementError
+from elerin.rawfile import RawFileError, read
+from elerin.settling import settle_error
+
+PERIOD = 10e-9
+WIDTH = 4.5e-9
+TAU = 0.6e-9
+T_SETTLE = 4e-9
+GUARD = 50e-12
+
+
+def phases(long_widths):
+    """Three normal active phases, the stretched ones, then one more normal phase."""
+    rises, falls = [], []
+    start = 1e-9
+    for width in [WIDTH] * 3 + list(long_widths) + [WIDTH]:
+        rises.append(start)
+        falls.append(start + width)
+        start += width + PERIOD - WIDTH
+    return np.array(rises), np.array(falls), start
+
+
+def record(steps=(0.4,), long_widths=(25e-9,), start=-0.2):
+    """Integrator output that takes 10 mV in every normal phase and `steps` in the stretched ones."""
+    rises, falls, stop = phases(long_widths)
+    t = np.arange(0, stop, 2e-12)
+    moves = np.array([0.01] * 3 + list(steps) + [0.01])
+    targets = start + np.cumsum(moves)
+    return t, integrator(t, rises, falls, targets, start, TAU), logic(t, rises, falls)
+
+
+def expected(step, width):
+    """Error and measured step of an exponential approach to a step, seen 50 ps before the end."""
+    late = np.exp(-(width - GUARD) / TAU)
+    return -step * (np.exp(-T_SETTLE / TAU) - late), step * (1 - late)
+
+
+def measure(t, v, phase, expected_step=0.4, **options):
+    return settle_error(t, v, phase, vdd=VDD, t_settle=T_SETTLE, expected_step=expected_step,
+                        **options)
+
+
+@pytest.mark.parametrize("step", [0.4, -0.4])
+def test_step(step):
+    t, v, phase = record(steps=(step,))
+    result = measure(t, v, phase, expected_step=step)
+
+    error, measured = expected(step, 25e-9)
+    assert result["error"] == pytest.approx(error, rel=1e-3)
+    assert np.sign(result["error"]) == -np.sign(step)
+    assert result["error_abs"] == pytest.approx(abs(error), rel=1e-3)
+    assert result["step"] == pytest.approx(measured, rel=1e-3)
+    assert result["t_rise"] == pytest.approx(31e-9, abs=1e-13)
+    assert result["t_fall"] == pytest.approx(56e-9, abs=1e-13)
+
+
+@pytest.mark.parametrize("long_widths, steps", [
+    ((22e-9, 30e-9), (0.2, -0.3)),
+    ((30e-9, 22e-9), (-0.3, 0.2)),
+])
+def test_longest_stretched_phase_counts(long_widths, steps):
+    t, v, phase = record(steps=steps, long_widths=long_widths)
+    result = measure(t, v, phase, expected_step=-0.3)
+
+    error, measured = expected(-0.3, 30e-9)
+    assert result["t_fall"] - result["t_rise"] == pytest.approx(30e-9, abs=1e-13)
+    assert result["error"] == pytest.approx(error, rel=1e-3)
+    assert result["step"] == pytest.approx(measured, rel=1e-3)
+
+
+def test_glitch_inside_phase_is_ignored():
+    t, v, phase = record()
+    clean = measure(t, v, phase)
+    dip = (t > 40e-9) & (t < 40.02e-9)
+    phase[dip] = 0.4 * VDD
+    assert measure(t, v, phase) == clean
+
+
+def test_phase_shorter_than_t_long():
+    t, v, phase = record(long_widths=(15e-9,))
+    with pytest.raises(MeasurementError, match="no active phase"):
+        measure(t, v, phase)
+    assert measure(t, v, phase, t_long=10e-9)["t_fall"] == pytest.approx(46e-9, abs=1e-13)
+
+
+def test_swapped_phase_has_no_long_phase():
+    t, v, phase = record()
+    with pytest.raises(MeasurementError, match="swapped clock phase"):
+        measure(t, v, VDD - phase)
+
+
+def test_output_active_in_the_other_phase():
+    rises, falls, stop = phases([25e-9])
+    t = np.arange(0, stop, 2e-12)
+    targets = -0.2 + np.cumsum([0.01, 0.01, 0.4, 0.01])
+    v = integrator(t, falls[:-1], rises[1:], targets, -0.2, TAU)
+    with pytest.raises(MeasurementError, match="moves .* in the reset phase"):
+        measure(t, v, logic(t, rises, falls))
+
+
+@pytest.mark.parametrize("drift, fails", [(0.05, False), (0.15, True)])
+def test_drift_in_reset_phase(drift, fails):
+    t, v, phase = record()
+    ramp = np.clip((t - 27e-9) / 2e-9, 0, 1)
+    v = v + drift * 0.4 * ramp
+    if fails:
+        with pytest.raises(MeasurementError, match="reset phase"):
+            measure(t, v, phase)
+    else:
+        assert measure(t, v, phase)["step"] == pytest.approx(0.4, rel=1e-3)
+
+
+@pytest.mark.parametrize("step", [0.2, -0.4, 0.55])
+def test_wrong_step(step):
+    t, v, phase = record(steps=(step,))
+    with pytest.raises(MeasurementError, match="step is"):
+        measure(t, v, phase)
+
+
+def test_step_within_tolerance():
+    t, v, phase = record(steps=(0.35,))
+    assert measure(t, v, phase)["step"] == pytest.approx(0.35, rel=1e-3)
+
+
+@pytest.mark.parametrize("t_settle", [0.0, -1e-9, 24.97e-9, 30e-9])
+def test_settling_instant_outside_phase(t_settle):
+    t, v, phase = record()
+    with pytest.raises(MeasurementError, match="outside"):
+        settle_error(t, v, phase, vdd=VDD, t_settle=t_settle, expected_step=0.4)
+
+
+def test_zero_expected_step():
+    t, v, phase = record()
+    with pytest.raises(MeasurementError):
+        measure(t, v, phase, expected_step=0.0)
+
+
+@pytest.mark.parametrize("damage", ["short", "nan", "time", "matrix", "text"])
+def test_garbled_arrays(damage):
+    t, v, phase = record()
+    if damage == "short":
+        v = v[:-1]
+    elif damage == "nan":
+        v[1000] = np.nan
+    elif damage == "time":
+        t = t[::-1]
+    elif damage == "matrix":
+        v = np.vstack([v, v])
+    else:
+        phase = ["high"] * len(t)
+    with pytest.raises(MeasurementError):
+        measure(t, v, phase)
+
+
+def test_empty_record():
+    with pytest.raises(MeasurementError):
+        measure([], [], [])
+
+
+def differential_raw(path, t, v, phase, ascii=False):
+    return write_raw(path, {"time": t, "v(outp)": 0.6 + v / 2, "v(outn)": 0.6 - v / 2,
+                            "v(p2)": phase}, ascii=ascii)
+
+
+def from_raw(path):
+    record = read(path)
+    return measure(record["time"], record["v(outp)"] - record["v(outn)"], record["v(p2)"])
+
+
+@pytest.mark.parametrize("ascii", [False, True])
+def test_through_raw_file(tmp_path, ascii):
+    t, v, phase = record()
+    t, v, phase = t[::5], v[::5], phase[::5]
+    direct = measure(t, v, phase)
+    result = from_raw(differential_raw(tmp_path / "step.raw", t, v, phase, ascii))
+    assert result["error"] == pytest.approx(direct["error"], rel=1e-9, abs=1e-12)
+    assert result["t_rise"] == pytest.approx(direct["t_rise"], rel=1e-12)
+
+
+@pytest.mark.parametrize("keep", [0.99, 0.5, 0.01])
+def test_truncated_raw_file(tmp_path, keep):
+    t, v, phase = record()
+    path = truncate(differential_raw(tmp_path / "step.raw", t, v, phase), keep)
+    with pytest.raises(RawFileError):
+        from_raw(path)
