@@ -4,6 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from elerin import MeasurementError
 from elerin.rawfile import read
 from elerin.settling import settle_error
 
@@ -13,12 +14,24 @@ EXPECTED_STEP = 0.4
 vdd = float(os.environ["SIGNOFF_VDD"])
 folder = Path(os.environ["SIGNOFF_DIR"])
 
-for raw, t_settle, name in (("integrator_step.raw", 4.0e-9, "settle_error_mv"),
-                            ("integrator_step_150m.raw", 2.6e-9, "settle_error_150m_mv")):
+
+
+def measure(raw, t_settle):
     data = read(folder / raw)
     v1 = data["v(xdut.v1p)"] - data["v(xdut.v1n)"]
-    result = settle_error(data["time"], v1, data["v(xdut.p2)"], vdd=vdd, t_settle=t_settle,
-                          expected_step=EXPECTED_STEP)
-    print(f"{name} = {result['error_abs'] * 1e3:.4f}")
-    if name == "settle_error_mv":
-        print(f"step_v = {result['step']:.4f}")
+    return settle_error(data["time"], v1, data["v(xdut.p2)"], vdd=vdd, t_settle=t_settle,
+                        expected_step=EXPECTED_STEP)
+
+
+result = measure("integrator_step.raw", 4.0e-9)
+print(f"settle_error_mv = {result['error_abs'] * 1e3:.4f}")
+print(f"step_v = {result['step']:.4f}")
+
+# The 150 MS/s figure serves a stretch row only, so a record that can't be judged is
+# reported as such and leaves the 100 MS/s figure standing.
+try:
+    fast = measure("integrator_step_150m.raw", 2.6e-9)
+except MeasurementError as error:
+    print(f"settle_error_150m_mv not measured: {error}")
+else:
+    print(f"settle_error_150m_mv = {fast['error_abs'] * 1e3:.4f}")

@@ -5,21 +5,22 @@ xrcmt vdd vcm vss rppd w=1u l=23u b=1
 xrcmb vcm vss vss rppd w=1u l=23u b=1
 xccm vcm vss cap_cmim w=36.5u l=36.5u
 
-* stage-one replica, two copies of the ring amplifier input inverter
-xr1n1 vcmx vcmx vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xr1p1 vcmx vcmx vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xr1n2 vcmx vcmx vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xr1p2 vcmx vcmx vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* stage-one replica, the ring amplifier's input inverter with input tied to output
+xr1n vcmx vcmx vss vss sg13_lv_nmos w=2u l=0.18u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xr1p vcmx vcmx vdd vdd sg13_lv_pmos w=4u l=0.18u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xccmx vcmx vss cap_cmim w=36.5u l=36.5u
 
-* stage-two replica
-xr2n vt2 vt2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xr2p vt2 vt2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* stage-two replica, two copies for a stiffer centre node
+xr2n1 vt2 vt2 vss vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xr2p1 vt2 vt2 vdd vdd sg13_lv_pmos w=1.2u l=0.3u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xr2n2 vt2 vt2 vss vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xr2p2 vt2 vt2 vdd vdd sg13_lv_pmos w=1.2u l=0.3u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xcvt2 vt2 vss cap_cmim w=10u l=10u
 
-* dead-zone levels, about 4 uA down each side of the replica node
+* dead-zone levels, about 5 uA through 8 kohm each side of the replica node
 xrnt vdd vbn vss rppd w=0.5u l=24.5u b=9
-xrns vbn vt2 vss rppd w=0.5u l=18u b=1
-xrps vt2 vbp vss rppd w=0.5u l=18u b=1
+xrns vbn vt2 vss rppd w=0.5u l=8u b=1   ; Vos about 40 mV, over four sigma of the stage-two trip difference
+xrps vt2 vbp vss rppd w=0.5u l=8u b=1
 xrpb vbp vss vss rppd w=0.5u l=26.5u b=9
 xcbn vbn vss cap_cmim w=31.6u l=31.6u
 xcbp vbp vss cap_cmim w=31.6u l=31.6u

@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work, and a second set of
+cases was read against it later. Each finding is kept below with its failing case, its
+severity, the fix taken into the design (or the reason for none) and the row or run that
+covers it. Rows named as ``bench.figure`` are in the project's sign-off configuration; their
+state at every corner is in the sign-off report, and rows not yet met are on the pending
+list.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With a 2 mV dead zone every lock of the 1.953 MHz tone stops at the near edge, so the
+       residue follows the step sign and gives about -41 dBc.
+     - serious
+     - Planned: every lock enters the dead zone from one side. Not built: a withdrawn
+       dead-zone shift was tried and missed the settling time (see the failures log).
+       The residue still follows the step sign.
+     - ``ringamp.vg_residue_spread_mv`` at tt (at most 0.3 mV; open), ``filter_thd.thd_dbc``
+   * - R2
+     - In reset the output pair idles near threshold and its current moves the held output
+       by more than -50 dBc allows.
+     - serious
+     - Output-pair gates clamped to their rails while rst is asserted.
+     - ``hold.drift_mv``: outputs preset to 0.3 V and 0.9 V, drift over 16 ns of a 20 ns
+       reset, at tt, ss_hot and ff_cold (at most 0.3 mV)
+   * - R3
+     - With cross-coupled loops the common-mode matrix has an eigenvalue of 1.35, and a
+       plain damping pair in the first integrator costs too much noise.
+     - serious
+     - Common-mode-only leak in both integrators: per side one capacitor to its own output
+       and one to the other side's output, reset in the reset phase, so the difference
+       cancels. Designed leak factors 0.70 (first integrator) and 0.50 (second), slowest
+       eigenvalue 0.81. The caps sit in the noise and load figures. Their reset nodes are
+       not shared between the sides yet.
+     - ``cm_step.cm_decay``: both inputs stepped by 50 mV (at most 0.9)
+   * - R4
+     - The window judges the trip-point mismatch of the two sides, so healthy parts fail.
+     - serious
+     - The window is auto-zeroed on the settled virtual-ground difference at the end of each
+       non-inject cycle.
+     - ``window.threshold_high_mv`` and ``window.threshold_low_mv`` over 40 samples; the
+       whole-circuit test-mode run is not built yet (pending)
+   * - R5
+     - Stage-two trip mismatch removes the dead zone in 11% to 27% of ring amplifiers.
+     - serious
+     - Vos of about 37 mV against a stage-two trip difference sigma of about 8 mV
+       (0.6/1.2 um at 0.3 um).
+     - ``settling_mismatch`` and ``ringamp_lock_mismatch`` (10 samples at ss_cold and ff_cold)
+   * - R6
+     - About 350 transistors at 700 timepoints a cycle give 9 to 23 minutes for the THD run.
+     - serious
+     - One two-tone gain record, start from an operating point with the common mode at
+       mid-rail, a measured time limit for the THD run.
+     - ``filter_thd.cpu_s`` at tt (at most 900 s)
+   * - R7
+     - A 10/10 um gate passing 0.57 V measures 1.9 kohm at ss_cold, a 0.76 ns time constant
+       on 0.4 pF.
+     - serious
+     - Not taken: gates sized for 0.25 ns at ss_cold (44/88 um, 87/174 um at the top plate)
+       put their gate charge on the virtual ground (see the failures log). The gates stay
+       10/20 um, which leaves about 0.85 ns on Cs and 2.7 ns on the top plate at ss_cold.
+     - ``switch_ron.tau_*_ns`` at ss_cold (at most 0.25 ns; open)
+   * - R8
+     - Lock error and switch tracking share a phase, so distortion adds as amplitudes.
+     - serious
+     - Budget taken as amplitudes.
+     - ``filter_thd.thd_dbc`` at every corner; the model with the two errors apart and
+       together is not built yet
+   * - R9
+     - N = 0.4 ns and L = 0.25 ns leave 4.1 ns from p2 rise to p2e fall.
+     - minor
+     - N + L at most 0.5 ns, and each phase's rise to its early fall at least 4.25 ns.
+     - ``clkgen.overhead_ns``, ``clkgen.p1_to_p1e_ns``, ``clkgen.p2_to_p2e_ns`` at every corner
+   * - R10
+     - kT/C and dead-zone error were referred through two different factors.
+     - minor
+     - One referral from charge conservation at each virtual ground, in the noise estimate.
+     - ``noise.ringamp_noise_uvrms`` printed apart from the capacitor shares
