@@ -22,7 +22,8 @@ xazp3 azm2 enb vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u 
 xiz1n zero1b zero1 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xiz1p zero1b zero1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
-* second stage released two gate delays after the first
+* second stage release, six gate delays late
+* the second stage is released after the first so that it absorbs the first stage's switch charge
 xidl1n late1 zero1b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xidl1p late1 zero1b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xidl2n late2 late1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -36,7 +37,9 @@ xnz2p2 nz2m late3 vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.4
 xiz2n zero2 zero2b vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xiz2p zero2 zero2b vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
-* threshold taps held until both stages are released
+* threshold taps, stepped after both releases
+* each tap steps by about vdd * ca / (ca + cb + 2 ct), and the thresholds are 2 * step * ct / cin at the
+* input, so they depend on capacitor ratios and vdd only
 xnprn1 preset_b zero2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnprn2 preset_b enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnprp1 preset_b zero2 nprm vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
@@ -50,9 +53,9 @@ xist2p stepdn late4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1
 xist3n stepup stepdn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xist3p stepup stepdn vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xcau tapup stepup cap_cmim w=1.14u l=1.14u
-xcbu tapup vss cap_cmim w=3.22u l=3.22u
+xcbu tapup vss cap_cmim w=3.34u l=3.34u
 xcad tapdn stepdn cap_cmim w=1.14u l=1.14u
-xcbd tapdn vss cap_cmim w=3.22u l=3.22u
+xcbd tapdn vss cap_cmim w=3.34u l=3.34u
 xrsu tapup preset vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrsd tapdn preset_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -63,31 +66,31 @@ xcinnh gnh vgn cap_cmim w=3.6u l=3.6u
 xctnh gnh tapup cap_cmim w=1.14u l=1.14u
 
 * upper path first stage, auto-zeroed inverters
-xaphn oph gph vss vss sg13_lv_nmos w=0.7u l=0.2u as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xaphp oph gph vdd vdd sg13_lv_pmos w=1.4u l=0.2u as=0.476p ad=0.476p ps=3.48u pd=3.48u
-xsphn gph zero1 oph vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsphp gph zero1b oph vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xaphn oph gph vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
+xaphp oph gph vdd vdd sg13_lv_pmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xsphn gph zero1 oph vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsphp gph zero1b oph vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xoph gph enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xanhn onh gnh vss vss sg13_lv_nmos w=0.7u l=0.2u as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xanhp onh gnh vdd vdd sg13_lv_pmos w=1.4u l=0.2u as=0.476p ad=0.476p ps=3.48u pd=3.48u
-xsnhn gnh zero1 onh vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsnhp gnh zero1b onh vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xanhn onh gnh vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
+xanhp onh gnh vdd vdd sg13_lv_pmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xsnhn gnh zero1 onh vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsnhp gnh zero1b onh vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xonh gnh enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * upper path second stage, differential pair auto-zeroed as diodes
 xc2ph hph oph cap_cmim w=3.6u l=3.6u
 xmph dph hph tailh vss sg13_lv_nmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrlph vdd dph vss rppd w=0.5u l=19.084u b=3
+xrlph vdd dph vss rppd w=0.5u l=19.08u b=3
 xtphn hph zero2 dph vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xtphp hph zero2b dph vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xfph hph enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xc2nh hnh onh cap_cmim w=3.6u l=3.6u
 xmnh dnh hnh tailh vss sg13_lv_nmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrlnh vdd dnh vss rppd w=0.5u l=19.084u b=3
+xrlnh vdd dnh vss rppd w=0.5u l=19.08u b=3
 xtnhn hnh zero2 dnh vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xtnhp hnh zero2b dnh vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xfnh hnh enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xrth tailh vss vss rppd w=0.5u l=15.2672u b=1
+xrth tailh vss vss rppd w=0.5u l=15.27u b=1
 
 * upper latch
 xtlh sh clock vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -103,8 +106,8 @@ xr3h x1h clock vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd
 xr4h x2h clock vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xiohn win_hi qnh vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xiohp win_hi qnh vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xiqhn spareh qph vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xiqhp spareh qph vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xiqhn balanceh qph vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xiqhp balanceh qph vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * lower path input coupling
 xcinpl gpl vgp cap_cmim w=3.6u l=3.6u
@@ -113,31 +116,31 @@ xcinnl gnl vgn cap_cmim w=3.6u l=3.6u
 xctnl gnl tapdn cap_cmim w=1.14u l=1.14u
 
 * lower path first stage, auto-zeroed inverters
-xapln opl gpl vss vss sg13_lv_nmos w=0.7u l=0.2u as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xaplp opl gpl vdd vdd sg13_lv_pmos w=1.4u l=0.2u as=0.476p ad=0.476p ps=3.48u pd=3.48u
-xspln gpl zero1 opl vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsplp gpl zero1b opl vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xapln opl gpl vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
+xaplp opl gpl vdd vdd sg13_lv_pmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xspln gpl zero1 opl vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsplp gpl zero1b opl vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xopl gpl enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xanln onl gnl vss vss sg13_lv_nmos w=0.7u l=0.2u as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xanlp onl gnl vdd vdd sg13_lv_pmos w=1.4u l=0.2u as=0.476p ad=0.476p ps=3.48u pd=3.48u
-xsnln gnl zero1 onl vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsnlp gnl zero1b onl vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xanln onl gnl vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
+xanlp onl gnl vdd vdd sg13_lv_pmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xsnln gnl zero1 onl vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsnlp gnl zero1b onl vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xonl gnl enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * lower path second stage, differential pair auto-zeroed as diodes
 xc2pl hpl opl cap_cmim w=3.6u l=3.6u
 xmpl dpl hpl taill vss sg13_lv_nmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrlpl vdd dpl vss rppd w=0.5u l=19.084u b=3
+xrlpl vdd dpl vss rppd w=0.5u l=19.08u b=3
 xtpln hpl zero2 dpl vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xtplp hpl zero2b dpl vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xfpl hpl enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xc2nl hnl onl cap_cmim w=3.6u l=3.6u
 xmnl dnl hnl taill vss sg13_lv_nmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrlnl vdd dnl vss rppd w=0.5u l=19.084u b=3
+xrlnl vdd dnl vss rppd w=0.5u l=19.08u b=3
 xtnln hnl zero2 dnl vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xtnlp hnl zero2b dnl vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xfnl hnl enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xrtl taill vss vss rppd w=0.5u l=15.2672u b=1
+xrtl taill vss vss rppd w=0.5u l=15.27u b=1
 
 * lower latch
 xtll sl clock vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -153,8 +156,8 @@ xr3l x1l clock vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd
 xr4l x2l clock vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xioln win_lo qnl vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xiolp win_lo qnl vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xiqln sparel qpl vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xiqlp sparel qpl vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xiqln balancel qpl vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xiqlp balancel qpl vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire load estimate
 cw1 vgp vss 3f
