@@ -88,3 +88,46 @@ First review
      - minor
      - One referral from charge conservation at each virtual ground, in the noise estimate.
      - ``noise.ringamp_noise_uvrms`` printed apart from the capacitor shares
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The virtual-ground kick at the start of phase 2 includes the discharged C12 of the
+       second integrator, about 60 mV for v1 at its peak, so a fixed placement below the
+       dead zone cannot keep the lock on one side. It holds here: in the whole-filter step
+       run at tt the first virtual ground kicks by about 120 mV as phase 2 starts, from C12
+       and the common-mode caps together.
+     - serious
+     - Still open. The withdrawn shift pulse was tried (failures log); no placement is used.
+     - ``ringamp.vg_residue_spread_mv`` (open)
+   * - 2
+     - No clock edge is assigned to a phase, so a sequencer can read the non-inject result on
+       every cycle and pass a dead filter.
+     - serious
+     - Timing fixed for the sequencer to follow. Phase 1 is clk high. tinj and tpol change
+       only just after a rising clk edge, so they hold through phase 1 (Ct samples a rail)
+       and phase 2 (Ct dumps) of the inject cycle. The window auto-zeroes while az
+       (inverted tinj) is high and p2e is high, and it compares at the fall of p2e. The
+       latches hold their decision while strobe (p2eb) is high, which covers phase 1 of the
+       next cycle, so the sequencer reads win_hi and win_lo at the falling clk edge one cycle
+       after the inject cycle. The sequencer is not built.
+     - ``test_mode.failures`` drives the real timing from bench sources; the sequencer's
+       own bench is pending
+   * - 3
+     - With Ct of one 25 fF unit a stuck first integrator moves each virtual ground by 7 mV
+       only, inside the window, while a larger Ct kicks healthy parts across the dead zone.
+     - serious
+     - Still open. Ct is 50 fF, so a stuck integrator moves each virtual ground by about
+       11.5 mV (23 mV differential), which is outside 20 mV but inside the 32 mV allowed
+       for the upper threshold. A run with a ring amplifier disabled is not built yet.
+     - ``test_mode.failures`` for the healthy filter; the disabled-amplifier case is pending

@@ -10,8 +10,19 @@ xint2 v1p v1n outp outn p1 p1b p1e p1eb p2 p2b p2e p2eb vcm vcmx vbp vbn vdd vss
 
 * self-test window, auto-zeroed on the cycles without injection
 xwin vg1p vg1n strobe az test_en win_hi win_lo vdd vss elerin_window
-xazn az tinj vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xazp az tinj vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* az is latched while strobe is high, since tinj moves next to the clock's rising edge and
+* the window's auto-zero control must not change while the latches are in reset
+xtin tinjb tinj vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtip tinjb tinj vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsbn strobeb strobe vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsbp strobeb strobe vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlin tinjb azd strobe strobeb vdd vss elerin_tgate wn=0.5u wp=1u
+xl1n azdb azd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xl1p azdb azd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xl2n az azdb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xl2p az azdb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlfb az azd strobeb strobe vdd vss elerin_tgate wn=0.5u wp=1u
 
 * wire load estimate
 cw1 v1p vss 30f
