@@ -30,14 +30,14 @@ start = t[-1] - RECORD * PERIOD
 window = t >= start
 if np.count_nonzero(window) < 100:
     raise MeasurementError("too few points in the power window")
-current = -np.trapz(data["i(vdd)"][window], t[window]) / (t[window][-1] - t[window][0])
+current = -np.trapezoid(data["i(vdd)"][window], t[window]) / (t[window][-1] - t[window][0])
 print(f"power_mw = {vdd * current * 1e3:.4f}")
 
-# ngspice CPU time of this run, from its rusage report
+# ngspice's own analysis time for this run, from its rusage report
 log = (Path(os.environ["SIGNOFF_DIR"]) / "run.log").read_text()
-found = re.findall(r"Total CPU time \(seconds\) = ([0-9.eE+-]+)", log)
+found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
 if not found:
-    raise MeasurementError("run.log has no CPU time report")
+    raise MeasurementError("run.log has no analysis time in its rusage report")
 print(f"cpu_s = {float(found[-1]):.1f}")
 
 # swing of each integrator output per side, about mid-rail

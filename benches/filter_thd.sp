@@ -24,21 +24,12 @@ vtp3 tpol 0 0
 
 xdut vdd vss clk inp inn outp outn test_en tinj tpol win_hi win_lo elerin
 
-* next stage: a 0.4 pF sampling capacitor per side, reset to mid-rail in phase 2
-vncm ncm 0 0.6
-xlp outp lbp xdut.p1 xdut.p1b vdd vss elerin_tgate wn=10u wp=20u
-xlrp ncm lbp xdut.p2 xdut.p2b vdd vss elerin_tgate wn=4u wp=8u
-xclp lbp vss cap_cmim w=16.28u l=16.28u
-xln outn lbn xdut.p1 xdut.p1b vdd vss elerin_tgate wn=10u wp=20u
-xlrn ncm lbn xdut.p2 xdut.p2b vdd vss elerin_tgate wn=4u wp=8u
-xcln lbn vss cap_cmim w=16.28u l=16.28u
+.include benches/filter_fixture.inc
 
-* start with every integrator output at mid-rail
-.nodeset v(xdut.v1p)=0.6 v(xdut.v1n)=0.6 v(outp)=0.6 v(outn)=0.6 v(xdut.p1)=0 v(xdut.p2)={vdd} v(xdut.p1b)={vdd} v(xdut.p2b)=0
 
 .control
 save v(outp) v(outn) v(xdut.p1) v(xdut.v1p) v(xdut.v1n) i(vdd)
 tran 0.1n 2.96u
 write filter_thd.raw v(outp) v(outn) v(xdut.p1) v(xdut.v1p) v(xdut.v1n) i(vdd)
-rusage totcputime
+rusage all
 .endc

@@ -1,12 +1,12 @@
 switch on-resistance per use
 
-* switch sizes, carried into the integrators
-.param wn_in=44u wp_in=88u
-.param wn_cm=44u wp_cm=88u
-.param wn_fb=44u wp_fb=88u
-.param wn_v1=39u wp_v1=78u
-.param wn_top=87u wp_top=174u
-.param wn_rst=34u wp_rst=68u
+* switch sizes as the integrators use them
+.param wn_in=10u wp_in=20u
+.param wn_cm=10u wp_cm=20u
+.param wn_fb=10u wp_fb=20u
+.param wn_v1=10u wp_v1=20u
+.param wn_top=10u wp_top=20u
+.param wn_rst=4u wp_rst=8u
 .csparam vtop={vdd}
 
 vdd vdd 0 {vdd}
@@ -52,8 +52,9 @@ let tau_in_ns = ron_in_max*0.45e-12*1e9
 let tau_cm_ns = ron_cm_max*0.45e-12*1e9
 let tau_fb_ns = ron_fb_max*0.45e-12*1e9
 let tau_v1_ns = ron_v1_max*0.40e-12*1e9
-let tau_top_ns = ron_top_max*0.9e-12*1e9
-let tau_rst_ns = ron_rst_max*0.35e-12*1e9
+* the first integrator's top plate carries Cs, Cfb, Ct, Ca and Cb
+let tau_top_ns = ron_top_max*1.43e-12*1e9
+let tau_rst_ns = ron_rst_max*0.71e-12*1e9
 
 print tau_in_ns tau_cm_ns tau_fb_ns tau_v1_ns tau_top_ns tau_rst_ns
 print ron_in_max ron_cm_max ron_fb_max ron_v1_max ron_top_max ron_rst_max

@@ -66,3 +66,47 @@ dead zone became one-sided (stage-two offsets of 6 mV and 156 mV, ringamp bench 
 vcmx sat 46 mV above the auto-zero level. Fix: the replicas now copy the stage-one and
 stage-two sizes, and Vos is about 37 mV; the ringamp bench at tt then gave a dead zone of
 8.4 mV from -3.0 to +5.4 mV.
+
+Operating point at ss_cold
+--------------------------
+Every whole-filter deck stopped at ss_cold with 'Transient op failed' (gmin and source
+stepping both failed), while tt, ss_hot and ff_cold converged. Cause: at DC the held
+integrator outputs, the active virtual grounds and the stage-two inputs have no path to
+any supply except through off devices, and at -20 C on ss their leakage is too small for
+the solver; the clock generator's latch adds a second state. Fix: ``rshunt=1e12`` in the
+simulator options (0.6 pA at mid-rail, about 12 uV of drift on 1 pF over 20 ns) and
+.nodeset values for the clock generator's latch in the shared fixture of the whole-filter
+decks.
+
+Self-test window fired on every injection
+-----------------------------------------
+The first test-mode run at tt gave 8 failures in 8 injections, with win_hi and win_lo
+high together. Cause: tinj moves just after the rising clk edge, about when p2e falls and
+the window compares, so its auto-zero control az changed while the latches were
+resolving. Fix: az is latched from the inverted tinj while strobe is high, so it moves only
+after the comparison. The same run then gave no failure at tt, ss_hot and ff_cold.
+
+Common-mode decay on the limit
+------------------------------
+The common-mode step run at tt gave a decay factor of 0.900 per cycle against 0.9, where
+the plan's leak factors (0.70 in the first integrator, 0.50 in the second) predict 0.81.
+The record shows the common mode still moving from its start towards an offset of about
++115 mV, with the same factor, when the step arrives. A larger leak in the first
+integrator (375 fF capacitors, leak factor 0.60, predicted 0.70) gave 0.898, so the slow
+mode is not the one that the leak capacitors set. Not kept; the cause is open.
+
+Distortion far above the limit
+------------------------------
+The THD run at tt gave -32.0 dBc against -50 dBc, with 1.14 mW of supply power and
+1457 s of ngspice analysis time. The output common mode sat about 100 mV above mid-rail,
+each phase start kicks the outputs by up to 150 mV, and the lock residue follows the step
+sign (R1). Not mended yet.
+
+Loop delay, attempt 2 (rows ringamp_delay_linear and ringamp_delay_deadzone)
+-----------------------------------------------------------------------------
+About 40 sizings of the ring amplifier were run in its block bench. The best, stage one at
+3.5/7 um and 0.15 um, cut the loop delay from 749 to 580 ps at tt and the ratios from 6.7
+and 4.7 to 4.6 and 3.3, but raised the settled error at 4 ns at ss_hot from 20 to 28 mV and
+the ring amplifier's current at tt from 70 to 109 uA. Cause of the floor: stage one lags
+the input by about 0.45 ns and stage two by about 0.3 ns at tt, and stage one's current
+falls four times from tt to ss_cold. Not kept; sizing alone does not meet the bounds.
