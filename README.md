@@ -36,7 +36,44 @@ k2 = 0.605 and rho = 0.42.
 
 ## Results
 
-RESULTS_TABLE
+The figures below are schematic runs at the typical corner (tt, 1.20 V, 27 C) of
+`signoff sim signoff/elerin.toml BENCH --corner tt --samples 0` on 2026-12-23, except where
+a row says otherwise; all are on transistors with the kit's capacitors and resistors. The
+noise figure is an estimate from .noise plus sampled kT/C, since ngspice has no periodic
+noise analysis. The state of every row at every corner is in the sign-off report
+(build/signoff/elerin/spec/table.md after `make test`), and every row not met is listed
+with its reason in `signoff/pending`.
+
+| row | limit | tt | state | run |
+|---|---|---|---|---|
+| passband gain at 1 MHz (function_typical) | -1 to +1 dB | +0.10 dB | met | filter_gain |
+| passband gain at 1 MHz, every corner (function) | -1 to +1 dB | +0.10 (ss_hot +0.78, ss_cold +0.52, ff_cold +0.17) dB | met | filter_gain at each corner |
+| gain at 10 MHz relative to 1 MHz | -3.8 to -2.2 dB | -4.19 dB (ss_hot -6.39, ff_cold -3.80, ss_cold not measured) | not met | filter_gain |
+| settled error at 4.0 ns (first integrator) | at most 2.5 mV | not measured | not met | integrator_step: the record is refused, since the output moves by 47 mV in the reset before the long phase |
+| THD, 1 Vpp at 1.953 MHz, 256 samples | at most -50 dBc | -32.0 dBc | not met | filter_thd, scratch copy of the configuration without rshunt |
+| in-band input noise (estimate) | at most 250 uV | 444 uV (507 uV at ss_hot) | not met | noise |
+| supply power | at most 2 mW | 1.14 mW | met | filter_thd, as for THD |
+| test-window thresholds, 40 samples at three sigma | 8 to 32 mV, -32 to -8 mV | +19.75 mV, -19.75 mV nominal; over 6 samples 17.3 to 22.4 mV and -22.5 to -16.5 mV | met on 6 samples | window with --samples 6, scratch copy of the configuration without rshunt |
+| start-up of the references | at most 5 us | 1.05 us | met | startup, as above |
+| ring amplifier lock, last 10 ns of 20 ns | at most 1 mV | 0.66 mV (81 mV at ss_cold) | not met at ss_cold | ringamp |
+| loop delay over pi C_load/k | at most 1 | 6.70 | not met | ringamp |
+| loop delay over 2 V_dz C_load/(psi I_ramp) | at most 1 | 4.73 | not met | ringamp |
+| model against transistors | at most 1 | not built | not met | none |
+| sequencer bench, slack, routing | 0 failures, 0 ns, 0 | not built | not met | none |
+
+Design-review rows of the project's own, at tt unless named:
+
+| row | limit | figure | state | run |
+|---|---|---|---|---|
+| common-mode decay per cycle | at most 0.9 | 0.897 (0.936 at ss_cold) | not met at ss_hot, ss_cold | cm_step at each corner |
+| self-test failures of a healthy filter, 8 injections | 0 | 0 at all four corners | met | test_mode at each corner |
+| held-output drift through a 20 ns reset | at most 0.3 mV | 0.57 mV | not met | hold |
+| lock residue spread over steps of both signs | at most 0.3 mV | 6.86 mV | not met | ringamp |
+| clock overhead N + L | at most 0.5 ns | 0.34 ns (0.46 ns at ss_hot) | met | clkgen at each corner, scratch copy of the configuration without rshunt |
+| phase rise to early-phase fall | at least 4.25 ns | 4.68 and 4.65 ns (4.52 ns at ss_hot) | met | clkgen at each corner, as above |
+| switch time constant at ss_cold | at most 0.25 ns | 1.07 ns (input), 3.39 ns (top plate) | not met | switch_ron at ss_cold |
+| ngspice time of the THD run | at most 900 s | 1457 s | not met | filter_thd, as for THD |
+
 
 ## Use
 
