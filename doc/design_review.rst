@@ -34,8 +34,9 @@ First review
      - serious
      - Output-pair gates clamped to their rails while rst is asserted.
      - ``hold.drift_mv``: outputs preset to 0.3 V and 0.9 V, drift over 16 ns of a 20 ns
-       reset, at tt, ss_hot and ff_cold (at most 0.3 mV); 0.57 mV on the first integrator
-       at tt, which follows its virtual ground while the auto-zero settles (open)
+       reset, at tt, ss_hot and ff_cold (at most 0.3 mV); in the CI run 0.57 mV at tt and
+       2.36 mV at ss_hot on the first integrator, which follows its virtual ground while the
+       auto-zero settles (open)
    * - R3
      - With cross-coupled loops the common-mode matrix has an eigenvalue of 1.35, and a
        plain damping pair in the first integrator costs too much noise.
@@ -45,8 +46,8 @@ First review
        cancels. Designed leak factors 0.70 (first integrator) and 0.50 (second), slowest
        eigenvalue 0.81. The caps sit in the noise and load figures. Their reset nodes are
        not shared between the sides yet.
-     - ``cm_step.cm_decay``: both inputs stepped by 50 mV (at most 0.9); 0.897 at tt and
-       0.936 at ss_cold, so the slow mode is not yet the designed one (open)
+     - ``cm_step.cm_decay``: both inputs stepped by 50 mV (at most 0.9); in the CI run
+       0.897 at tt and 0.936 at ss_cold, so the slow mode is not yet the designed one (open)
    * - R4
      - The window judges the trip-point mismatch of the two sides, so healthy parts fail.
      - serious
@@ -66,7 +67,8 @@ First review
      - serious
      - One two-tone gain record, start from an operating point with the common mode at
        mid-rail, a measured time limit for the THD run.
-     - ``filter_thd.cpu_s`` at tt (at most 900 s); 1457 s (open)
+     - ``filter_thd.cpu_s`` at tt (at most 900 s); 1457 s in a run alone, 1959 s in the
+       CI run with every core busy (open)
    * - R7
      - A 10/10 um gate passing 0.57 V measures 1.9 kohm at ss_cold, a 0.76 ns time constant
        on 0.4 pF.

@@ -36,44 +36,56 @@ k2 = 0.605 and rho = 0.42.
 
 ## Results
 
-The figures below are schematic runs at the typical corner (tt, 1.20 V, 27 C) of
-`signoff sim signoff/elerin.toml BENCH --corner tt --samples 0` on 2026-12-23, except where
-a row says otherwise; all are on transistors with the kit's capacitors and resistors. The
-noise figure is an estimate from .noise plus sampled kT/C, since ngspice has no periodic
-noise analysis. The state of every row at every corner is in the sign-off report
-(build/signoff/elerin/spec/table.md after `make test`), and every row not met is listed
-with its reason in `signoff/pending`.
+The table is signoff's own summary (spec/table.md) of the sign-off run that `.ci/run` made
+on a clean clone on 2026-12-23 (signoff 1.6c, verdict SIGNOFF OPEN). Every figure comes
+from a schematic netlist of the blocks on transistors, with the kit's capacitors and
+resistors and the estimated wire loads; the noise figure is an estimate from .noise plus
+sampled kT/C, since ngspice has no periodic noise analysis. Worst is the worst corner or
+sample, and rows that are not met stand with their reasons in `signoff/pending`.
 
-| row | limit | tt | state | run |
-|---|---|---|---|---|
-| passband gain at 1 MHz (function_typical) | -1 to +1 dB | +0.10 dB | met | filter_gain |
-| passband gain at 1 MHz, every corner (function) | -1 to +1 dB | +0.10 (ss_hot +0.78, ss_cold +0.52, ff_cold +0.17) dB | met | filter_gain at each corner |
-| gain at 10 MHz relative to 1 MHz | -3.8 to -2.2 dB | -4.19 dB (ss_hot -6.39, ff_cold -3.80, ss_cold not measured) | not met | filter_gain |
-| settled error at 4.0 ns (first integrator) | at most 2.5 mV | not measured | not met | integrator_step: the record is refused, since the output moves by 47 mV in the reset before the long phase |
-| THD, 1 Vpp at 1.953 MHz, 256 samples | at most -50 dBc | -32.0 dBc | not met | filter_thd, scratch copy of the configuration without rshunt |
-| in-band input noise (estimate) | at most 250 uV | 444 uV (507 uV at ss_hot) | not met | noise |
-| supply power | at most 2 mW | 1.14 mW | met | filter_thd, as for THD |
-| test-window thresholds, 40 samples at three sigma | 8 to 32 mV, -32 to -8 mV | +19.75 mV, -19.75 mV nominal; over 6 samples 17.3 to 22.4 mV and -22.5 to -16.5 mV | met on 6 samples | window with --samples 6, scratch copy of the configuration without rshunt |
-| start-up of the references | at most 5 us | 1.05 us | met | startup, as above |
-| ring amplifier lock, last 10 ns of 20 ns | at most 1 mV | 0.66 mV (81 mV at ss_cold) | not met at ss_cold | ringamp |
-| loop delay over pi C_load/k | at most 1 | 6.70 | not met | ringamp |
-| loop delay over 2 V_dz C_load/(psi I_ramp) | at most 1 | 4.73 | not met | ringamp |
-| model against transistors | at most 1 | not built | not met | none |
-| sequencer bench, slack, routing | 0 failures, 0 ns, 0 | not built | not met | none |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| whole filter, gain at 1 MHz, transistors | at least -1, at most 1 | 0.0978 | dB | tt | 0.0978 | 0.0978 | met on the schematic |
+| whole filter, gain at 1 MHz, transistors, every corner | at least -1, at most 1 | 0.7785 | dB | ss_hot | 0.0978 | 0.7785 | met on the schematic |
+| first integrator, error at 4.0 ns after a 1 Vpp differential step against its value after a 20 ns phase, extracted once drawn | at most 2.5 |  | mV |  |  |  | not measured |
+| whole filter, gain at 10 MHz relative to 1 MHz, transistors | at least -3.8, at most -2.2 |  | dB |  |  |  | not measured |
+| whole filter, 1 Vpp differential tone at 1.953 MHz, 256-sample coherent record, transistors | at most -50 | -13.923 | dBc | ss_hot | -35.986 | -13.923 | missed on the schematic |
+| input-referred noise in 10 MHz, estimate from .noise plus sampled kT/C, schematic | at most 250 | 506.59 | uV | ss_hot | 396.12 | 506.59 | missed on the schematic |
+| whole filter supply power in normal operation, transistors | at most 2 | 1.1368 | mW | tt | 1.1368 | 1.1368 | met on the schematic |
+| upper test-window threshold, 20 mV within 12 mV at three sigma, 40 mismatch samples, no trim, schematic | at least 8, at most 32 | 16.924 | mV | tt, 3sigma of 40 samples | 16.924 | 22.451 | met on the schematic |
+| lower test-window threshold, -20 mV within 12 mV at three sigma, 40 mismatch samples, no trim, schematic | at least -32, at most -8 | -16.583 | mV | tt, 3sigma of 40 samples | -21.992 | -16.583 | met on the schematic |
+| model settled error against transistors, \|model - transistors\| / max(0.3 \|transistors\|, 0.5 mV), model | at most 1 |  |  |  |  |  | not measured |
+| first integrator settled error over 10 mismatch samples at the slow-cold and fast-cold corners, every sample | at most 2.5 |  | mV |  |  |  | not measured |
+| ring amplifier lock over 10 mismatch samples at the slow-cold and fast-cold corners, every sample | at most 1 | 90.181 | mV | ss_cold sample 9 | 0.696 | 90.181 | missed on the schematic |
+| ring amplifier output peak-to-peak over the last 10 ns of a 20 ns phase, worst of small and large steps of both signs | at most 1 | 81.371 | mV | ss_cold | 0.6603 | 81.371 | missed on the schematic |
+| loop delay T_d over pi*C_load/k, from the piecewise V-I fit at the corner | at most 1 | 17.156 |  | ss_cold | 5.5092 | 17.156 | missed on the schematic |
+| loop delay T_d over 2*V_dz*C_load/(psi*I_ramp), from the piecewise V-I fit at the corner | at most 1 | 6.3007 |  | ss_cold | 4.5659 | 6.3007 | missed on the schematic |
+| bias and common-mode references within 2 mV of their final values after a supply ramp | at most 5 | 1.059 | us | ss_hot | 1.039 | 1.059 | met on the schematic |
+| self-checking bench and reset test with no unknown output | at most 0 |  |  |  |  |  | not measured |
+| setup and hold slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| routing and antenna violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
+| whole filter THD, stretch | at most -60 | -13.923 | dBc | ss_hot | -35.986 | -13.923 | missed on the schematic (stretch) |
+| first integrator settled error at 2.6 ns when clocked at 150 MS/s, stretch | at most 2.5 |  | mV |  |  |  | not measured (stretch) |
+| input switch times Cs, worst over the levels it passes | at most 0.25 | 1.067 | ns | ss_cold | 1.067 | 1.067 | missed on the schematic |
+| bottom plate to vcm times Cs, worst over the levels it passes | at most 0.25 | 1.067 | ns | ss_cold | 1.067 | 1.067 | missed on the schematic |
+| feedback switch times Cfb, worst over the levels it passes | at most 0.25 | 1.067 | ns | ss_cold | 1.067 | 1.067 | missed on the schematic |
+| first integrator output to C12, worst over the levels it passes | at most 0.25 | 0.94845 | ns | ss_cold | 0.94845 | 0.94845 | missed on the schematic |
+| top-plate switch times the first integrator's top-plate capacitors, worst over the levels it passes | at most 0.25 | 3.3907 | ns | ss_cold | 3.3907 | 3.3907 | missed on the schematic |
+| damping reset times Cd, worst over the levels it passes | at most 0.25 | 4.5099 | ns | ss_cold | 4.5099 | 4.5099 | missed on the schematic |
+| non-overlap plus early lead | at most 0.5 | 0.46278 | ns | ss_hot | 0.25055 | 0.46278 | met on the schematic |
+| phase 1 rise to early phase 1 fall | at least 4.25 | 4.5586 | ns | ss_hot | 4.5586 | 4.7619 | met on the schematic |
+| phase 2 rise to early phase 2 fall | at least 4.25 | 4.5159 | ns | ss_hot | 4.5159 | 4.7371 | met on the schematic |
+| integrator output drift through a 20 ns reset, outputs preset to 0.3 V and 0.9 V | at most 0.3 | 2.3566 | mV | ss_hot | 0.0094 | 2.3566 | missed on the schematic |
+| slowest common-mode decay factor per cycle after a 50 mV step of both inputs | at most 0.9 | 0.9355 |  | ss_cold | 0.8758 | 0.9355 | missed on the schematic |
+| window failures of a healthy filter over eight injections in test mode, whole circuit | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| spread of the end-of-phase virtual-ground residue over steps of 10, 30 and 100 mV of both signs | at most 0.3 | 6.8602 | mV | tt | 6.8602 | 6.8602 | missed on the schematic |
+| ngspice CPU time of the longest whole-filter run | at most 900 | 1958.8 | s | tt | 1958.8 | 1958.8 | missed on the schematic |
 
-Design-review rows of the project's own, at tt unless named:
-
-| row | limit | figure | state | run |
-|---|---|---|---|---|
-| common-mode decay per cycle | at most 0.9 | 0.897 (0.936 at ss_cold) | not met at ss_hot, ss_cold | cm_step at each corner |
-| self-test failures of a healthy filter, 8 injections | 0 | 0 at all four corners | met | test_mode at each corner |
-| held-output drift through a 20 ns reset | at most 0.3 mV | 0.57 mV | not met | hold |
-| lock residue spread over steps of both signs | at most 0.3 mV | 6.86 mV | not met | ringamp |
-| clock overhead N + L | at most 0.5 ns | 0.34 ns (0.46 ns at ss_hot) | met | clkgen at each corner, scratch copy of the configuration without rshunt |
-| phase rise to early-phase fall | at least 4.25 ns | 4.68 and 4.65 ns (4.52 ns at ss_hot) | met | clkgen at each corner, as above |
-| switch time constant at ss_cold | at most 0.25 ns | 1.07 ns (input), 3.39 ns (top plate) | not met | switch_ron at ss_cold |
-| ngspice time of the THD run | at most 900 s | 1457 s | not met | filter_thd, as for THD |
-
+At the typical corner (tt, 1.20 V, 27 C) the same run gave a passband gain of +0.10 dB, a
+gain at 10 MHz of -4.19 dB relative to 1 MHz, a settled error at 4.0 ns of 9.5 mV, a THD of
+-32.1 dBc, 444 uV of input noise (estimate), 1.14 mW of supply power, window thresholds of
++16.9 to +22.5 mV and -22.0 to -16.6 mV at three sigma over 40 samples, a start-up of
+1.05 us, and no self-test failure in eight injections.
 
 ## Use
 
