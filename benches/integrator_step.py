@@ -15,7 +15,6 @@ vdd = float(os.environ["SIGNOFF_VDD"])
 folder = Path(os.environ["SIGNOFF_DIR"])
 
 
-
 def measure(raw, t_settle):
     data = read(folder / raw)
     v1 = data["v(xdut.v1p)"] - data["v(xdut.v1n)"]
