@@ -1,12 +1,15 @@
 PYTHON ?= python3
 CONFIG := signoff/elerin.toml
+CROSSINGS := signoff/crossings/elerin_crossings.toml
 TYPICAL := filter_gain filter_thd integrator_step
+SHORTEST := clkgen startup switch_ron ringamp integrator_step window hold
+JOBS ?= 3
 
-.PHONY: typical test pytest signoff pending plots clean
+.PHONY: typical test pytest signoff pending crossings clean
 
-# whole filter at the typical corner
+# whole filter at the typical corner, its benches side by side
 typical:
-	signoff sim $(CONFIG) $(TYPICAL) --corner tt --samples 0
+	signoff sim $(CONFIG) $(TYPICAL) --corner tt --samples 0 -j $(JOBS)
 
 test: pytest signoff
 
@@ -24,8 +27,9 @@ pending:
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 
-plots:
-	$(PYTHON) doc/plots.py
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings:
+	signoff sim $(CROSSINGS) $(SHORTEST) --corner ff_lowv_hot,ss_bcs_cold,ff_wcs_hot --samples 0 -j $(JOBS) --out build/crossings
 
 clean:
 	rm -rf build

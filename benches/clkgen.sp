@@ -9,7 +9,7 @@ vdd vddc 0 pwl(0 0 1n {vdd})
 vclk clks 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
 rclk clks clk 50
 
-xdut clk p1 p1b p1e p1eb p2 p2b p2e p2eb p1f p1fb p2f p2fb strobe vddc 0 elerin_clkgen
+xdut clk p1 p1b p1e p1eb p2 p2b p2e p2eb strobe vddc 0 elerin_clkgen
 
 * switch gate loads
 xc1 p1 0 cap_cmim w=20u l=20u
@@ -20,20 +20,16 @@ xc5 p2 0 cap_cmim w=20u l=20u
 xc6 p2b 0 cap_cmim w=20u l=20u
 xc7 p2e 0 cap_cmim w=20u l=20u
 xc8 p2eb 0 cap_cmim w=20u l=20u
-xc9 p1f 0 cap_cmim w=5.7u l=5.7u
-xc10 p1fb 0 cap_cmim w=5.7u l=5.7u
-xc11 p2f 0 cap_cmim w=5.7u l=5.7u
-xc12 p2fb 0 cap_cmim w=5.7u l=5.7u
-xc13 strobe 0 cap_cmim w=5.7u l=5.7u
+xc9 strobe 0 cap_cmim w=5.7u l=5.7u
 
 .control
 set num_threads=1
-save v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(p1f) v(p1fb) v(p2f) v(p2fb) v(strobe) i(vdd)
+save v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(strobe) i(vdd)
 tran 5p 50n 0 10p uic
 
 * clk rises at 32 ns (window a), falls at 37 ns (b) and rises again at 42 ns (c)
 let bad = 0
-foreach s p1 p1b p1e p1eb p1f p1fb p2 p2b p2e p2eb p2f p2fb
+foreach s p1 p1b p1e p1eb p2 p2b p2e p2eb
   let ta_$s = -1
   let tb_$s = -1
   meas tran ta_$s when v($s)=$&vh cross=1 from=32n
@@ -52,7 +48,7 @@ end
 
 * edges, rising in window a for the first group and falling for the second
 let edge = 0
-foreach s p1 p1e p1f p2b p2eb p2fb strobe
+foreach s p1 p1e p2b p2eb strobe
   let ra_$s = -1
   let fb_$s = -1
   meas tran ra_$s trig v($s) val=$&vlo rise=1 td=32n targ v($s) val=$&vhi rise=1 td=32n
@@ -68,7 +64,7 @@ foreach s p1 p1e p1f p2b p2eb p2fb strobe
     let edge = fb_$s
   end
 end
-foreach s p1b p1eb p1fb p2 p2e p2f
+foreach s p1b p1eb p2 p2e
   let fa_$s = -1
   let rb_$s = -1
   meas tran fa_$s trig v($s) val=$&vhi fall=1 td=32n targ v($s) val=$&vlo fall=1 td=32n
@@ -94,16 +90,16 @@ end
 
 * gap from the last crossing of the side turning off to the first of the side turning on
 let gap = 1
-foreach on p1 p1b p1e p1eb p1f p1fb
-  foreach off p2 p2b p2e p2eb p2f p2fb
+foreach on p1 p1b p1e p1eb
+  foreach off p2 p2b p2e p2eb
     let g = ta_$on - ta_$off
     if g < gap
       let gap = g
     end
   end
 end
-foreach on p2 p2b p2e p2eb p2f p2fb
-  foreach off p1 p1b p1e p1eb p1f p1fb
+foreach on p2 p2b p2e p2eb
+  foreach off p1 p1b p1e p1eb
     let g = tb_$on - tb_$off
     if g < gap
       let gap = g
@@ -112,7 +108,7 @@ foreach on p2 p2b p2e p2eb p2f p2fb
 end
 
 let skew = 0
-foreach s p1 p1e p1f p2 p2e p2f
+foreach s p1 p1e p2 p2e
   let g = abs(ta_$s - ta_{$s}b)
   if g > skew
     let skew = g
@@ -144,11 +140,10 @@ if bad = 0
   let overhead_ns = (late + longest)*1e9
   let p1_to_p1e_ns = (tb_p1e - ta_p1)*1e9
   let p2_to_p2e_ns = (tc_p2e - tb_p2)*1e9
-  let fine_delay_ns = (tb_p2f - tb_p2)*1e9
   let edge_ns = edge*1e9
   let skew_ns = skew*1e9
   let supply_ua = -isupply*1e6
-  print nonoverlap_ns lead_ns overhead_ns p1_to_p1e_ns p2_to_p2e_ns fine_delay_ns edge_ns skew_ns supply_ua
+  print nonoverlap_ns lead_ns overhead_ns p1_to_p1e_ns p2_to_p2e_ns edge_ns skew_ns supply_ua
 else
   echo "error: $&bad measures failed, no figures"
 end

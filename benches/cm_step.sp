@@ -6,7 +6,7 @@ common-mode step, both inputs up by 50 mV
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-vclk clk0 0 pulse(0 {vdd} 0 50p 50p 4.95n 10n)
+vclk clk0 0 pulse({vdd} 0 5n 50p 50p 4.95n 10n)
 rclk clk0 clk 50
 
 * the step lands early in the phase 1 of cycle 10
@@ -22,8 +22,8 @@ xdut vdd vss clk inp inn outp outn test_en tinj tpol win_hi win_lo elerin
 
 .include benches/filter_fixture.inc
 
-
 .control
+set num_threads=1
 save v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.p1) v(xdut.p2)
 tran 0.1n 500n
 write cm_step.raw v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.p1) v(xdut.p2)

@@ -6,11 +6,12 @@ filter gain, two-tone coherent record
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* clock, 100 MHz through 50 ohm, 50 ps edges
-vclk clk0 0 pulse(0 {vdd} 0 50p 50p 4.95n 10n)
+* clock, 100 MHz through 50 ohm, 50 ps edges, high at the start
+vclk clk0 0 pulse({vdd} 0 5n 50p 50p 4.95n 10n)
 rclk clk0 clk 50
 
-* two tones at bins 2 and 20 of a 200-sample record, 0.2 V differential each
+* two tones at bins 1 and 10 of a 100-sample record, 0.2 V differential each,
+* after 20 cycles in which the filter's transient decays
 .param a1=0.1 a2=0.1 vin_cm=0.6
 vtp inp0 0 sin({vin_cm} {a1} 1meg 0 0 0)
 vtp2 inp1 inp0 sin(0 {a2} 10meg 0 0 0)
@@ -28,10 +29,10 @@ xdut vdd vss clk inp inn outp outn test_en tinj tpol win_hi win_lo elerin
 
 .include benches/filter_fixture.inc
 
-
 .control
+set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(xdut.p1) v(xdut.v1p) v(xdut.v1n)
-tran 0.1n 2.4u
+tran 0.1n 1.21u
 write filter_gain.raw v(outp) v(outn) v(inp) v(inn) v(xdut.p1) v(xdut.v1p) v(xdut.v1n)
 rusage all
 .endc

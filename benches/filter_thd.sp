@@ -6,11 +6,11 @@ filter distortion and power, one coherent tone
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* clock, 100 MHz through 50 ohm, 50 ps edges
-vclk clk0 0 pulse(0 {vdd} 0 50p 50p 4.95n 10n)
+* clock, 100 MHz through 50 ohm, 50 ps edges, high at the start
+vclk clk0 0 pulse({vdd} 0 5n 50p 50p 4.95n 10n)
 rclk clk0 clk 50
 
-* 1 Vpp differential at 1.953125 MHz, bin 5 of a 256-sample record
+* 1 Vpp differential at 1.953125 MHz, bin 5 of a 256-sample record after 20 cycles in which the filter settles
 .param amp=0.25 vin_cm=0.6
 vtp inp1 0 sin({vin_cm} {amp} 1.953125meg 0 0 0)
 vtn inn1 0 sin({vin_cm} {-amp} 1.953125meg 0 0 0)
@@ -26,10 +26,10 @@ xdut vdd vss clk inp inn outp outn test_en tinj tpol win_hi win_lo elerin
 
 .include benches/filter_fixture.inc
 
-
 .control
+set num_threads=1
 save v(outp) v(outn) v(xdut.p1) v(xdut.v1p) v(xdut.v1n) i(vdd)
-tran 0.1n 2.96u
+tran 0.1n 2.76u
 write filter_thd.raw v(outp) v(outn) v(xdut.p1) v(xdut.v1p) v(xdut.v1n) i(vdd)
 rusage all
 .endc

@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * four ordinary cycles, a long phase 1 (first integrator in reset), a long phase 2 (second in reset)
-vclk clk0 0 pwl(0 0 50p {vdd} 5n {vdd} 5.05n 0 10n 0 10.05n {vdd} 15n {vdd} 15.05n 0 20n 0
+vclk clk0 0 pwl(0 {vdd} 5n {vdd} 5.05n 0 10n 0 10.05n {vdd} 15n {vdd} 15.05n 0 20n 0
 + 20.05n {vdd} 25n {vdd} 25.05n 0 30n 0 30.05n {vdd} 35n {vdd} 35.05n 0 40n 0
 + 40.05n {vdd} 60.5n {vdd} 60.55n 0 65.5n 0 65.55n {vdd} 70.5n {vdd} 70.55n 0 91n 0 91.05n {vdd}
 + 96n {vdd} 96.05n 0)
@@ -25,29 +25,31 @@ xdut vdd vss clk inp inn outp outn test_en tinj tpol win_hi win_lo elerin
 
 .include benches/filter_fixture.inc
 
-* presets, each released 2 ns into its long reset
+* presets, each released 3 ns into its long reset; 40/80 um gates settle a held output
+* within 1 mV in that time
 vhi hi 0 0.9
 vlo lo 0 0.3
-vs1 s1 0 pwl(0 0 40.4n 0 40.45n {vdd} 42.4n {vdd} 42.45n 0)
-vs1b s1b 0 pwl(0 {vdd} 40.4n {vdd} 40.45n 0 42.4n 0 42.45n {vdd})
-vs2 s2 0 pwl(0 0 71n 0 71.05n {vdd} 73n {vdd} 73.05n 0)
-vs2b s2b 0 pwl(0 {vdd} 71n {vdd} 71.05n 0 73n 0 73.05n {vdd})
-xp1p hi xdut.v1p s1 s1b vdd vss elerin_tgate wn=2u wp=4u
-xp1n lo xdut.v1n s1 s1b vdd vss elerin_tgate wn=2u wp=4u
-xp2p hi outp s2 s2b vdd vss elerin_tgate wn=2u wp=4u
-xp2n lo outn s2 s2b vdd vss elerin_tgate wn=2u wp=4u
+vs1 s1 0 pwl(0 0 40.4n 0 40.45n {vdd} 43.4n {vdd} 43.45n 0)
+vs1b s1b 0 pwl(0 {vdd} 40.4n {vdd} 40.45n 0 43.4n 0 43.45n {vdd})
+vs2 s2 0 pwl(0 0 71n 0 71.05n {vdd} 74n {vdd} 74.05n 0)
+vs2b s2b 0 pwl(0 {vdd} 71n {vdd} 71.05n 0 74n 0 74.05n {vdd})
+xp1p hi xdut.v1p s1 s1b vdd vss elerin_tgate wn=40u wp=80u
+xp1n lo xdut.v1n s1 s1b vdd vss elerin_tgate wn=40u wp=80u
+xp2p hi outp s2 s2b vdd vss elerin_tgate wn=40u wp=80u
+xp2n lo outn s2 s2b vdd vss elerin_tgate wn=40u wp=80u
 
 
 .control
+set num_threads=1
 save v(xdut.v1p) v(xdut.v1n) v(outp) v(outn)
 tran 0.05n 95n
-meas tran a1p find v(xdut.v1p) at=44n
+meas tran a1p find v(xdut.v1p) at=45n
 meas tran b1p find v(xdut.v1p) at=60n
-meas tran a1n find v(xdut.v1n) at=44n
+meas tran a1n find v(xdut.v1n) at=45n
 meas tran b1n find v(xdut.v1n) at=60n
-meas tran a2p find v(outp) at=74.5n
+meas tran a2p find v(outp) at=75.5n
 meas tran b2p find v(outp) at=90.5n
-meas tran a2n find v(outn) at=74.5n
+meas tran a2n find v(outn) at=75.5n
 meas tran b2n find v(outn) at=90.5n
 let d1p = abs(b1p - a1p) * 1000
 let d1n = abs(b1n - a1n) * 1000
@@ -65,5 +67,17 @@ let both = vector(2)
 let both[0] = drift_int1_mv
 let both[1] = drift_int2_mv
 let drift_mv = vecmax(both)
-print a1p a1n a2p a2n drift_int1_mv drift_int2_mv drift_mv
+* the presets must be reached, or the drift is not judged at 0.3 V and 0.9 V
+let miss = vector(4)
+let miss[0] = abs(a1p - 0.9)
+let miss[1] = abs(a1n - 0.3)
+let miss[2] = abs(a2p - 0.9)
+let miss[3] = abs(a2n - 0.3)
+let preset_miss_mv = vecmax(miss) * 1000
+print a1p a1n a2p a2n preset_miss_mv
+if preset_miss_mv < 20
+  print drift_int1_mv drift_int2_mv drift_mv
+else
+  echo "error: presets missed by $&preset_miss_mv mV, no drift figure"
+end
 .endc

@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from elerin import MeasurementError
+from elerin import MeasurementError, cpu_line
 from elerin.rawfile import read
 from elerin.settling import settle_error
 
@@ -34,3 +34,5 @@ except MeasurementError as error:
     print(f"settle_error_150m_mv not measured: {error}")
 else:
     print(f"settle_error_150m_mv = {fast['error_abs'] * 1e3:.4f}")
+
+print(cpu_line(folder))

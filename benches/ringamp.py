@@ -1,114 +1,390 @@
-import math
 import os
+import resource
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
 from elerin import MeasurementError
+from elerin.noise import read_subckt, spice_number
 from elerin.rawfile import read
+from elerin.residue import crossings, delay_ratios, level_at, locks, slowest, spread, worst
 from elerin.ringamp import characteristic, loop_delay, trajectories
 
-# cap_cmim sides in um, as drawn in the first integrator
-CS_SIDE = 17.27
-CA_SIDE = 12.6
-CI_SIDE = 27.33
-CL_SIDE = 25.8
-
+# V-I sweep and fast ramps, output held
 RESET = 5e-9
 SWEEP = 80e-3
 SWEEP_TIME = 300e-9
 RAMP = 120e-3
 THRESHOLD = 1e-6
 
-PERIOD = 25e-9
+# bench clock, 50% instants of the ideal sources ahead of the phase drivers
 EDGE = 50e-12
-GAP = 0.3e-9
-EARLY = 0.15e-9
+NONOVERLAP = 0.25e-9
+EARLY = 0.2e-9
+SETTLE = (5e-9, 20e-9)
+CLOCK = (5e-9, 5e-9)
+MAX_STEP = 50e-12
+
+# kicks at the virtual ground
 STEPS = [("p10", 10e-3), ("m10", -10e-3), ("p30", 30e-3), ("m30", -30e-3),
-         ("p100", 100e-3), ("m100", -100e-3), ("fs", None)]
-FULL_SCALE = 0.2
-RESIDUE_STEPS = [name for name, kick in STEPS if kick is not None]
+         ("p100", 100e-3), ("m100", -100e-3), ("pfs", 1.0), ("mfs", -1.0)]
+FULL_SCALE = ("pfs", "mfs")
+FINE_STEP = 0.2e-3
+FINE_COUNT = 10
+INPUT_SWING = 0.25
+OUTPUT_SWING = 0.3
+SAMPLER = 0.4e-12
 
-
-def cmim(side):
-    return 1.5e-15 * side**2 + 40e-18 * 4 * side
-
-
-# fixture capacitance
-C_SAMPLE = 2 * cmim(CS_SIDE)
-C_VG = C_SAMPLE + 2 * cmim(CA_SIDE)
-C_I = cmim(CI_SIDE)
-C_L = cmim(CL_SIDE)
-C_KICK = C_VG + C_I * C_L / (C_I + C_L)
-
-# C_load is the next-stage load on the output. psi keeps the form of the thesis, with the
-# series pair of Ci and the virtual-ground capacitance in place of its 0.5 C_in (the same
-# thing in its MDAC, where both are C_in). Both bounds assume a feedback factor of 1/2,
-# and beta is 0.45 here, so the dead-zone ratio reads about 10% high. The linear bound
-# leaves psi out, as the thesis does, so its ratio reads about 1.8 times high.
-C_LOAD = C_L
-PSI = C_L / (C_L + C_I * C_VG / (C_I + C_VG))
-BETA = C_I / (C_I + C_VG)
+SHARED = ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb", "vcm", "vcmx", "vbp", "vbn", "vdd")
+PHASES = SHARED[:8]
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+SIGNAL = {"elerin_tgate": (0, 1), "sg13_lv_nmos": (0, 2), "sg13_lv_pmos": (0, 2), "cap_cmim": (0, 1), "c": (0, 1)}
+GATES = {"elerin_tgate": (2, 3), "sg13_lv_nmos": (1,), "sg13_lv_pmos": (1,), "cap_cmim": (), "c": ()}
+RINGAMP = "elerin_ringamp"
 
 
 class SimulationError(Exception):
     pass
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{t * 1e9:.4f}n {v:.6g}" for t, v in points) + ")"
+@dataclass(frozen=True)
+class Stage:
+    name: str
+    subckt: str
+    reset: str
+    active: str
+    sample: str
+    ports: dict
+    swings: dict
 
 
-def clock(rise, fall):
-    """Pulse source from the 50% instants of one period, high at zero when fall < rise."""
-    edge = f"{EDGE * 1e12:g}p {EDGE * 1e12:g}p"
-    if fall < rise:
-        return (f"pulse({{vdd}} 0 {(fall - EDGE / 2) * 1e9:.4f}n {edge} "
-                f"{(rise - fall - EDGE) * 1e9:.4f}n {PERIOD * 1e9:g}n)")
-    return (f"pulse(0 {{vdd}} {(rise - EDGE / 2) * 1e9:.4f}n {edge} "
-            f"{(fall - rise - EDGE) * 1e9:.4f}n {PERIOD * 1e9:g}n)")
+# the other side is at rest, its output at vcm and its virtual ground held at the level of a
+# second bias, which also stands for the held virtual grounds of the next stages
+INT1 = Stage("int1", "elerin_int1", "p1", "p2", "p2e",
+             {"inp": "in", "fbp": "fb", "outp": "out", "vgp": "vg", "outn": "vcm", "vgn": "vcmxq",
+              "test_en": "0", "tinj": "0", "tpol": "0", "vss": "0"},
+             {"in": INPUT_SWING, "fb": OUTPUT_SWING})
+INT2 = Stage("int2", "elerin_int2", "p2", "p1", "p1e",
+             {"inp": "in", "outp": "out", "vgp": "vg", "outn": "vcm", "vgn": "vcmxq", "vss": "0"},
+             {"in": OUTPUT_SWING})
 
+
+@dataclass(frozen=True)
+class Part:
+    name: str
+    model: str
+    nodes: tuple
+    params: dict
+
+    def line(self):
+        if self.model == "c":
+            return f"{self.name} {' '.join(self.nodes)} {self.params['value']}"
+        values = (f"{key}={value}" for key, value in self.params.items() if key != "value")
+        return " ".join([self.name, *self.nodes, self.model, *values])
+
+    def size(self):
+        return spice_number(self.params["w"]), spice_number(self.params["l"])
+
+
+@dataclass(frozen=True)
+class Loading:
+    vg: float
+    feedback: float
+    load: float
+    inputs: dict
+
+    @property
+    def beta(self):
+        return self.feedback / (self.feedback + self.vg)
+
+    @property
+    def psi(self):
+        series = self.feedback * self.vg / (self.feedback + self.vg)
+        return self.load / (self.load + series)
+
+    @property
+    def kick(self):
+        # the output floats on its load until the ring amplifier responds
+        return self.vg + self.feedback * self.load / (self.feedback + self.load)
+
+
+# netlist to fixture
+
+def reach(subckt, start):
+    """Elements joined to the start nets through capacitors and switch channels, up to the
+    ports and the ring amplifier inputs."""
+    ports = set(subckt.ports) | {element.nodes[0] for element in subckt.elements if element.model == RINGAMP}
+    ports -= set(start)
+    nets, found = set(start), []
+    grew = True
+    while grew:
+        grew = False
+        for element in subckt.elements:
+            if element in found or element.model == RINGAMP:
+                continue
+            if element.model not in SIGNAL:
+                raise MeasurementError(f"{subckt.name}: {element.name} is a {element.model}, unknown to the fixture")
+            signal = {element.nodes[k] for k in SIGNAL[element.model]}
+            if nets & signal:
+                found.append(element)
+                nets |= signal - ports
+                grew = True
+    return found
+
+
+def drivers(subckt, elements):
+    """Logic inside the subcircuit that drives the inner gate nets of the given switches."""
+    ports = set(subckt.ports)
+    needed = {element.nodes[k] for element in elements for k in GATES[element.model]} - ports
+    done, logic = set(), []
+    while needed - done:
+        net = sorted(needed - done)[0]
+        done.add(net)
+        driven = [element for element in subckt.elements
+                  if element.model in MOS and net in (element.nodes[0], element.nodes[2])
+                  and element not in elements]
+        if not driven:
+            raise MeasurementError(f"{subckt.name}: nothing drives gate net {net}")
+        for element in driven:
+            if element not in logic:
+                logic.append(element)
+                needed |= set(element.nodes[:3]) - ports
+    return logic
+
+
+def place(elements, subckt, ports, prefix):
+    parts = []
+    for element in elements:
+        nodes = []
+        for net in element.nodes:
+            if net in ports:
+                nodes.append(ports[net])
+            elif net in subckt.ports and net in SHARED:
+                nodes.append(net)
+            elif net in subckt.ports:
+                raise MeasurementError(f"{subckt.name}: the fixture has no net for port {net}")
+            else:
+                nodes.append(prefix + net)
+        name = element.name[0] + prefix + element.name[1:]
+        parts.append(Part(name, element.model, tuple(nodes), dict(element.params)))
+    return parts
+
+
+def ringamp_of(subckt, vg, ports):
+    found = [element for element in subckt.elements if element.model == RINGAMP and element.nodes[0] == vg]
+    if len(found) != 1:
+        raise MeasurementError(f"{subckt.name}: {len(found)} ring amplifiers on {vg}")
+    part = place(found, subckt, ports, "")[0]
+    return Part("x1", RINGAMP, part.nodes, part.params)
+
+
+def half(stage, netlist):
+    """One side of an integrator with its ring amplifier first, and the logic that gates it."""
+    subckt = read_subckt(stage.subckt, ROOT / f"spice/{stage.subckt}.spice")
+    vg, out = "vgp", "outp"
+    side = reach(subckt, {vg, out})
+    if not any(element.model == "cap_cmim" and set(element.nodes) == {vg, out} for element in side):
+        raise MeasurementError(f"{stage.subckt}: no integrating capacitor between {vg} and {out}")
+    if not any(element.model in MOS and vg in (element.nodes[0], element.nodes[2]) for element in side):
+        raise MeasurementError(f"{stage.subckt}: no reset switch on {vg}")
+    ringamp = ringamp_of(subckt, vg, stage.ports)
+    return [ringamp, *place(side + drivers(subckt, side), subckt, stage.ports, "a")]
+
+
+def sampling_branch():
+    """The second integrator's input switch, C12 and reset, loading the first integrator."""
+    subckt = read_subckt("elerin_int2", ROOT / "spice/elerin_int2.spice")
+    branch = reach(subckt, {"inp"})
+    reset = [element for element in subckt.elements
+             if element.model in MOS and "vgp" in (element.nodes[0], element.nodes[2])]
+    if len(reset) != 1:
+        raise MeasurementError(f"elerin_int2: {len(reset)} reset switches on vgp")
+    return place(branch + reset, subckt, {"inp": "out", "vgp": "vg2", "vcmx": "vcmxq", "vss": "0"}, "b")
+
+
+def sampler(side):
+    """A 0.4 pF bottom-plate sampler on the second integrator's output, switched as the first
+    integrator's input branch, sampling in phase 1."""
+    subckt = read_subckt("elerin_int1", ROOT / "spice/elerin_int1.spice")
+    switch = [element for element in subckt.elements
+              if element.model == "elerin_tgate" and "inp" in element.nodes[:2]]
+    reset = [element for element in subckt.elements
+             if element.model in MOS and "vgp" in (element.nodes[0], element.nodes[2])]
+    if len(switch) != 1 or len(reset) != 1:
+        raise MeasurementError("elerin_int1: no single input switch and reset on the p side")
+    bottom = (set(switch[0].nodes[:2]) - {"inp"}).pop()
+    common = [element for element in subckt.elements
+              if element.model == "elerin_tgate" and set(element.nodes[:2]) == {"vcm", bottom}
+              and element.nodes[2] == "p2"]
+    if len(common) != 1:
+        raise MeasurementError(f"elerin_int1: no single phase-2 switch from vcm to {bottom}")
+    size = f"{side * 1e6:.3f}u"
+    return [
+        Part("xsamplein", "elerin_tgate", ("out", "sb", "p1", "p1b", "vdd", "0"), switch[0].params),
+        Part("xsamplecm", "elerin_tgate", ("vcm", "sb", "p2", "p2b", "vdd", "0"), common[0].params),
+        Part("xsamplec", "cap_cmim", ("st", "sb"), {"w": size, "l": size}),
+        Part("xsamplerst", reset[0].model, ("st", "p1e", "vcmxq", "0"), reset[0].params),
+    ]
+
+
+def loading(parts, capacitance, active):
+    """Capacitance on the virtual ground, across it to the output, and on the output alone,
+    as the ring amplifier sees them in its active phase."""
+    group = {"out"}
+    grew = True
+    while grew:
+        grew = False
+        for part in parts:
+            if part.model == "elerin_tgate" and part.nodes[2] == active:
+                a, b = part.nodes[:2]
+                if (a in group) != (b in group):
+                    group |= {a, b}
+                    grew = True
+    quiet = group & {"vg", "vcm", "vcmx", "vcmxq", "vdd", "0", "in", "fb"}
+    if quiet:
+        raise MeasurementError(f"the output is switched onto {sorted(quiet)} in its active phase")
+
+    vg = feedback = load = 0.0
+    inputs = {}
+    for part in parts:
+        if part.model not in ("cap_cmim", "c"):
+            continue
+        farads = capacitance(part)
+        plates = set(part.nodes)
+        if "vg" in plates:
+            other = (plates - {"vg"}).pop()
+            if other in group:
+                feedback += farads
+            else:
+                vg += farads
+                for net in ("in", "fb"):
+                    if any(switch.model == "elerin_tgate" and set(switch.nodes[:2]) == {net, other}
+                           for switch in parts):
+                        inputs[net] = inputs.get(net, 0.0) + farads
+        elif plates & group:
+            load += farads
+    if not (vg > 0 and feedback > 0 and load > 0 and inputs):
+        raise MeasurementError(
+            f"fixture capacitance incomplete: vg {vg:.3g}, feedback {feedback:.3g}, load {load:.3g} F, "
+            f"inputs {sorted(inputs)}"
+        )
+    return Loading(vg, feedback, load, inputs)
+
+
+# simulation
 
 def deck(title, body, saves, tran, raw):
     lines = [
         title,
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
-        ".option method=gear reltol=1e-4",
         "vdd vdd 0 {vdd}",
         *body,
         ".control",
         "set num_threads=1",
-        "save " + " ".join(saves),
+        *(["save " + " ".join(saves)] if saves else []),
         tran,
-        f"write {raw}",
+        *([f"write {raw}"] if raw else []),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, name, text):
-    """Run one deck and return its raw record. ngspice can exit 0 after an error."""
-    path = folder / f"{name}.sp"
-    raw = folder / f"{name}.raw"
-    log = folder / f"{name}.log"
-    path.write_text(text)
-    raw.unlink(missing_ok=True)
-    with log.open("w") as stream:
-        run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
-                             stderr=subprocess.STDOUT)
-    for line in log.read_text(errors="replace").splitlines():
-        lower = line.lower()
-        if lower.startswith("error") or "aborted" in lower or "too small" in lower:
-            raise SimulationError(f"{name}: {line.strip()}")
-    if run.returncode:
-        raise SimulationError(f"{name}: ngspice exited with {run.returncode}, see {log}")
-    return read(raw)
+class Runner:
+    def __init__(self, folder):
+        self.folder = folder
+        self.cpu = 0.0
+
+    def run(self, name, text):
+        """Run one deck and return its log. ngspice can exit 0 after an error."""
+        path = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        path.write_text(text)
+        (self.folder / f"{name}.raw").unlink(missing_ok=True)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with log.open("w") as stream:
+            run = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=stream,
+                                 stderr=subprocess.STDOUT)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        text = log.read_text(errors="replace")
+        for line in text.splitlines():
+            lower = line.lower()
+            if lower.startswith("error") or "aborted" in lower or "too small" in lower:
+                raise SimulationError(f"{name}: {line.strip()}")
+        if run.returncode:
+            raise SimulationError(f"{name}: ngspice exited with {run.returncode}, see {log}")
+        return text
+
+    def wave(self, name, text, saves, stop):
+        self.run(name, text)
+        wave = read(self.folder / f"{name}.raw")
+        missing = [vector for vector in saves if vector not in wave]
+        if missing:
+            raise SimulationError(f"{name}.raw lacks {missing}")
+        if wave["time"][-1] < stop * (1 - 1e-6):
+            raise SimulationError(f"{name}: record ends at {wave['time'][-1] * 1e9:.3f} ns")
+        return wave
+
+
+def measure_capacitors(runner, sizes):
+    """Capacitance of each cap_cmim size at the corner, from the kit's own model at 1 MHz."""
+    sizes = sorted(sizes)
+    body = []
+    for n, (w, l) in enumerate(sizes):
+        body += [f"vq{n} q{n} 0 dc 0 ac 1", f"xq{n} q{n} 0 cap_cmim w={w * 1e6:.4f}u l={l * 1e6:.4f}u"]
+    lines = ["ac lin 1 1meg 1meg"]
+    for n in range(len(sizes)):
+        lines += [f"let cap{n} = abs(imag(i(vq{n}))) / (2 * pi * 1e6)", f'echo "cap{n} = $&cap{n}"']
+    log = runner.run("caps", deck("cap_cmim values at the corner", body, [], "\n".join(lines), None))
+
+    found = {}
+    for line in log.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name.startswith("cap") and name[3:].isdigit():
+            found[int(name[3:])] = spice_number(value)
+    result = {}
+    for n, size in enumerate(sizes):
+        if n not in found or not 0 < found[n] < 100e-12:
+            raise MeasurementError(f"no plausible capacitance for cap_cmim {size}, see caps.log")
+        result[size] = found[n]
+    return result
+
+
+def sampler_side(values):
+    """Side of a square cap_cmim of SAMPLER farads, from an area and perimeter fit."""
+    sizes = np.array(list(values))
+    farads = np.array(list(values.values()))
+    basis = np.column_stack([sizes[:, 0] * sizes[:, 1], 2 * (sizes[:, 0] + sizes[:, 1])])
+    (area, edge), *_ = np.linalg.lstsq(basis, farads, rcond=None)
+    if np.max(np.abs(basis @ [area, edge] - farads) / farads) > 0.01:
+        raise MeasurementError("cap_cmim values do not follow area and perimeter")
+    return (-4 * edge + np.sqrt(16 * edge**2 + 4 * area * SAMPLER)) / (2 * area)
+
+
+# V-I characteristic and loop delay
+
+def stage_one_output(netlist):
+    ringamp = read_subckt(RINGAMP, netlist)
+    coupled = [element for element in ringamp.elements if element.model == "cap_cmim" and "vg" in element.nodes]
+    if len(coupled) != 1:
+        raise MeasurementError(f"{RINGAMP}: {len(coupled)} capacitors on vg, expected the coupling alone")
+    gate = (set(coupled[0].nodes) - {"vg"}).pop()
+    outputs = {element.nodes[0] for element in ringamp.elements if element.model in MOS and element.nodes[1] == gate}
+    if len(outputs) != 1:
+        raise MeasurementError(f"{RINGAMP}: stage one on {gate} drives {sorted(outputs)}")
+    return outputs.pop()
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t * 1e9:.4f}n {v:.6g}" for t, v in points) + ")"
 
 
 def vi_fixture(ramp):
@@ -124,144 +400,288 @@ def vi_fixture(ramp):
     ]
 
 
-def static_sweeps(folder):
+def static_sweeps(runner, a1):
     start = RESET + 7e-9
     middle = start + SWEEP_TIME
     stop = middle + SWEEP_TIME
     ramp = [(0, 0), (RESET + 1e-9, 0), (RESET + 3e-9, -SWEEP), (start, -SWEEP),
             (middle, SWEEP), (stop, -SWEEP)]
-    text = deck("ring amplifier, V-I sweep with the output held", vi_fixture(ramp),
-                ["v(vg)", "i(vout)", "v(vcmx)"], f"tran 50p {stop * 1e9:g}n", "vi.raw")
-    wave = simulate(folder, "vi", text)
+    saves = ["v(vg)", "i(vout)", f"v(x1.{a1})"]
+    wave = runner.wave("vi", deck("ring amplifier, V-I sweep with the output held", vi_fixture(ramp),
+                                  saves, f"tran 50p {stop * 1e9:g}n", "vi.raw"), saves, stop)
 
-    t, vg, current = wave["time"], wave["v(vg)"], wave["i(vout)"]
+    t, vg, current, stage = wave["time"], wave["v(vg)"], wave["i(vout)"], wave[f"v(x1.{a1})"]
     level = np.interp(RESET - EDGE, t, vg)
-    vcmx = np.interp(RESET - EDGE, t, wave["v(vcmx)"])
-    up = (t >= start) & (t <= middle)
-    down = (t >= middle) & (t <= stop)
+    sweeps = [(t >= start) & (t <= middle), (t >= middle) & (t <= stop)]
     # i(vout) flows into the held node's source, so it is the current the amplifier sources
-    fit = characteristic([(vg[up] - level, current[up]), (vg[down] - level, current[down])],
-                         THRESHOLD)
-    return fit, level, vcmx
+    fit = characteristic([(vg[s] - level, current[s]) for s in sweeps], THRESHOLD)
+    a1_low = np.mean([level_at(vg[s] - level, stage[s], fit.low) for s in sweeps])
+    a1_high = np.mean([level_at(vg[s] - level, stage[s], fit.high) for s in sweeps])
+    return fit, a1_low, a1_high
 
 
-def fast_ramps(folder, rate):
+def fast_ramps(runner, a1, rates):
+    """One up and down ramp through the dead zone at each rate; returns a record per rate."""
     hold = 8e-9
-    travel = 2 * RAMP / rate
-    start = RESET + 8e-9
-    ramp = [(0, 0), (RESET + 1e-9, 0), (RESET + 3e-9, -RAMP), (start, -RAMP),
-            (start + travel, RAMP), (start + travel + hold, RAMP),
-            (start + 2 * travel + hold, -RAMP), (start + 2 * travel + 2 * hold, -RAMP)]
-    stop = ramp[-1][0]
-    text = deck("ring amplifier, fast ramps through the dead zone with the output held",
-                vi_fixture(ramp), ["v(vg)", "i(vout)"], f"tran 2p {stop * 1e9:g}n", "td.raw")
-    wave = simulate(folder, "td", text)
+    time = RESET + 8e-9
+    ramp = [(0, 0), (RESET + 1e-9, 0), (RESET + 3e-9, -RAMP), (time, -RAMP)]
+    spans = []
+    for rate in rates:
+        travel = 2 * RAMP / rate
+        begin = time
+        ramp += [(time + travel, RAMP), (time + travel + hold, RAMP),
+                 (time + 2 * travel + hold, -RAMP), (time + 2 * travel + 2 * hold, -RAMP)]
+        time += 2 * travel + 2 * hold
+        spans.append((begin - 1e-9, time))
+    saves = ["v(vg)", "i(vout)", f"v(x1.{a1})"]
+    wave = runner.wave("td", deck("ring amplifier, fast ramps through the dead zone with the output held",
+                                  vi_fixture(ramp), saves, f"tran 2p {time * 1e9:g}n", "td.raw"), saves, time)
 
     t, vg = wave["time"], wave["v(vg)"]
     level = np.interp(RESET - EDGE, t, vg)
-    late = t >= start - 1e-9
-    return t[late], vg[late] - level, wave["i(vout)"][late]
+    records = []
+    for begin, end in spans:
+        span = (t >= begin) & (t <= end)
+        records.append((t[span], vg[span] - level, wave[f"v(x1.{a1})"][span], wave["i(vout)"][span]))
+    return records
 
 
-def input_levels(vdd, offset):
-    """Input per cycle for the wanted kicks at vg, net of the vcmx offset on the top plate."""
-    levels = []
-    for _, kick in STEPS:
-        if kick is None:
-            kick = -FULL_SCALE * C_I / C_KICK
-        charge = kick * C_KICK - C_VG * offset
-        levels.append(vdd / 2 - charge / C_SAMPLE)
-    return levels
+# integrator fixtures
+
+def schedule(stage, cycles):
+    """High intervals of every phase net for cycles of (reset, active) durations."""
+    high = {name: [] for name in PHASES}
+    time = 0.0
+    for durations in cycles:
+        for phase, duration in zip((stage.reset, stage.active), durations):
+            end = time + duration - NONOVERLAP
+            high[phase].append((time, end))
+            high[phase + "e"].append((time, end - EARLY))
+            time += duration
+    for phase in ("p1", "p2", "p1e", "p2e"):
+        high[phase + "b"] = high[phase]
+    return high, time
 
 
-def integrator_steps(folder, vdd, offset):
-    levels = input_levels(vdd, offset)
-    points = [(0, levels[0])]
-    for cycle, level in enumerate(levels[1:], start=1):
-        change = (cycle - 1) * PERIOD + RESET + 10e-9
-        points += [(change, levels[cycle - 1]), (change + 1e-9, level)]
-    stop = len(levels) * PERIOD + GAP + 1e-9
-
-    sample_end = RESET - GAP
-    body = [
-        "x1 vg out p2b p2 vbp vbn vdd 0 elerin_ringamp",
-        "xb vcmb vcmx vbp vbn vdd 0 elerin_bias",
-        "vcm vcm0 0 {vdd/2}",
-        "rcm vcm0 vcm 50",
-        f"vin vin0 0 {pwl(points)}",
-        "rin vin0 vin 50",
-        f"vp1 p1 0 {clock(PERIOD + GAP, sample_end)}",
-        f"vp1b p1b 0 {clock(sample_end, PERIOD + GAP)}",
-        f"vp1e p1e 0 {clock(PERIOD + GAP, sample_end - EARLY)}",
-        f"vp1eb p1eb 0 {clock(sample_end - EARLY, PERIOD + GAP)}",
-        f"vp2 p2 0 {clock(RESET, PERIOD)}",
-        f"vp2b p2b 0 {clock(PERIOD, RESET)}",
-        "xsa1 vin sb1 p1 p1b vdd 0 elerin_tgate wn=10u wp=20u",
-        "xsm1 vcm sb1 p2 p2b vdd 0 elerin_tgate wn=10u wp=20u",
-        f"xcs1 tp sb1 cap_cmim w={CS_SIDE}u l={CS_SIDE}u",
-        "xsa2 vin sb2 p1 p1b vdd 0 elerin_tgate wn=10u wp=20u",
-        "xsm2 vcm sb2 p2 p2b vdd 0 elerin_tgate wn=10u wp=20u",
-        f"xcs2 tp sb2 cap_cmim w={CS_SIDE}u l={CS_SIDE}u",
-        f"xca tp vcm cap_cmim w={CA_SIDE}u l={CA_SIDE}u",
-        f"xcb tp vcm cap_cmim w={CA_SIDE}u l={CA_SIDE}u",
-        "xstx vcmx tp p1e p1eb vdd 0 elerin_tgate wn=10u wp=20u",
-        "xstg vg tp p2 p2b vdd 0 elerin_tgate wn=10u wp=20u",
-        f"xci vg out cap_cmim w={CI_SIDE}u l={CI_SIDE}u",
-        f"xcl out 0 cap_cmim w={CL_SIDE}u l={CL_SIDE}u",
-        # the output floats in reset, so the operating point needs its level
-        f".ic v(out)={vdd / 2:.4f}",
+def drive(net, intervals, stop, vdd):
+    """An inverter from the bench clock; its source is the complement of the phase."""
+    inverted = not net.endswith("b")
+    level = lambda on: 0.0 if on == inverted else vdd
+    on = bool(intervals) and intervals[0][0] <= 0
+    points = [(0.0, level(on))]
+    for rise, fall in intervals:
+        for instant, state in ((rise, True), (fall, False)):
+            if instant <= 0:
+                continue
+            points += [(instant - EDGE / 2, level(not state)), (instant + EDGE / 2, level(state))]
+    points.append((stop, points[-1][1]))
+    area = lambda w: f"as={w * 0.34:.3f}p ad={w * 0.34:.3f}p ps={2 * (w + 0.34):.2f}u pd={2 * (w + 0.34):.2f}u"
+    return [
+        f"vd{net} d{net} 0 {pwl(points)}",
+        f"xdn{net} {net} d{net} 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 {area(8)}",
+        f"xdp{net} {net} d{net} vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 {area(16)}",
     ]
-    text = deck("ring amplifier in a half integrator, steps of both signs", body,
-                ["v(vg)", "v(out)", "v(p2)"], f"tran 10p {stop * 1e9:g}n", "steps.raw")
-    wave = simulate(folder, "steps", text)
 
-    phases = trajectories(wave["time"], wave["v(out)"], wave["v(vg)"], wave["v(p2)"], vdd=vdd)
-    if len(phases) != len(STEPS):
-        raise MeasurementError(f"found {len(phases)} active phases, expected {len(STEPS)}")
-    return {name: phase for (name, _), phase in zip(STEPS, phases)}
+
+def full_scale(stage, loading):
+    return sum(c * stage.swings[net] for net, c in loading.inputs.items()) / loading.kick
+
+
+def stage_deck(runner, name, stage, parts, loading, cycles, out, vdd):
+    """Run the fixture through cycles of (name, kick, durations), the output starting at out."""
+    charge = sum(loading.inputs.values())
+    levels = []
+    for _, kick, _ in cycles:
+        offset = -kick * loading.kick / charge
+        if abs(offset) > vdd / 2 - 0.05:
+            raise MeasurementError(f"{stage.name}: a {kick * 1e3:.1f} mV kick needs the input {offset:+.3f} V off vcm")
+        levels.append(vdd / 2 + offset)
+    high, stop = schedule(stage, [durations for _, _, durations in cycles])
+
+    # each input level is set in the active phase before the reset phase that samples it
+    points = [(0.0, levels[0])]
+    time = 0.0
+    for n, (_, _, (reset, active)) in enumerate(cycles[:-1]):
+        change = time + reset + active / 2
+        points += [(change, levels[n]), (change + 0.5e-9, levels[n + 1])]
+        time += reset + active
+    points.append((stop, levels[-1]))
+
+    # the two sides' bottom plates pump vcm in opposite directions, so the half fixture
+    # takes it from a stiff source in place of the divider
+    body = [part.line() for part in parts]
+    body += ["xb vcmb vcmx vbp vbn vdd 0 elerin_bias", "xbq vcmq vcmxq vbpq vbnq vdd 0 elerin_bias",
+             "vvcm vcm0 0 {vdd/2}", "rvcm vcm0 vcm 50"]
+    for net in stage.swings:
+        body += [f"v{net} {net}0 0 {pwl(points)}", f"r{net} {net}0 {net} 50"]
+    used = {node for part in parts for node in part.nodes} & set(PHASES)
+    for net in sorted(used):
+        body += drive(net, high[net], stop, vdd)
+    # the output floats in reset, so the operating point needs its level
+    body.append(f".ic v(out)={out:.5f}")
+
+    saves = ["v(vg)", "v(out)", f"v({stage.active})", f"v({stage.sample})", f"v({stage.reset}e)"]
+    text = deck(f"ring amplifier in one side of {stage.subckt}, {name}", body, saves,
+                f"tran 10p {stop * 1e9:.4f}n 0 {MAX_STEP * 1e12:g}p", f"{name}.raw")
+    wave = runner.wave(name, text, saves, stop)
+    return [wave[key] for key in ("time", "v(vg)", "v(out)", f"v({stage.active})", f"v({stage.sample})",
+                                  f"v({stage.reset}e)")]
+
+
+def sweep_locks(record, since, count, kick_time, vdd, name):
+    t, vg, out, active, sample, reset = record
+    late = t >= since
+    found = locks(t[late], vg[late], active[late], sample[late], reset[late], vdd=vdd, kick_time=kick_time)
+    if len(found) != count:
+        raise MeasurementError(f"{name}: {len(found)} sampled phases, expected {count}")
+    return found
+
+
+def stage_runs(runner, stage, parts, loading, kick_time, vdd):
+    """Steps with long active phases, then the kick sweep at the sampling clock.
+
+    The swept kick is the input charge referred to the virtual ground. The departure that
+    the ring amplifier answers also carries the charge that the output shares with the
+    next stage at the start of the phase, so it is recorded beside it.
+    """
+    full = full_scale(stage, loading)
+    steps = [(name, full * kick if name in FULL_SCALE else kick) for name, kick in STEPS]
+    fine = [(f"fine_{'m' if sign < 0 else 'p'}{n}", sign * n * FINE_STEP)
+            for n in range(FINE_COUNT, 0, -1) for sign in (-1, 1)]
+    fine.append(("fine_0", 0.0))
+
+    cycles = [("warm", 0.0, SETTLE)] + [(name, kick, SETTLE) for name, kick in steps]
+    cycles += [(name, kick, CLOCK) for name, kick in fine + steps]
+    record = stage_deck(runner, stage.name, stage, parts, loading, cycles, vdd / 2, vdd)
+    t, vg, out, _, sample = record[:5]
+    split = sum(sum(durations) for _, _, durations in cycles[:1 + len(STEPS)])
+    early = t <= split
+    # the window closes as the next stage samples, since its reset switch kicks the output
+    phases = trajectories(t[early], out[early], vg[early], sample[early], vdd=vdd)
+    if len(phases) != 1 + len(STEPS):
+        raise MeasurementError(f"{stage.name}: {len(phases)} long active phases, expected {1 + len(STEPS)}")
+    found = sweep_locks(record, split - 1e-9, len(fine) + len(steps), kick_time, vdd, stage.name)
+    sweep = [(name, kick, lock) for (name, kick, _), lock in zip(cycles[1 + len(STEPS):], found)]
+
+    with (runner.folder / f"{stage.name}_residue.csv").open("w") as table:
+        table.write("name,input_kick_mv,departure_mv,residue_mv,out_v\n")
+        for name, kick, lock in sweep:
+            level = np.interp(lock.sample, t, out)
+            table.write(f"{name},{kick * 1e3:.4f},{lock.kick * 1e3:.4f},{lock.residue * 1e3:.4f},{level:.5f}\n")
+    return dict(zip([name for name, _ in steps], phases[1:])), sweep, full
 
 
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
-        fit, level, vcmx = static_sweeps(folder)
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        runner = Runner(folder)
+
+        # fixtures and their capacitance at the corner
+        int1 = half(INT1, netlist) + sampling_branch()
+        int2 = half(INT2, netlist)
+        sizes = {part.size() for part in int1 + int2 if part.model == "cap_cmim"}
+        values = measure_capacitors(runner, sizes | {(10e-6, 10e-6), (30e-6, 30e-6)})
+        side = sampler_side(values)
+        int2 += sampler(side)
+
+        def capacitance(part):
+            if part.model == "c":
+                return spice_number(part.params["value"])
+            if part.name == "xsamplec":
+                return SAMPLER
+            return values[part.size()]
+
+        loads = {INT1.name: loading(int1, capacitance, INT1.active),
+                 INT2.name: loading(int2, capacitance, INT2.active)}
+
+        # V-I fit and loop delay
+        a1 = stage_one_output(netlist)
+        fit, a1_low, a1_high = static_sweeps(runner, a1)
         # fast ramps run at the rate a slewing integrator drives its virtual ground
-        rate = BETA * PSI * fit.i_ramp / C_LOAD
-        td_source, td_sink = loop_delay(*fast_ramps(folder, rate), fit)
-        steps = integrator_steps(folder, vdd, vcmx - level)
+        rates = [load.beta * load.psi * fit.i_ramp / load.load for load in loads.values()]
+        records = fast_ramps(runner, a1, rates)
+        delays = {name: loop_delay(t, v, i, fit) for name, (t, v, _, i) in zip(loads, records)}
+        passes = {name: crossings(t, v, stage, i, fit, a1_low, a1_high)
+                  for name, (t, v, stage, i) in zip(loads, records)}
+
+        # trajectories and residues
+        runs = {stage.name: stage_runs(runner, stage, parts, loads[stage.name], max(delays[stage.name]), vdd)
+                for stage, parts in ((INT1, int1), (INT2, int2))}
     except (KeyError, ValueError, OSError, SimulationError) as error:
         print(f"ringamp: {error}", file=sys.stderr)
         return 1
 
-    td = max(td_source, td_sink)
-    figures = {
-        "vdz_mv": fit.width * 1e3,
-        "vdz_low_mv": fit.low * 1e3,
-        "vdz_high_mv": fit.high * 1e3,
-        "k_ms": fit.k * 1e3,
-        "k_source_ms": fit.k_source * 1e3,
-        "k_sink_ms": fit.k_sink * 1e3,
-        "iramp_ua": fit.i_ramp * 1e6,
-        "isource_ua": fit.i_source * 1e6,
-        "isink_ua": fit.i_sink * 1e6,
-        "td_ps": td * 1e12,
-        "td_source_ps": td_source * 1e12,
-        "td_sink_ps": td_sink * 1e12,
-        "ramp_rate_mv_ns": rate * 1e-6,
-        "cload_ff": C_LOAD * 1e15,
-        "psi": PSI,
-        "delay_ratio_linear": td / (math.pi * C_LOAD / fit.k),
-        "delay_ratio_deadzone": td / (2 * fit.width * C_LOAD / (PSI * fit.i_ramp)),
-        "vcmx_offset_mv": (vcmx - level) * 1e3,
-    }
-    for name, phase in steps.items():
-        figures[f"kick_{name}_mv"] = phase.kick * 1e3
-        figures[f"ring_pp_{name}_mv"] = phase.pp * 1e3
-        figures[f"vg_residue_{name}_mv"] = phase.residue * 1e3
-    figures["ring_pp_mv"] = max(phase.pp for phase in steps.values()) * 1e3
-    residues = [steps[name].residue for name in RESIDUE_STEPS]
-    figures["vg_residue_spread_mv"] = (max(residues) - min(residues)) * 1e3
+    try:
+        figures = {
+            "vdz_mv": fit.width * 1e3,
+            "vdz_low_mv": fit.low * 1e3,
+            "vdz_high_mv": fit.high * 1e3,
+            "k_ms": fit.k * 1e3,
+            "k_source_ms": fit.k_source * 1e3,
+            "k_sink_ms": fit.k_sink * 1e3,
+            "iramp_ua": fit.i_ramp * 1e6,
+            "isource_ua": fit.i_source * 1e6,
+            "isink_ua": fit.i_sink * 1e6,
+        }
+        linear, deadzone, pp, spreads = {}, {}, {}, {}
+        worst_pass = None
+        for (name, load), rate in zip(loads.items(), rates):
+            td_source, td_sink = delays[name]
+            td = max(td_source, td_sink)
+            linear[name], deadzone[name] = delay_ratios(td, fit, load.load, load.psi)
+            longest = slowest(passes[name])
+            if abs(longest.total - td) > 1e-12:
+                raise MeasurementError(f"{name}: stage lags add up to {longest.total * 1e12:.1f} ps, "
+                                       f"not the loop delay of {td * 1e12:.1f} ps")
+            worst_pass = slowest([longest] + ([worst_pass] if worst_pass else []))
+            figures |= {
+                f"td_{name}_ps": td * 1e12,
+                f"td_source_{name}_ps": td_source * 1e12,
+                f"td_sink_{name}_ps": td_sink * 1e12,
+                f"ramp_rate_{name}_mv_ns": rate * 1e-6,
+                f"cload_{name}_ff": load.load * 1e15,
+                f"cfb_{name}_ff": load.feedback * 1e15,
+                f"cvg_{name}_ff": load.vg * 1e15,
+                f"psi_{name}": load.psi,
+                f"beta_{name}": load.beta,
+                f"delay_ratio_linear_{name}": linear[name],
+                f"delay_ratio_deadzone_{name}": deadzone[name],
+            }
+
+            steps, sweep, full = runs[name]
+            figures[f"kick_fs_{name}_mv"] = full * 1e3
+            for step, phase in steps.items():
+                figures[f"ring_pp_{name}_{step}_mv"] = phase.pp * 1e3
+            pp[name] = max(phase.pp for phase in steps.values())
+            residues = [lock.residue for _, _, lock in sweep]
+            spreads[name] = spread(residues)
+            low = min(sweep, key=lambda row: row[2].residue)
+            high = max(sweep, key=lambda row: row[2].residue)
+            figures |= {
+                f"ring_pp_{name}_mv": pp[name] * 1e3,
+                f"vg_residue_spread_{name}_mv": spreads[name] * 1e3,
+                f"vg_residue_min_{name}_mv": low[2].residue * 1e3,
+                f"vg_residue_min_kick_{name}_mv": low[1] * 1e3,
+                f"vg_residue_max_{name}_mv": high[2].residue * 1e3,
+                f"vg_residue_max_kick_{name}_mv": high[1] * 1e3,
+            }
+            for row in sweep:
+                if row[0] in (f"fine_m{FINE_COUNT}", f"fine_p{FINE_COUNT}", "fine_0", *FULL_SCALE):
+                    figures[f"vg_residue_{name}_{row[0]}_mv"] = row[2].residue * 1e3
+
+        figures["td_ps"] = worst_pass.total * 1e12
+        figures["td_stage1_ps"] = worst_pass.lag_one * 1e12
+        figures["td_stage2_ps"] = worst_pass.lag_two * 1e12
+        figures["delay_ratio_linear"] = worst(linear)[1]
+        figures["delay_ratio_deadzone"] = worst(deadzone)[1]
+        figures["ring_pp_mv"] = worst(pp)[1] * 1e3
+        figures["vg_residue_spread_mv"] = worst(spreads)[1] * 1e3
+        figures["cpu_s"] = runner.cpu
+    except (KeyError, ValueError) as error:
+        print(f"ringamp: {error}", file=sys.stderr)
+        return 1
 
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")

@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 .param per=10n
-vclk clk0 0 pulse(0 {vdd} 0 50p 50p {per/2-50p} {per})
+vclk clk0 0 pulse({vdd} 0 {per/2} 50p 50p {per/2-50p} {per})
 rclk clk0 clk 50
 
 * test mode is entered after the operating point, which does not converge at ss_cold with
@@ -30,8 +30,8 @@ xdut vdd vss clk inp inn outp outn test_en tinj tpol win_hi win_lo elerin
 
 .include benches/filter_fixture.inc
 
-
 .control
+set num_threads=1
 save v(xdut.strobe) v(tinj) v(win_hi) v(win_lo) v(xdut.vg1p) v(xdut.vg1n)
 tran 0.1n 205n
 write test_mode.raw v(xdut.strobe) v(tinj) v(win_hi) v(win_lo) v(xdut.vg1p) v(xdut.vg1n)

@@ -1,6 +1,6 @@
 test window thresholds from an input staircase
 
-.param vcmin=0.58 step=0.5m first=-26m count=105
+.param vcmin=0.3 step=0.5m first=-26m count=105
 .param pair=20n tend={pair*(count+2)}
 .csparam tend={tend}
 .param enable={vdd}

@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 
 
@@ -69,3 +72,24 @@ def value_at(t, x, times):
             f"instant outside the record ({t[0] * 1e9:.3f} to {t[-1] * 1e9:.3f} ns)"
         )
     return np.interp(times, t, x)
+
+
+def analysis_seconds(log):
+    """ngspice's analysis time (s) from the last rusage report in a run log."""
+    try:
+        text = open(log, errors="replace").read()
+    except OSError as error:
+        raise MeasurementError(f"no run log: {error}") from None
+    found = re.findall(r"Total (?:analysis|CPU) time \(seconds\) = ([0-9.eE+-]+)", text)
+    if not found:
+        raise MeasurementError(
+            f"{log} has no analysis time; the deck needs 'rusage time' or 'rusage all'")
+    return float(found[-1])
+
+
+def cpu_line(folder):
+    """Figure line of the run's analysis time. A missing report leaves only that figure unmeasured."""
+    try:
+        return f"cpu_s = {analysis_seconds(Path(folder) / 'run.log'):.1f}"
+    except MeasurementError as error:
+        return f"cpu_s not measured: {error}"

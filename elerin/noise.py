@@ -11,9 +11,19 @@ SAMPLE_RATE = 100e6
 BAND = 10e6
 LOW_EDGE = 1e3
 
+# the phase-2 sample of every switched capacitor, as a share of its phase-1 sample
+PHASE2_SHARE = 1.0
+
+# auto-zero to lock, the interval over which the auto-zero double-samples stage one
+CDS_INTERVAL = 0.5 / SAMPLE_RATE
+
+COUPLING = "xcc"
+
 INT1_ROLES = {
-    "p": {"sample": "xcsp", "feedback": "xcfbp", "integrate": "xcip"},
-    "n": {"sample": "xcsn", "feedback": "xcfbn", "integrate": "xcin"},
+    "p": {"sample": "xcsp", "feedback": "xcfbp", "test": "xctp", "leak": "xcap", "cross": "xcbp",
+          "integrate": "xcip"},
+    "n": {"sample": "xcsn", "feedback": "xcfbn", "test": "xctn", "leak": "xcan", "cross": "xcbn",
+          "integrate": "xcin"},
 }
 INT2_ROLES = {
     "p": {"sample": "xc12p", "damp": "xcdp", "cross": "xcbp", "integrate": "xcip"},
@@ -203,13 +213,22 @@ def capacitors(subckt, model, temp):
 
 @dataclass(frozen=True)
 class Side:
-    """Capacitors of one side of an integrator, as its virtual ground sees them (F)."""
+    """Capacitors of one side of an integrator, as its virtual ground sees them (F).
+
+    branch holds the switched capacitors of the signal path and cmfb those of the
+    common-mode leak. parasitic is sampled once a cycle, at the virtual-ground reset.
+    """
     sample: float
     integrate: float
-    switched: float
+    branch: float
+    cmfb: float
     parasitic: float
     feedback: float = 0.0
     damp: float = 0.0
+
+    @property
+    def switched(self):
+        return self.branch + self.cmfb
 
     @property
     def total(self):
@@ -221,28 +240,43 @@ def _on(caps, net):
 
 
 def side(subckt, caps, roles, extra_parasitic=0.0):
-    """Side of an integrator whose switched capacitors share the top plate of roles['sample']."""
+    """Side of an integrator whose branch capacitors have their top plates on its virtual ground.
+
+    Roles with "damp" describe the second integrator. The part of its Cd that the
+    cross-coupled Cb cancels for the difference is counted with the common-mode leak, and
+    the rest with the damping. Other roles describe the first integrator.
+    """
     for role, name in roles.items():
         if name not in caps:
             raise MeasurementError(f"{subckt.source}: {subckt.name} lacks its {role} capacitor {name}")
-    top = caps[roles["sample"]].plus
     vg = caps[roles["integrate"]].plus
     if not any(element.model == "elerin_ringamp" and element.nodes[0] == vg for element in subckt.elements):
         raise MeasurementError(f"{subckt.name}: {roles['integrate']} does not sit on a ring amplifier input")
-    if top in subckt.ports or top == vg:
-        raise MeasurementError(f"{subckt.name}: top plate {top} is not an inner net")
-    for role in ("feedback", "damp", "cross"):
-        if role in roles and caps[roles[role]].plus != top:
-            raise MeasurementError(f"{subckt.name}: {roles[role]} is not on the top plate {top}")
+    for role, name in roles.items():
+        if role != "integrate" and caps[name].plus != vg:
+            raise MeasurementError(f"{subckt.name}: the top plate of {name} is not the virtual ground {vg}")
 
-    switched = sum(cap.farads for cap in _on(caps, top))
-    parasitic = sum(cap.farads for cap in _on(caps, vg) if cap.name != roles["integrate"])
-    damp = 0.0
+    named = set(roles.values())
+    parasitic = extra_parasitic
+    for cap in _on(caps, vg):
+        if cap.name in named:
+            continue
+        if cap.name.startswith("x"):
+            raise MeasurementError(f"{subckt.name}: {cap.name} on {vg} has no role in the noise estimate")
+        parasitic += cap.farads
+
+    def farads(role):
+        return caps[roles[role]].farads
+
     if "damp" in roles:
-        damp = caps[roles["damp"]].farads - caps[roles["cross"]].farads
-    feedback = caps[roles["feedback"]].farads if "feedback" in roles else 0.0
-    return Side(caps[roles["sample"]].farads, caps[roles["integrate"]].farads, switched,
-                parasitic + extra_parasitic, feedback, damp)
+        damp = farads("damp") - farads("cross")
+        if not damp > 0:
+            raise MeasurementError(f"{subckt.name}: {roles['damp']} is not larger than {roles['cross']}")
+        return Side(farads("sample"), farads("integrate"), farads("sample") + damp, 2 * farads("cross"),
+                    parasitic, damp=damp)
+    return Side(farads("sample"), farads("integrate"),
+                farads("sample") + farads("feedback") + farads("test"),
+                farads("leak") + farads("cross"), parasitic, feedback=farads("feedback"))
 
 
 @dataclass(frozen=True)
@@ -308,10 +342,12 @@ def band_grid():
     return np.unique(np.concatenate([np.linspace(0, BAND, 2001), np.geomspace(LOW_EDGE, BAND, 2001)]))
 
 
-def fold(f, frequency, density):
+def fold(f, frequency, density, interval=None):
     """Density at f of the samples of a continuous noise given one-sided on (frequency, density).
 
-    Below LOW_EDGE and beyond the last frequency the density is taken as zero.
+    With interval, each sample is the difference of two samples of the noise that far apart,
+    as the auto-zero leaves it. Below LOW_EDGE and beyond the last frequency the density is
+    taken as zero.
     """
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
@@ -327,6 +363,8 @@ def fold(f, frequency, density):
         inside = (x >= max(LOW_EDGE, frequency[0])) & (x <= frequency[-1])
         out = np.zeros_like(x)
         out[inside] = np.exp(np.interp(np.log(x[inside]), log_f, log_s))
+        if interval is not None:
+            out *= 4 * np.sin(np.pi * x * interval) ** 2
         return out
 
     f = np.asarray(f, dtype=float)
@@ -353,38 +391,66 @@ def inband(f, density, referral, co=None):
 
 @dataclass(frozen=True)
 class RingampNoise:
-    """Lock error of one ring amplifier, referred to its input.
+    """Lock error of one ring amplifier, referred to its virtual ground.
 
-    density is the continuous input-referred density as stage two sees it, band-limited by
-    stage one, and reset is the variance stored at each auto-zero (V^2). gain and bandwidth (Hz)
-    are those of stage one.
+    density is the continuous density of stage one as stage two sees it, band-limited by
+    stage one. coupling is the variance (V^2) that the auto-zero switch leaves on Cc and the
+    stage-one input, and offset the one stored on the offset capacitors. gain and bandwidth
+    (Hz) are those of stage one.
     """
     frequency: np.ndarray
     density: np.ndarray
-    reset: float
+    coupling: float
+    offset: float
     gain: float
     bandwidth: float
 
+    def sampled(self, f):
+        """One-sided density at f of the lock error, with stage one double-sampled."""
+        return fold(f, self.frequency, self.density, CDS_INTERVAL) + white(self.offset)
 
-def stage_one_output(ringamp, vg="vg"):
-    """Drain net of the transistors that vg drives, which must be exactly one net."""
+
+def stage_one_output(ringamp, gate):
+    """Drain net of the transistors that gate drives, which must be exactly one net."""
     drains = {element.nodes[0] for element in ringamp.elements
-              if len(element.nodes) == 4 and element.nodes[1] == vg
-              and vg not in (element.nodes[0], element.nodes[2])}
+              if len(element.nodes) == 4 and element.nodes[1] == gate
+              and gate not in (element.nodes[0], element.nodes[2])}
     drains -= set(ringamp.ports)
     if len(drains) != 1:
         raise MeasurementError(
-            f"{ringamp.source}: stage one is not a DC-coupled inverter on {vg} (drains {sorted(drains)})")
+            f"{ringamp.source}: {gate} does not drive one stage-one inverter (drains {sorted(drains)})")
     return drains.pop()
 
 
-def ringamp_noise(frequency, inoise, onoise, a1_capacitance, offset_capacitance, temp):
-    """RingampNoise from a .noise run of stage one, its input source at vg and output at its drain.
+def coupling(ringamp, caps, vg="vg"):
+    """Coupling capacitor Cc (F) from vg to the stage-one input, and that input net."""
+    if COUPLING not in caps:
+        raise MeasurementError(f"{ringamp.source}: {ringamp.name} has no coupling capacitor {COUPLING}")
+    cap = caps[COUPLING]
+    if vg not in (cap.plus, cap.minus):
+        raise MeasurementError(f"{ringamp.name}: {COUPLING} does not sit on {vg}")
+    gate = cap.minus if cap.plus == vg else cap.plus
+    if gate in ringamp.ports:
+        raise MeasurementError(f"{ringamp.name}: {COUPLING} couples {vg} to the port {gate}")
+    return cap.farads, gate
+
+
+def series(a, b):
+    return a * b / (a + b)
+
+
+def coupling_variance(cc, cg1, temp):
+    """Lock-point variance at the virtual ground from the auto-zero switch, kT (Cc+Cg1) / Cc^2."""
+    return BOLTZMANN * kelvin(temp) * (cc + cg1) / cc**2
+
+
+def ringamp_noise(frequency, inoise, onoise, cc, cg1, offset_capacitance, temp):
+    """RingampNoise from a .noise run of stage one, its input source at its gate and output at its drain.
 
     The ring amplifier stops where stage two sees the stage-one output enter the dead zone, so
-    the lock samples the output noise of stage one over its own bandwidth, referred to vg by
-    its low-frequency gain. The auto-zero stores kT/C of the drain node and of the offset
-    capacitor, also referred by that gain.
+    the lock samples the output noise of stage one over its own bandwidth, referred to the gate
+    by its low-frequency gain and to the virtual ground through Cc, which divides the gate
+    voltage by Cc/(Cc+Cg1). The offset capacitors store kT/C, referred the same way.
     """
     frequency = np.asarray(frequency, dtype=float)
     inoise = np.asarray(inoise, dtype=float)
@@ -393,35 +459,54 @@ def ringamp_noise(frequency, inoise, onoise, a1_capacitance, offset_capacitance,
         raise MeasurementError("noise spectra are short or differ in length")
     if not (np.all(inoise > 0) and np.all(onoise > 0)):
         raise MeasurementError("noise spectra hold zero or negative densities")
+    if not (cc > 0 and cg1 >= 0 and offset_capacitance > 0):
+        raise MeasurementError(f"capacitances must be positive: Cc {cc}, Cg1 {cg1}, offset {offset_capacitance}")
     gain = onoise[0] / inoise[0]
     if not 2 < gain < 1e4:
         raise MeasurementError(f"stage-one gain of {gain:.3g} at {frequency[0]:.3g} Hz is not plausible")
 
+    to_vg = ((cc + cg1) / cc) ** 2
     response = (onoise / inoise / gain) ** 2
     bandwidth = float(np.trapezoid(response, frequency))
-    reset = (ktc_voltage(a1_capacitance, temp) ** 2 + ktc_voltage(offset_capacitance, temp) ** 2) / gain**2
-    return RingampNoise(frequency, (onoise / gain) ** 2, reset, gain, bandwidth)
+    offset = ktc_voltage(offset_capacitance, temp) ** 2 / gain**2 * to_vg
+    return RingampNoise(frequency, (onoise / gain) ** 2 * to_vg, coupling_variance(cc, cg1, temp),
+                        offset, gain, bandwidth)
 
 
-def estimate(first, second, ringamp, temp, shaped=True):
+TERMS = ("ktc_int1", "ktc_cmfb_int1", "ktc_int2", "ktc_cmfb_int2",
+         "ringamp_int1", "ringamp_int2", "ktc_cc_int1", "ktc_cc_int2")
+
+
+def estimate(first, second, ringamp, temp, shaped=True, phase2_share=PHASE2_SHARE):
     """Input-referred variances (V^2) in the band, each summed over both sides.
 
-    first and second map "p" and "n" to the Side of each integrator.
+    first and second map "p" and "n" to the Side of each integrator. Every switched capacitor
+    takes kT C at the end of phase 1 and phase2_share times that at the end of phase 2, and
+    the virtual-ground wiring kT C at its reset only.
     """
     f = band_grid()
     co = Coefficients.from_sides(first["p"], second["p"]) if shaped else None
-    sampled = fold(f, ringamp.frequency, ringamp.density) + white(ringamp.reset)
-    parts = {"ktc_int1": 0.0, "ktc_int2": 0.0, "ringamp_int1": 0.0, "ringamp_int2": 0.0}
+    twice = 1 + phase2_share
+    lock = ringamp.sampled(f)
+    coupled = white(ringamp.coupling)
+    parts = dict.fromkeys(TERMS, 0.0)
     for name in ("p", "n"):
         one, two = first[name], second[name]
         k_in = one.sample / one.integrate
+        to_input1 = vg1_referral(f, one)
+        to_input2 = vg2_referral(f, two, k_in)
 
-        # the top plate is sampled at the end of both phases, the virtual-ground wiring at auto-zero
-        charge1 = white(2 * ktc_charge(one.switched, temp) + ktc_charge(one.parasitic, temp))
-        charge2 = white(2 * ktc_charge(two.switched, temp) + ktc_charge(two.parasitic, temp))
-        parts["ktc_int1"] += inband(f, charge1, vg1_referral(f, one), co)
-        parts["ktc_int2"] += inband(f, charge2, vg2_referral(f, two, k_in), co)
+        parts["ktc_int1"] += inband(f, white(twice * ktc_charge(one.branch, temp)
+                                             + ktc_charge(one.parasitic, temp)), to_input1, co)
+        parts["ktc_cmfb_int1"] += inband(f, white(twice * ktc_charge(one.cmfb, temp)), to_input1, co)
+        parts["ktc_int2"] += inband(f, white(twice * ktc_charge(two.branch, temp)
+                                             + ktc_charge(two.parasitic, temp)), to_input2, co)
+        parts["ktc_cmfb_int2"] += inband(f, white(twice * ktc_charge(two.cmfb, temp)), to_input2, co)
 
-        parts["ringamp_int1"] += inband(f, sampled, ringamp_charge(f, one) * vg1_referral(f, one), co)
-        parts["ringamp_int2"] += inband(f, sampled, ringamp_charge(f, two) * vg2_referral(f, two, k_in), co)
+        lock1 = ringamp_charge(f, one) * to_input1
+        lock2 = ringamp_charge(f, two) * to_input2
+        parts["ringamp_int1"] += inband(f, lock, lock1, co)
+        parts["ringamp_int2"] += inband(f, lock, lock2, co)
+        parts["ktc_cc_int1"] += inband(f, coupled, lock1, co)
+        parts["ktc_cc_int2"] += inband(f, coupled, lock2, co)
     return parts

@@ -44,8 +44,8 @@ def tone(samples, k):
     return 2 * np.dot(x, np.exp(-2j * np.pi * k * n / len(x))) / len(x)
 
 
-def gain_db(out_samples, in_samples, k):
-    """Gain in dB from in_samples to out_samples at bin k of coherent records."""
+def response(out_samples, in_samples, k):
+    """Complex ratio of output to input at bin k of coherent records of one length."""
     out_samples, in_samples = _record(out_samples), _record(in_samples)
     if len(out_samples) != len(in_samples):
         raise MeasurementError(
@@ -54,7 +54,32 @@ def gain_db(out_samples, in_samples, k):
     k = _bin(k, len(in_samples))
     for name, x in (("output", out_samples), ("input", in_samples)):
         _check_coherent(_powers(x), k, name)
-    return 20 * np.log10(abs(tone(out_samples, k)) / abs(tone(in_samples, k)))
+    return complex(tone(out_samples, k) / tone(in_samples, k))
+
+
+def delay_samples(ratio, k, n):
+    """Delay in samples that the phase of ratio gives at bin k of n, wrapped to +-n/(2k)."""
+    return float(-np.angle(ratio) * n / (2 * np.pi * k))
+
+
+def gain_db(out_samples, in_samples, k, delay):
+    """Gain in dB from in_samples to out_samples at bin k of coherent records.
+
+    The phase at bin k must read as a delay between delay[0] and delay[1] samples. An
+    inverted response, as from swapped outputs, is half a tone period away from that, so it
+    raises rather than passing on its magnitude.
+    """
+    least, greatest = delay
+    if not least < greatest:
+        raise MeasurementError(f"delay window {delay} is empty")
+    ratio = response(out_samples, in_samples, k)
+    lag = delay_samples(ratio, k, len(in_samples))
+    if not least <= lag <= greatest:
+        raise MeasurementError(
+            f"response at bin {k} reads as a delay of {lag:.3g} samples, outside "
+            f"{least:g} to {greatest:g}: inverted or swapped outputs?"
+        )
+    return 20 * np.log10(abs(ratio))
 
 
 def thd_dbc(samples, k, harmonics=9):

@@ -5,16 +5,16 @@ xrcmt vdd vcm vss rppd w=1u l=23u b=1
 xrcmb vcm vss vss rppd w=1u l=23u b=1
 xccm vcm vss cap_cmim w=36.5u l=36.5u
 
-* stage-one replica, the ring amplifier's input inverter with input tied to output
-xr1n vcmx vcmx vss vss sg13_lv_nmos w=2u l=0.18u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xr1p vcmx vcmx vdd vdd sg13_lv_pmos w=4u l=0.18u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* virtual-ground level, a quarter of the supply, where an nmos reset switch still conducts at ss_cold
+xrcxt vdd vcmx vss rppd w=1u l=34.5u b=2
+xrcxb vcmx vss vss rppd w=1u l=11.5u b=1
 xccmx vcmx vss cap_cmim w=36.5u l=36.5u
 
 * stage-two replica, two copies for a stiffer centre node
-xr2n1 vt2 vt2 vss vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xr2p1 vt2 vt2 vdd vdd sg13_lv_pmos w=1.2u l=0.3u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xr2n2 vt2 vt2 vss vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xr2p2 vt2 vt2 vdd vdd sg13_lv_pmos w=1.2u l=0.3u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xr2n1 vt2 vt2 vss vss sg13_lv_nmos w=1.2u l=0.3u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xr2p1 vt2 vt2 vdd vdd sg13_lv_pmos w=2.4u l=0.3u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xr2n2 vt2 vt2 vss vss sg13_lv_nmos w=1.2u l=0.3u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xr2p2 vt2 vt2 vdd vdd sg13_lv_pmos w=2.4u l=0.3u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 xcvt2 vt2 vss cap_cmim w=10u l=10u
 
 * dead-zone levels, about 5 uA through 8 kohm each side of the replica node

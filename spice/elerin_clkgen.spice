@@ -1,4 +1,4 @@
-.subckt elerin_clkgen clk p1 p1b p1e p1eb p2 p2b p2e p2eb p1f p1fb p2f p2fb strobe vdd vss
+.subckt elerin_clkgen clk p1 p1b p1e p1eb p2 p2b p2e p2eb strobe vdd vss
 
 * fingers of 5 um at most, since one wide finger of the kit's lv devices
 * conducts far less per micron near threshold than narrow ones
@@ -81,30 +81,6 @@ xd1e s1e p1e p1eb q1e vdd vss drive
 xd2 s2 p2 p2b q2 vdd vss drive wgn=1.0u wgp=2.1u
 xd2e s2e p2e p2eb q2e vdd vss drive
 
-* fine phase delay, long-channel inverters
-xf1a x1 f1a vdd vss inv
-xf1b f1a f1b vdd vss inv l=0.75u
-xf1c f1b f1c vdd vss inv l=0.75u
-xf1d f1c f1d vdd vss inv l=0.75u
-xf1e f1d f1e vdd vss inv l=0.75u
-xf1f f1e f1f vdd vss inv l=0.75u
-xf1g f1f f1g vdd vss inv l=0.75u
-xf1h f1g d1 vdd vss inv l=0.75u
-xf2a x2 f2a vdd vss inv
-xf2b f2a f2b vdd vss inv l=0.75u
-xf2c f2b f2c vdd vss inv l=0.75u
-xf2d f2c f2d vdd vss inv l=0.75u
-xf2e f2d f2e vdd vss inv l=0.75u
-xf2f f2e f2f vdd vss inv l=0.75u
-xf2g f2f f2g vdd vss inv l=0.75u
-xf2h f2g d2 vdd vss inv l=0.75u
-
-* fine phases
-xs1f x1 d1 s1f vdd vss nand2
-xs2f x2 d2 s2f vdd vss nand2
-xd1f s1f p1f p1fb q1f vdd vss drive w1n=0.5u w1p=1u w2n=1u w2p=2u w3n=3u w3p=6u wgn=0.4u wgp=0.8u
-xd2f s2f p2f p2fb q2f vdd vss drive w1n=0.5u w1p=1u w2n=1u w2p=2u w3n=3u w3p=6u wgn=0.4u wgp=0.8u
-
 * strobe follows p2eb
 xst1 p2eb st vdd vss inv wn=1u wp=2u
 xst2 st strobe vdd vss inv wn=3u wp=6u
@@ -120,8 +96,6 @@ cw_s2 s2 vss 3f
 cw_s2e s2e vss 3f
 cw_x1 x1 vss 3f
 cw_x2 x2 vss 3f
-cw_d1 d1 vss 2f
-cw_d2 d2 vss 2f
 cw_st st vss 2f
 
 .ends

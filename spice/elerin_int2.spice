@@ -1,44 +1,43 @@
 .subckt elerin_int2 inp inn outp outn p1 p1b p1e p1eb p2 p2b p2e p2eb vcm vcmx vbp vbn vdd vss
 
-* sampling and damping branches, p side; C12, Cd and Cb share the top plate tp
-xsinp inp c12bp p2 p2b vdd vss elerin_tgate wn=10u wp=20u
-xscmp vcm c12bp p1 p1b vdd vss elerin_tgate wn=10u wp=20u
-xc12p tp c12bp cap_cmim w=16.28u l=16.28u   ; 400 fF, k2 = C12/(Ci2+Cd) = 0.605
-xsdop outp dbp p1 p1b vdd vss elerin_tgate wn=6u wp=12u
-xsdmp vcm dbp p2 p2b vdd vss elerin_tgate wn=4u wp=8u
-xcdp tp dbp cap_cmim w=21.75u l=21.75u   ; 713 fF, damping Cd plus the own half of the common-mode leak
-xsbop outn ebp p1 p1b vdd vss elerin_tgate wn=4u wp=8u
-xsbmp vcm ebp p2 p2b vdd vss elerin_tgate wn=2u wp=4u
-xcbp tp ebp cap_cmim w=14.78u l=14.78u   ; 330 fF, cross-coupled, leaves rho = 0.42 for the difference
-xstxp vcmx tp p2e p2eb vdd vss elerin_tgate wn=10u wp=20u
-xstgp vgp tp p1 p1b vdd vss elerin_tgate wn=10u wp=20u
+* branches, p side; the top plates are the virtual ground itself
+* every capacitor is 1.8 times the first cut's for the noise line
+xsinp inp c12bp p2 p2b vdd vss elerin_tgate wn=40u wp=80u
+xscmp vcm c12bp p1 p1b vdd vss elerin_tgate wn=40u wp=80u
+xc12p vgp c12bp cap_cmim w=21.86u l=21.86u   ; 720 fF, k2 = C12/(Ci2+Cd-Cb) = 0.605
+xsdop outp dbp p1 p1b vdd vss elerin_tgate wn=20u wp=40u
+xsdmp vcm dbp p2 p2b vdd vss elerin_tgate wn=20u wp=40u
+xcdp vgp dbp cap_cmim w=29.2u l=29.2u   ; 1.28 pF, damping plus the larger part of the common-mode leak
+xsbop outn ebp p1 p1b vdd vss elerin_tgate wn=12u wp=24u
+xsbmp vcm ebp p2 p2b vdd vss elerin_tgate wn=12u wp=24u
+xcbp vgp ebp cap_cmim w=19.85u l=19.85u   ; 594 fF, cross-coupled, leaves rho = 0.42 for the difference
 
-* n side
-xsinn inn c12bn p2 p2b vdd vss elerin_tgate wn=10u wp=20u
-xscmn vcm c12bn p1 p1b vdd vss elerin_tgate wn=10u wp=20u
-xc12n tn c12bn cap_cmim w=16.28u l=16.28u
-xsdon outn dbn p1 p1b vdd vss elerin_tgate wn=6u wp=12u
-xsdmn vcm dbn p2 p2b vdd vss elerin_tgate wn=4u wp=8u
-xcdn tn dbn cap_cmim w=21.75u l=21.75u
-xsbon outp ebn p1 p1b vdd vss elerin_tgate wn=4u wp=8u
-xsbmn vcm ebn p2 p2b vdd vss elerin_tgate wn=2u wp=4u
-xcbn tn ebn cap_cmim w=14.78u l=14.78u
-xstxn vcmx tn p2e p2eb vdd vss elerin_tgate wn=10u wp=20u
-xstgn vgn tn p1 p1b vdd vss elerin_tgate wn=10u wp=20u
+* branches, n side
+xsinn inn c12bn p2 p2b vdd vss elerin_tgate wn=40u wp=80u
+xscmn vcm c12bn p1 p1b vdd vss elerin_tgate wn=40u wp=80u
+xc12n vgn c12bn cap_cmim w=21.86u l=21.86u
+xsdon outn dbn p1 p1b vdd vss elerin_tgate wn=20u wp=40u
+xsdmn vcm dbn p2 p2b vdd vss elerin_tgate wn=20u wp=40u
+xcdn vgn dbn cap_cmim w=29.2u l=29.2u
+xsbon outp ebn p1 p1b vdd vss elerin_tgate wn=12u wp=24u
+xsbmn vcm ebn p2 p2b vdd vss elerin_tgate wn=12u wp=24u
+xcbn vgn ebn cap_cmim w=19.85u l=19.85u
+
+* virtual-ground reset to vcmx, open at the early phase for bottom-plate sampling
+xrstp vgp p2e vcmx vss sg13_lv_nmos w=16u l=0.13u ng=4 as=2.96p ad=2.96p ps=20.7u pd=20.7u
+xrstn vgn p2e vcmx vss sg13_lv_nmos w=16u l=0.13u ng=4 as=2.96p ad=2.96p ps=20.7u pd=20.7u
 
 * integrating capacitors and ring amplifiers, active in phase 1
-xcip vgp outp cap_cmim w=13.56u l=13.56u   ; 278 fF, rho = Ci2/(Ci2+Cd) = 0.42
-xcin vgn outn cap_cmim w=13.56u l=13.56u
+xcip vgp outp cap_cmim w=18.2u l=18.2u   ; 500 fF, rho = Ci2/(Ci2+Cd-Cb) = 0.42
+xcin vgn outn cap_cmim w=18.2u l=18.2u
 xrap vgp outp p1b p1 vbp vbn vdd vss elerin_ringamp
 xran vgn outn p1b p1 vbp vbn vdd vss elerin_ringamp
 
 * wire load estimate
-cw1 tp vss 20f
-cw2 tn vss 20f
-cw3 vgp vss 10f
-cw4 vgn vss 10f
-cw5 outp vss 20f
-cw6 outn vss 20f
-cw7 c12bp vss 10f
-cw8 c12bn vss 10f
+cw1 vgp vss 30f
+cw2 vgn vss 30f
+cw3 outp vss 20f
+cw4 outn vss 20f
+cw5 c12bp vss 10f
+cw6 c12bn vss 10f
 .ends elerin_int2

@@ -1,10 +1,14 @@
 .subckt elerin_ringamp vg out rst rstb vbp vbn vdd vss
 
-* stage one, auto-zeroed to its trip point during reset
-xm1n a1 vg vss vss sg13_lv_nmos w=2u l=0.18u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm1p a1 vg vdd vdd sg13_lv_pmos w=4u l=0.18u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xaz1n vg rst a1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xaz1p vg rstb a1 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* coupling from the virtual ground
+xcc vg a0 cap_cmim w=31.6u l=31.6u   ; 1.5 pF, its auto-zero kT/C must stay under the noise line
+
+* stage one, full supply, auto-zeroed in reset
+* 6/12 um sets the loop delay at ss_cold, where the trip-point overdrive is under 0.1 V
+xm1n a1 a0 vss vss sg13_lv_nmos w=6u l=0.18u ng=2 as=1.26p ad=1.26p ps=7.36u pd=7.36u
+xm1p a1 a0 vdd vdd sg13_lv_pmos w=12u l=0.18u ng=3 as=2.4p ad=2.4p ps=13.4u pd=13.4u
+xaz1n a0 rst a1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xaz1p a0 rstb a1 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * offset capacitors, dead zone stored as vbn - vbp
 xcosp a1 in2p cap_cmim w=2.8u l=2.8u
@@ -14,15 +18,15 @@ xsetpp in2p rstb vbp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 xsetnn in2n rst vbn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsetnp in2n rstb vbn vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* stage two, one inverter per output device
-xm2pn gp in2p vss vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xm2pp gp in2p vdd vdd sg13_lv_pmos w=1.2u l=0.3u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xm2nn gn in2n vss vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xm2np gn in2n vdd vdd sg13_lv_pmos w=1.2u l=0.3u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* stage two, one inverter per output device; 0.3 um keeps the gain to the gates above 80
+xm2pn gp in2p vss vss sg13_lv_nmos w=1.2u l=0.3u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xm2pp gp in2p vdd vdd sg13_lv_pmos w=2.4u l=0.3u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xm2nn gn in2n vss vss sg13_lv_nmos w=1.2u l=0.3u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xm2np gn in2n vdd vdd sg13_lv_pmos w=2.4u l=0.3u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 
 * output pair, near cut-off inside the dead zone
-xmop out gp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmon out gn vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xmop out gp vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmon out gn vss vss sg13_lv_nmos w=2.4u l=0.13u as=0.82p ad=0.82p ps=5.48u pd=5.48u
 
 * output gates clamped off in reset, so the held output floats on its capacitor
 xclp gp rstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -34,4 +38,5 @@ cw2 gp vss 2f
 cw3 gn vss 2f
 cw4 out vss 5f
 cw5 vg vss 5f
+cw6 a0 vss 3f
 .ends elerin_ringamp

@@ -5,17 +5,37 @@ import tempfile
 from pathlib import Path
 
 import numpy as np
+import pytest
 
 # tests run against this work tree, also when pytest is started without -m
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-# the raw-file cases are written by ngspice from tests/cases/rawfile.sp at the start of
-# every run, since waveforms are not kept in the repository
-CASES = Path(tempfile.mkdtemp(prefix="elerin-cases-"))
-shutil.copy(Path(__file__).parent / "cases" / "rawfile.sp", CASES)
-subprocess.run(["ngspice", "-b", "rawfile.sp"], cwd=CASES, check=True, capture_output=True, timeout=60)
 VDD = 1.2
 EDGE = 50e-12
+
+
+@pytest.fixture(scope="session")
+def cases():
+    """Folder of the raw files that ngspice writes from tests/cases/rawfile.sp.
+
+    Waveforms are not kept in the repository, so the deck runs once a session, and only
+    when a test asks for its files. A missing ngspice or a failed run errors every such test.
+    """
+    folder = Path(tempfile.mkdtemp(prefix="elerin-cases-"))
+    try:
+        shutil.copy(Path(__file__).parent / "cases" / "rawfile.sp", folder)
+        subprocess.run(["ngspice", "-b", "rawfile.sp"], cwd=folder, check=True, capture_output=True,
+                       timeout=60)
+        yield folder
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+
+
+@pytest.fixture
+def tmp_path():
+    # in place of pytest's own, which keeps the folders of the last three sessions
+    with tempfile.TemporaryDirectory(prefix="elerin-test-") as folder:
+        yield Path(folder)
 
 
 def write_raw(path, vectors, *, ascii=False):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from conftest import CASES, truncate, write_raw
+from conftest import truncate, write_raw
 from elerin import MeasurementError
 from elerin.rawfile import RawFileError, read
 
@@ -10,9 +10,9 @@ def source_a(t):
     return np.interp(t, [0, 1e-9, 2e-9, 5e-9, 6e-9, 10e-9], [0, 0, 1, 1, -0.5, -0.5])
 
 
-def copy(tmp_path, name):
+def copy(cases, tmp_path, name):
     target = tmp_path / name
-    target.write_bytes((CASES / name).read_bytes())
+    target.write_bytes((cases / name).read_bytes())
     return target
 
 
@@ -22,8 +22,8 @@ def test_error_classes():
 
 
 @pytest.mark.parametrize("name", ["rawfile_binary.raw", "rawfile_ascii.raw"])
-def test_ngspice_file(name):
-    record = read(CASES / name)
+def test_ngspice_file(cases, name):
+    record = read(cases / name)
     assert list(record) == ["time", "v(a)", "v(b)", "v(c)", "i(va)"]
 
     t = record["time"]
@@ -40,29 +40,29 @@ def test_ngspice_file(name):
     assert record["v(b)"][np.searchsorted(t, 5e-9)] == pytest.approx(expected, abs=1e-3)
 
 
-def test_ascii_equals_binary():
-    binary, ascii = read(CASES / "rawfile_binary.raw"), read(CASES / "rawfile_ascii.raw")
+def test_ascii_equals_binary(cases):
+    binary, ascii = read(cases / "rawfile_binary.raw"), read(cases / "rawfile_ascii.raw")
     for name in binary:
         np.testing.assert_allclose(ascii[name], binary[name], rtol=1e-14, atol=1e-300)
 
 
-def test_several_plots_give_the_last():
-    record = read(CASES / "rawfile_multi.raw")
+def test_several_plots_give_the_last(cases):
+    record = read(cases / "rawfile_multi.raw")
     assert list(record) == ["time", "v(b)", "v(c)"]
     assert record["time"][-1] == pytest.approx(8e-9)
     np.testing.assert_allclose(record["v(c)"], 2 * source_a(record["time"]), atol=1e-12)
 
 
-def test_complex_file_raises():
+def test_complex_file_raises(cases):
     with pytest.raises(RawFileError, match="complex"):
-        read(CASES / "rawfile_ac.raw")
+        read(cases / "rawfile_ac.raw")
 
 
 @pytest.mark.parametrize("ascii", [False, True])
-def test_writer_matches_ngspice(tmp_path, ascii):
+def test_writer_matches_ngspice(cases, tmp_path, ascii):
     name = "rawfile_ascii.raw" if ascii else "rawfile_binary.raw"
-    original = (CASES / name).read_bytes()
-    written = write_raw(tmp_path / name, read(CASES / name), ascii=ascii).read_bytes()
+    original = (cases / name).read_bytes()
+    written = write_raw(tmp_path / name, read(cases / name), ascii=ascii).read_bytes()
     marker = b"Values:\n" if ascii else b"Binary:\n"
     assert written.split(marker)[1] == original.split(marker)[1]
 
@@ -101,8 +101,8 @@ def test_garbled_header(tmp_path, text):
 
 @pytest.mark.parametrize("name", ["rawfile_binary.raw", "rawfile_ascii.raw"])
 @pytest.mark.parametrize("keep", [0.97, 0.6])
-def test_truncated_file(tmp_path, name, keep):
-    path = truncate(copy(tmp_path, name), keep)
+def test_truncated_file(cases, tmp_path, name, keep):
+    path = truncate(copy(cases, tmp_path, name), keep)
     with pytest.raises(RawFileError, match="truncated"):
         read(path)
 
@@ -114,8 +114,8 @@ def test_truncated_file(tmp_path, name, keep):
     ("No. Variables: 5", "No. Variables: 6"),
     ("No. Variables: 5", "No. Variables: 4"),
 ])
-def test_counts_disagree_with_data(tmp_path, name, field, value):
-    path = copy(tmp_path, name)
+def test_counts_disagree_with_data(cases, tmp_path, name, field, value):
+    path = copy(cases, tmp_path, name)
     data = path.read_bytes()
     assert field.encode() in data
     path.write_bytes(data.replace(field.encode(), value.encode()))

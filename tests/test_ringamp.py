@@ -11,11 +11,11 @@ K_SOURCE, K_SINK = 30e-3, 20e-3
 V = np.linspace(-40e-3, 40e-3, 8001)
 
 
-def curve(v, i_source=170e-6, i_sink=230e-6, shift=0.0):
+def curve(v, i_source=170e-6, i_sink=230e-6, shift=0.0, k_source=K_SOURCE, k_sink=K_SINK):
     """Piecewise-linear V-I characteristic: sourcing below LOW, sinking above HIGH."""
     v = np.asarray(v) - shift
-    source = np.minimum(K_SOURCE * (LOW - v), i_source)
-    sink = np.minimum(K_SINK * (v - HIGH), i_sink)
+    source = np.minimum(k_source * (LOW - v), i_source)
+    sink = np.minimum(k_sink * (v - HIGH), i_sink)
     return np.where(v < LOW, source, 0.0) - np.where(v > HIGH, sink, 0.0)
 
 
@@ -42,6 +42,14 @@ def test_smaller_current_is_i_ramp(i_source, i_sink):
     assert fit.i_source == pytest.approx(i_source, rel=1e-9)
     assert fit.i_sink == pytest.approx(i_sink, rel=1e-9)
     assert fit.i_ramp == pytest.approx(170e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("k_source, k_sink", [(30e-3, 20e-3), (20e-3, 30e-3)])
+def test_steeper_slope_is_k(k_source, k_sink):
+    fit = characteristic([(V, curve(V, k_source=k_source, k_sink=k_sink))], THRESHOLD)
+    assert fit.k_source == pytest.approx(k_source, rel=1e-6)
+    assert fit.k_sink == pytest.approx(k_sink, rel=1e-6)
+    assert fit.k == pytest.approx(30e-3, rel=1e-6)
 
 
 def test_falling_sweep_and_lag_cancel():
@@ -103,15 +111,23 @@ AMPLITUDE = 120e-3
 DELAY = 300e-12
 
 
-def ramp_record(delay=DELAY, i_scale=1.0):
+def ramp_record(delay=DELAY, i_scale=1.0, **slopes):
     """Input ramps from -A to +A and back at RATE, current follows the curve after `delay`."""
     travel = 2 * AMPLITUDE / RATE
     times = [0, 2e-9, 2e-9 + travel, 10e-9 + travel, 10e-9 + 2 * travel, 20e-9 + 2 * travel]
     levels = [-AMPLITUDE, -AMPLITUDE, AMPLITUDE, AMPLITUDE, -AMPLITUDE, -AMPLITUDE]
     t = np.arange(0, times[-1], 1e-12)
     v = np.interp(t, times, levels)
-    i = i_scale * curve(np.interp(t - delay, times, levels))
+    i = i_scale * curve(np.interp(t - delay, times, levels), **slopes)
     return t, v, i
+
+
+def ramp_records(*delays, **slopes):
+    """Ramp records one after the other, each with its own delay."""
+    parts = [ramp_record(delay, **slopes) for delay in delays]
+    offsets = np.cumsum([0.0] + [part[0][-1] + 1e-12 for part in parts[:-1]])
+    return tuple(np.concatenate([part[n] + (offset if n == 0 else 0) for part, offset in zip(parts, offsets)])
+                 for n in range(3))
 
 
 def test_loop_delay():
@@ -122,6 +138,26 @@ def test_loop_delay():
     half = 0.5 * fit.i_ramp
     assert source == pytest.approx(DELAY + (half - THRESHOLD) / (K_SOURCE * RATE), abs=0.5e-12)
     assert sink == pytest.approx(DELAY + (half - THRESHOLD) / (K_SINK * RATE), abs=0.5e-12)
+
+
+@pytest.mark.parametrize("delays", [(300e-12, 500e-12), (500e-12, 300e-12)])
+def test_loop_delay_is_the_longest_crossing(delays):
+    fit = characteristic([(V, curve(V))], THRESHOLD)
+    source, sink = loop_delay(*ramp_records(*delays), fit)
+    half = 0.5 * fit.i_ramp
+    assert source == pytest.approx(500e-12 + (half - THRESHOLD) / (K_SOURCE * RATE), abs=0.5e-12)
+    assert sink == pytest.approx(500e-12 + (half - THRESHOLD) / (K_SINK * RATE), abs=0.5e-12)
+
+
+@pytest.mark.parametrize("k_source, k_sink", [(30e-3, 20e-3), (20e-3, 30e-3)])
+def test_loop_delay_keeps_source_and_sink_apart(k_source, k_sink):
+    slopes = {"k_source": k_source, "k_sink": k_sink}
+    fit = characteristic([(V, curve(V, **slopes))], THRESHOLD)
+    source, sink = loop_delay(*ramp_record(**slopes), fit)
+    half = 0.5 * fit.i_ramp
+    assert source == pytest.approx(DELAY + (half - THRESHOLD) / (k_source * RATE), abs=0.5e-12)
+    assert sink == pytest.approx(DELAY + (half - THRESHOLD) / (k_sink * RATE), abs=0.5e-12)
+    assert (source > sink) == (k_source < k_sink)
 
 
 def test_loop_delay_longer_than_the_excursion():
@@ -179,6 +215,17 @@ def test_trajectories():
         assert phase.kick == pytest.approx(kick, abs=1e-9)
         assert phase.residue == pytest.approx(residue, abs=1e-9)
         assert phase.pp == pytest.approx(ringing, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(30e-3, -50e-3), (50e-3, -30e-3), (-30e-3, 50e-3)])
+def test_kick_is_the_largest_departure_with_its_sign(first, second):
+    t, out, vg, active = step_record()
+    since = t - RISES[0]
+    inside = (since > 0) & (since < 2.5e-9)
+    shape = np.interp(since[inside], [0, 0.3e-9, 0.9e-9, 1.5e-9, 2.5e-9], [0, first, 0, second, 0])
+    vg[inside] = LEVELS[0] + shape
+    kick = trajectories(t, out, vg, active, vdd=VDD)[0].kick
+    assert kick == pytest.approx(max(first, second, key=abs), abs=1e-9)
 
 
 def test_trajectories_skip_an_unfinished_phase():

@@ -4,7 +4,8 @@ import pytest
 from conftest import VDD, integrator, logic, truncate, write_raw
 from elerin import MeasurementError
 from elerin.rawfile import RawFileError, read
-from elerin.spectrum import gain_db, sample_phase_ends, thd_dbc, tone
+from elerin import spectrum
+from elerin.spectrum import delay_samples, gain_db, sample_phase_ends, thd_dbc, tone
 
 PERIOD = 10e-9
 WIDTH = 4.5e-9
@@ -109,8 +110,8 @@ def test_garbled_waveforms(damage):
 def test_tone_amplitude_and_phase():
     assert tone(cosine(256, 5, 0.37, 0.3), 5) == pytest.approx(0.37 * np.exp(0.3j), abs=1e-12)
     assert tone(cosine(256, 5, 0.37, -np.pi / 2), 5) == pytest.approx(-0.37j, abs=1e-12)
-    assert tone(cosine(200, 20, 0.25), 20) == pytest.approx(0.25, abs=1e-12)
-    assert abs(tone(cosine(200, 20, 0.25), 2)) < 1e-12
+    assert tone(cosine(100, 10, 0.25), 10) == pytest.approx(0.25, abs=1e-12)
+    assert abs(tone(cosine(100, 10, 0.25), 1)) < 1e-12
 
 
 @pytest.mark.parametrize("k", [0, 128, 200, 2.5, -3])
@@ -119,52 +120,96 @@ def test_tone_bin_out_of_range(k):
         tone(cosine(256, 5), k)
 
 
-def two_tone(n=200, low=(0.25, 0.0), high=(0.25, 0.4)):
-    x = cosine(n, 2, *low)
-    return x + cosine(n, 20, *high)
+def two_tone(n=100, low=(0.25, 0.0), high=(0.25, 0.4)):
+    return cosine(n, 1, *low) + cosine(n, 10, *high)
+
+
+# the ideal filter delays 1 MHz by 2.40 samples and 10 MHz by 2.64
+DELAY = (0.5, 4.5)
+IDEAL_LOW = (0.25 * 1.0002, -2 * np.pi * 2.40 / 100)
+IDEAL_HIGH = (0.25 * 10 ** (-3.01 / 20), 0.4 - 2 * np.pi * 2.64 / 10)
 
 
 def test_gain_of_two_tone_record():
     record = two_tone()
-    response = two_tone(low=(0.25 * 0.98, -0.1), high=(0.25 * 0.98 * 10 ** (-3.1 / 20), -0.9))
-    assert gain_db(response, record, 2) == pytest.approx(20 * np.log10(0.98), abs=1e-9)
-    assert gain_db(response, record, 20) - gain_db(response, record, 2) == pytest.approx(-3.1, abs=1e-9)
-    assert gain_db(record, response, 20) == pytest.approx(3.1 - 20 * np.log10(0.98), abs=1e-9)
+    response = two_tone(low=(0.25 * 0.98, -0.1), high=(0.25 * 0.98 * 10 ** (-3.1 / 20), -0.5))
+    assert gain_db(response, record, 1, DELAY) == pytest.approx(20 * np.log10(0.98), abs=1e-9)
+    relative = gain_db(response, record, 10, DELAY) - gain_db(response, record, 1, DELAY)
+    assert relative == pytest.approx(-3.1, abs=1e-9)
+    assert gain_db(record, response, 10, (-4.5, -0.5)) == pytest.approx(3.1 - 20 * np.log10(0.98), abs=1e-9)
+
+
+def test_response_keeps_the_phase():
+    record = two_tone()
+    response = two_tone(low=IDEAL_LOW, high=IDEAL_HIGH)
+    assert delay_samples(spectrum.response(response, record, 1), 1, 100) == pytest.approx(2.40, abs=1e-9)
+    assert delay_samples(spectrum.response(response, record, 10), 10, 100) == pytest.approx(2.64, abs=1e-9)
+    assert spectrum.response(-response, record, 1) == pytest.approx(-spectrum.response(response, record, 1))
+
+
+@pytest.mark.parametrize("k", [1, 10])
+def test_swapped_outputs_raise(k):
+    record = two_tone()
+    response = two_tone(low=IDEAL_LOW, high=IDEAL_HIGH)
+    assert gain_db(response, record, k, DELAY) < 0.01
+    with pytest.raises(MeasurementError, match="swapped outputs"):
+        gain_db(-response, record, k, DELAY)
+
+
+@pytest.mark.parametrize("k", [1, 10])
+def test_swapped_inputs_raise(k):
+    record = two_tone()
+    response = two_tone(low=IDEAL_LOW, high=IDEAL_HIGH)
+    with pytest.raises(MeasurementError, match="swapped outputs"):
+        gain_db(response, -record, k, DELAY)
+
+
+def test_response_that_leads_raises():
+    record = two_tone()
+    with pytest.raises(MeasurementError, match="delay"):
+        gain_db(two_tone(low=(0.25, 0.2), high=(0.25, 0.4)), record, 1, DELAY)
+
+
+def test_empty_delay_window_raises():
+    record = two_tone()
+    with pytest.raises(MeasurementError, match="empty"):
+        gain_db(record, record, 1, (2.0, 2.0))
 
 
 def test_halved_output_is_minus_six_db():
     record = two_tone()
-    assert gain_db(record / 2, record, 20) == pytest.approx(-6.0206, abs=1e-4)
-    assert gain_db(record, record / 2, 2) == pytest.approx(6.0206, abs=1e-4)
+    around_zero = (-0.5, 0.5)
+    assert gain_db(record / 2, record, 10, around_zero) == pytest.approx(-6.0206, abs=1e-4)
+    assert gain_db(record, record / 2, 1, around_zero) == pytest.approx(6.0206, abs=1e-4)
 
 
 def test_gain_of_record_sampled_twice_as_fast():
-    # 1 MHz and 10 MHz sampled every 5 ns land in bins 1 and 10
-    n = np.arange(200)
+    # 1 MHz and 10 MHz sampled every 5 ns land in bins 0.5 and 5
+    n = np.arange(100)
     record = 0.25 * np.cos(2 * np.pi * 1e6 * n * 5e-9) + 0.25 * np.cos(2 * np.pi * 10e6 * n * 5e-9)
-    for k in (2, 20):
+    for k in (1, 10):
         with pytest.raises(MeasurementError, match="no tone|not coherent"):
-            gain_db(record, record, k)
+            gain_db(record, record, k, DELAY)
 
 
 def test_gain_of_incoherent_record():
-    record = cosine(200, 20.1, 0.25) + cosine(200, 2, 0.25)
+    record = cosine(100, 10.1, 0.25) + cosine(100, 1, 0.25)
     with pytest.raises(MeasurementError, match="not coherent"):
-        gain_db(record, two_tone(), 20)
+        gain_db(record, two_tone(), 10, DELAY)
     with pytest.raises(MeasurementError, match="not coherent"):
-        gain_db(two_tone(), record, 20)
+        gain_db(two_tone(), record, 10, DELAY)
 
 
 def test_gain_of_garbled_records():
     record = two_tone()
     with pytest.raises(MeasurementError, match="length"):
-        gain_db(record[:-1], record, 2)
+        gain_db(record[:-1], record, 1, DELAY)
     broken = record.copy()
     broken[7] = np.nan
     with pytest.raises(MeasurementError, match="NaN"):
-        gain_db(broken, record, 2)
+        gain_db(broken, record, 1, DELAY)
     with pytest.raises(MeasurementError, match="no tone"):
-        gain_db(record, np.zeros(200), 2)
+        gain_db(record, np.zeros(100), 1, DELAY)
 
 
 def test_thd_of_known_record():

@@ -1,5 +1,5 @@
 # Test cases
 
-`rawfile.sp` is run by ngspice-45 at the start of each test session, in a temporary folder, and writes `rawfile_binary.raw`, `rawfile_ascii.raw`, `rawfile_multi.raw` and `rawfile_ac.raw` there (waveforms are not kept in the repository). The multi-plot file holds two transient plots, and the reader must return the second. The ac file holds complex data, which the reader rejects.
+`rawfile.sp` is run by ngspice-45 once a test session, in a temporary folder that is removed at the end, when the first test that needs its files asks for the `cases` fixture. It writes `rawfile_binary.raw`, `rawfile_ascii.raw`, `rawfile_multi.raw` and `rawfile_ac.raw` there, since waveforms are not kept in the repository. The multi-plot file holds two transient plots, and the reader must return the second. The ac file holds complex data, which the reader rejects.
 
-Every other record used by the tests is built in the test code.
+Every other record used by the tests is built in the test code, including the records on which `tests/test_benches.py` runs the post scripts of the benches.
