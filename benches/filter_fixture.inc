@@ -12,7 +12,7 @@ xcln lbn vss cap_cmim w=16.28u l=16.28u
 * clk high implies, since without it the operating point fails at ss_cold
 .ic v(xdut.v1p)=0.6 v(xdut.v1n)=0.6 v(outp)=0.6 v(outn)=0.6
 .nodeset v(xdut.p1)={vdd} v(xdut.p1b)=0 v(xdut.p2)=0 v(xdut.p2b)={vdd}
-.nodeset v(xdut.p1e)={vdd} v(xdut.p1eb)=0 v(xdut.p2e)=0 v(xdut.p2eb)={vdd} v(xdut.strobe)=0
+.nodeset v(xdut.p1e)={vdd} v(xdut.p1eb)=0 v(xdut.p2e)=0 v(xdut.p2eb)={vdd} v(xdut.strobe)={vdd}
 .nodeset v(xdut.xclk.ck)={vdd} v(xdut.xclk.ckb)=0 v(xdut.xclk.s2e)={vdd} v(xdut.xclk.x2)=0
 .nodeset v(xdut.xclk.s2)={vdd} v(xdut.xclk.q2)={vdd} v(xdut.xclk.s1e)=0 v(xdut.xclk.x1)={vdd}
 .nodeset v(xdut.xclk.s1)=0 v(xdut.xclk.q1)=0

@@ -43,6 +43,10 @@ xp2n lo outn s2 s2b vdd vss elerin_tgate wn=40u wp=80u
 set num_threads=1
 save v(xdut.v1p) v(xdut.v1n) v(outp) v(outn)
 tran 0.05n 95n
+meas tran r1p find v(xdut.v1p) at=43.3n
+meas tran r1n find v(xdut.v1n) at=43.3n
+meas tran r2p find v(outp) at=73.9n
+meas tran r2n find v(outn) at=73.9n
 meas tran a1p find v(xdut.v1p) at=45n
 meas tran b1p find v(xdut.v1p) at=60n
 meas tran a1n find v(xdut.v1n) at=45n
@@ -67,14 +71,15 @@ let both = vector(2)
 let both[0] = drift_int1_mv
 let both[1] = drift_int2_mv
 let drift_mv = vecmax(both)
-* the presets must be reached, or the drift is not judged at 0.3 V and 0.9 V
+* the presets must be reached before release, or the drift is not judged at 0.3 V and 0.9 V;
+* the release then injects a few tens of millivolts
 let miss = vector(4)
-let miss[0] = abs(a1p - 0.9)
-let miss[1] = abs(a1n - 0.3)
-let miss[2] = abs(a2p - 0.9)
-let miss[3] = abs(a2n - 0.3)
+let miss[0] = abs(r1p - 0.9)
+let miss[1] = abs(r1n - 0.3)
+let miss[2] = abs(r2p - 0.9)
+let miss[3] = abs(r2n - 0.3)
 let preset_miss_mv = vecmax(miss) * 1000
-print a1p a1n a2p a2n preset_miss_mv
+print r1p r1n r2p r2n a1p a1n a2p a2n preset_miss_mv
 if preset_miss_mv < 20
   print drift_int1_mv drift_int2_mv drift_mv
 else

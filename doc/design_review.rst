@@ -46,8 +46,8 @@ First review
        cancels. Designed leak factors 0.70 (first integrator) and 0.50 (second), slowest
        eigenvalue 0.81. The caps sit in the noise and load figures. Their reset nodes are
        not shared between the sides yet.
-     - ``cm_step.cm_decay``: both inputs stepped by 50 mV (at most 0.9); in the CI run
-       0.897 at tt and 0.936 at ss_cold, so the slow mode is not yet the designed one (open)
+     - ``cm_step.cm_decay``: both inputs stepped by 50 mV, fitted with two decay modes (at
+       most 0.9); 0.942 at tt after the second integrator was scaled (open)
    * - R4
      - The window judges the trip-point mismatch of the two sides, so healthy parts fail.
      - serious
@@ -67,15 +67,17 @@ First review
      - serious
      - One two-tone gain record, start from an operating point with the common mode at
        mid-rail, a measured time limit for the THD run.
-     - ``filter_thd.cpu_s`` at tt (at most 900 s); 1457 s in a run alone, 1959 s in the
-       CI run with every core busy (open)
+     - ``filter_thd.cpu_s`` at tt (at most 900 s); 477 s at reltol 1e-3 against 969 s for
+       the reference at 1e-4, which moved THD by 0.08 dB, and the CI log's CPU time
    * - R7
      - A 10/10 um gate passing 0.57 V measures 1.9 kohm at ss_cold, a 0.76 ns time constant
        on 0.4 pF.
      - serious
-     - Not taken: gates sized for 0.25 ns at ss_cold (44/88 um, 87/174 um at the top plate)
-       put their gate charge on the virtual ground (see the failures log). The gates stay
-       10/20 um, which leaves about 0.85 ns on Cs and 2.7 ns on the top plate at ss_cold.
+     - With the top plates now the virtual ground, the bottom-plate gates are 50/100 um
+       (their charge lands on driven nodes) and the virtual-ground reset is a 16 um nmos at
+       vcmx near 0.23 V. Measured at ss_cold on wcs capacitors: 0.235 ns on Cs, 0.47 ns on
+       C12, 0.45 ns for the reset on the 3.1 pF virtual ground and 1.67 ns for the damping
+       reset (open for those three).
      - ``switch_ron.tau_*_ns`` at ss_cold (at most 0.25 ns; open)
    * - R8
      - Lock error and switch tracking share a phase, so distortion adds as amplitudes.
@@ -94,8 +96,116 @@ First review
      - One referral from charge conservation at each virtual ground, in the noise estimate.
      - ``noise.ringamp_noise_uvrms`` printed apart from the capacitor shares
 
-Second review
--------------
+Review of the measured first cut
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The loop delay (749 ps at tt, 1251 ps at ss_cold) is a floor of three inverters, so
+       both delay bounds stay at 4.6 to 17 and the first cut limit-cycles at ss_cold.
+     - serious
+     - Stage one AC-coupled from the virtual ground, from the full supply, 6/12 um at
+       0.18 um. Loop delay 409 ps at tt and 653 ps at ss_cold, no limit cycle at any corner;
+       both ratios stay out of reach (third attempt in the failures log).
+     - ``ringamp.delay_ratio_linear``, ``ringamp.delay_ratio_deadzone``, ``ringamp.ring_pp_mv``
+       at every corner, with the lag of each stage printed (open)
+   * - S2
+     - Every lock stops at the near dead-zone edge, so the residue follows the approach side
+       (6.9 mV spread), which explains -32 dBc and the gain error at 10 MHz.
+     - serious
+     - Not built. Neither the late threshold shift nor the defined idle current is in the
+       circuit yet.
+     - ``ringamp.vg_residue_spread_mv`` over a kick swept through zero in 0.2 mV steps and over
+       full scale, both integrators' loads, every corner (open)
+   * - S3
+     - A 10/20 um gate between the 1.43 pF top plate and the virtual ground has a 3.4 ns time
+       constant at ss_cold inside the loop.
+     - serious
+     - The top plates are the virtual-ground node; an nmos resets it to vcmx.
+     - ``switch_ron.tau_top_ns`` at ss_cold (0.45 ns, open), ``integrator_step`` at every corner
+   * - S4
+     - Stage-one flicker is not cancelled, so the ring amplifiers give 338 of 444 uV.
+     - serious
+     - Correlated double sampling through the AC-coupled auto-zero, Cc of 1.5 pF, second
+       integrator scaled 1.8 times. The estimate still reads 531 uV at tt, 372 uV of it
+       from the first integrator's ring amplifiers.
+     - ``noise.input_noise_uvrms`` with every term printed, at every corner (open)
+   * - S5
+     - The sign-off took 3349 s on 8 cores and about 6 CPU-hours.
+     - serious
+     - Gain record of 100 samples after 20 cycles, THD record of 256 after 20, reltol 1e-3
+       in the whole-filter decks, no fine phases, window and strobe idle in normal mode,
+       integrator_step as the first integrator with its next stage.
+     - the wall time and CPU time printed by the CI log
+   * - S6
+     - The common-mode extractor takes its final value too early, so 0.92 reads 0.895.
+     - serious
+     - Two-mode fit of the decay with its final value.
+     - tests on synthetic records at the bench's own length
+   * - S7
+     - A factor of 2 in a noise referral, swapped outputs in the gain, worst picks in one
+       order and an unchecked injection count all pass the tests.
+     - serious
+     - A known-answer test for each noise term, a signed gain with a delay window, worst
+       picks tested in both orders, eight injections required.
+     - pytest
+   * - S8
+     - Dead clock phases, hold presets not reached, figures from no kept run.
+     - minor
+     - Fine phases removed, presets reached and printed before release, the failures log
+       marks the first cut's entries and quotes only kept benches for new ones.
+     - ``clkgen`` at every corner, ``hold`` printing its presets
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The noise budget did not close once double sampling and the Cc kT/C are counted.
+     - serious
+     - Cc of 1.5 pF, second integrator 1.8 times, both new terms in the estimate. Not
+       closed: 531 uV at tt.
+     - ``noise.input_noise_uvrms`` (open)
+   * - P2
+     - A starving device leaves 0.04 V of overdrive at ss_cold.
+     - serious
+     - Stage one runs from the full supply with no series device.
+     - ``ringamp`` at ss_cold and ff_cold
+   * - P3
+     - A lower stage-one gain triples the creep.
+     - serious
+     - Stage one gain about 22, stage two at 0.3 um. Creep after lock at 85 C still sets
+       the settled error at ss_hot (14.6 mV).
+     - ``integrator_step`` at every corner, ``hold.drift_mv`` (open)
+   * - P4
+     - A steep sinking edge does not force a one-sided lock.
+     - serious
+     - Not built (see S2).
+     - ``ringamp.vg_residue_spread_mv`` at every corner (open)
+   * - P5
+     - 150 CPU-minutes did not hold the locked rows.
+     - serious
+     - See S5.
+     - the CPU time printed by the CI log
+
+Second review, cases
+--------------------
 
 .. list-table::
    :header-rows: 1
@@ -132,7 +242,7 @@ Second review
      - With Ct of one 25 fF unit a stuck first integrator moves each virtual ground by 7 mV
        only, inside the window, while a larger Ct kicks healthy parts across the dead zone.
      - serious
-     - Still open. Ct is 50 fF, so a stuck integrator moves each virtual ground by about
-       11.5 mV (23 mV differential), which is outside 20 mV but inside the 32 mV allowed
-       for the upper threshold. A run with a ring amplifier disabled is not built yet.
-     - ``test_mode.failures`` for the healthy filter; the disabled-amplifier case is pending
+     - Ct is 350 fF, so a dead ring amplifier leaves its virtual ground about 68 mV from
+       where a healthy one brings it, over twice the largest allowed threshold.
+     - ``test_mode.failures`` for the healthy filter at every corner, and the planted fault
+       int1_ringamp_held_in_reset, which must make it count failures

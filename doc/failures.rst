@@ -1,29 +1,130 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and its fix. Figures name the run that gave them;
-all runs are schematic runs of ``signoff sim`` unless stated.
+Elerin's integrators are bottom-plate-sampled switched-capacitor integrators, each with one
+ring amplifier per side. In the present design the top plates of every branch capacitor form
+the virtual ground itself, an nmos resets it to vcmx (a quarter of the supply) while the
+early phase is high, and the ring amplifier's stage one is AC-coupled from it through a
+1.5 pF capacitor and auto-zeroed in reset. The failures below are kept with their cause and
+fix. Figures name the run that gave them. Unless stated, every run is a schematic run of
+``signoff sim signoff/elerin.toml BENCH --samples 0`` at the corner named, one run a corner.
+
+Attempts at rows that are still missed
+--------------------------------------
+
+Settling (row settling), attempt 1
+    The restructured first integrator (stage one 6/12 um at 0.18 um from the full supply,
+    output pair 3/2.4 um, stage two 1.2/2.4 um at 0.3 um, input and bottom-plate switches
+    50/100 um) gave a settled error at 4.0 ns of 2.20 mV at tt, 14.6 mV at ss_hot,
+    0.72 mV at ss_cold and 0.17 mV at ff_cold (integrator_step). At ss_hot the amplifier
+    locks by 3 ns with the output 14.6 mV short and then creeps toward its 20 ns value,
+    about 10 mV in 15 ns: the output pair conducts in weak inversion at the dead-zone edge,
+    and at 85 C its subthreshold slope lets the creep run that far. Kept, row open.
+
+Settling, attempt 2
+    The auto-zero, offset-set and clamp switches of the ring amplifier were lengthened from
+    0.13 um to 0.3 um to cut their leakage at 85 C. Settled error 13.8 mV at ss_hot
+    (2.19, 0.75 and 0.04 mV at the other corners), so switch leakage is not the cause. Not
+    kept.
+
+Settling, attempt 3
+    Vos was raised by half (offset resistors 12 um instead of 8 um) to hold the output pair
+    further from conduction after lock. 9.7 mV at ss_hot, but 7.0 mV at ss_cold, where the
+    wider dead zone leaves the lock further out and it creeps in the other way (0.08 mV at
+    tt, 0.63 mV at ff_cold). Halving Vos instead gave 14.1 mV at ss_hot and a record at
+    ss_cold that the extractor refused (35.8 mV of movement in reset). Not kept. After
+    three attempts the row stays open at 14.6 mV (ss_hot); the creep at 85 C needs a
+    defined idle state of the output pair, which is not built.
+
+Settling over mismatch (row settling_mismatch), attempt 1
+    Six of the 20 samples at ss_cold gave no figure: the settling extractor judged the held
+    output over the whole reset phase and saw the kick of the virtual-ground reset as it
+    starts (about 38 mV for 0.5 ns) and the first move of the amplifier while a slow p2 edge
+    rises (about 35 mV). Fix in the extractor: the hold is judged from 1.5 ns into the reset
+    phase to 0.5 ns before the active phase, with a test for each case. All 20 samples are
+    then met, the worst 2.41 mV at ss_cold (integrator_step, 10 samples at ss_cold and
+    ff_cold).
+
+Loop delay, attempt 3 (rows ringamp_delay_linear and ringamp_delay_deadzone)
+    The restructured stage one (AC-coupled, full supply, 6/12 um) gave a loop delay of
+    409 ps at tt, 653 ps at ss_cold and 279 ps at ff_cold, of which stage one takes 200,
+    371 and 129 ps. The ratios are 6.7, 15.1 and 5.1 (linear bound) and 4.3, 5.0 and 4.4
+    (dead-zone bound) from the ringamp bench. The analysis of the design review holds:
+    k is 51 to 79 mS for a 3 um output pmos, so the linear bound needs about 0.06 ns of
+    delay, far under the floor of three loaded inverters in this kit (about 0.55 ns at tt
+    and 0.85 ns at ss_cold by hand analysis). This is the third recorded attempt on both
+    rows, and both stay open with these figures.
+
+Lock residue spread (row lock_residue_spread), attempt 2
+    With the new virtual ground and no one-sided mechanism built, the residue over a kick
+    swept through zero in 0.2 mV steps and over full scale spreads by 10.2 mV at tt,
+    9.8 mV at ss_cold and 6.9 mV at ff_cold (ringamp bench, worst of both loads). Neither
+    the late threshold shift nor the defined idle current has been built. Row open.
+
+Common-mode decay (row cm_decay), attempt 2
+    The second integrator's capacitors were scaled 1.8 times with its cross-coupled
+    capacitor, which carries the larger part of the common-mode leak. The decay factor read
+    0.942 at tt (cm_step, fitted with two modes). The slow mode follows the first
+    integrator's own leak (Ca and Cb, factor 0.70 by hand), which was not changed. Row open.
+
+Hold drift (row hold_drift), attempt 1
+    With the presets now reached (within 0.03 mV at tt), both integrators drift by 0.7 to
+    2.0 mV at tt, 2.8 mV at ss_hot and 4.7 mV at ff_cold over 15.5 ns of reset (hold). Both
+    sides move the same way, so most of it is common mode. Row open.
+
+Restructured ring amplifier
+---------------------------
+
+Auto-zero released at the early phase
+    The ring amplifier of the first integrator was first reset by p1e, so that it was already
+    active when the bottom-plate switches opened. The held output then moved by about 35 mV
+    before phase 2 (integrator_step at tt), since the amplifier answered the bottom-plate
+    charge injection at the end of phase 1. Fix: reset by p2b again, so the amplifier
+    leaves reset as phase 2 starts.
+
+Slew against ringing
+    With the first cut's output pair (1/0.8 um) the restructured integrator slewed at about
+    70 mV/ns and locked only after 6 ns at ss_cold. With 4/3.2 um it locked by 3 ns at tt
+    but rang until 12 ns at ss_cold. Fix: output pair 3/2.4 um with stage one at 6/12 um,
+    which locks by 3 ns at every corner (integrator_step at tt, ss_cold and ff_cold).
+
+Tolerance of the whole-filter runs
+    A reference THD run at tt with reltol 1e-4 gave -31.59 dBc in 969 s of ngspice time;
+    the same run with reltol 1e-3 gave -31.52 dBc in 477 s (both run side by side with other
+    runs, times from the run folder). The whole-filter decks use reltol 1e-3.
+
+Window input at 0.3 V
+    No change was needed. The window's preamplifier is AC-coupled through cap_cmim, so no
+    device sees the input common mode at DC; the window bench gave the same thresholds at
+    0.25, 0.30 and 0.35 V at every corner.
+
+First cut
+---------
+
+The entries below are from the first cut, whose virtual ground sat behind a series switch.
+Where they quote a half-integrator bench, that was a single-ended deck of the first cut
+that is not kept; the present ringamp bench replaces it.
 
 Ring amplifier limit cycle
---------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 The first cut (output pair 3/6 um, stage one 1/2 um at 0.2 um) oscillated for three of four
 kicks in a single-ended half integrator at tt. Cause: 6 um of output pmos slews about
 0.7 V/ns into 1.5 pF, so the virtual ground overshoots the 15 mV dead zone within one loop
 delay (the second delay bound). Fix: output pair cut to 0.8/1 um.
 
 Slow stage one
---------------
+~~~~~~~~~~~~~~
 With stage one at 0.3 um channel length and 38 fF offset capacitors, lock took over 5 ns at
 tt. Cause: stage one charges about 80 fF at a1 with a few microamperes near its trip point.
 Fix: offset capacitors cut to 12 fF, stage one at 2/4 um and 0.18 um.
 
 Stage-two drive too weak at ss_cold
------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 At ss_cold a 10 mV kick took 5 ns to leave the dead zone. Cause: stage one at 1/2 um carries
 too little current near threshold at 1.14 V and -20 C. Fix: stage one doubled to 2/4 um.
 
 Creep after lock
-----------------
+~~~~~~~~~~~~~~~~
 With short-channel stage two the output crept by 1 to 2 mV between 4 ns and 20 ns after lock
 (half-integrator bench at tt and ss_hot). Cause: the output device stays in weak inversion
 after lock, so the output moves by about nVt/(G beta) per e-fold of time, and the loop gain G
@@ -31,7 +132,7 @@ from the virtual ground to the output gates was about 30. Fix: stage two at 0.3 
 raises G to about 80 and kept the creep under 0.7 mV except at ss_cold.
 
 One-sided lock, attempt 1 (design-review finding R1)
-----------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 A dead-zone shift was tried: a 2.2 fF capacitor from a pulse line to each stage-two input,
 high from the start of the active phase to 2.2 ns into it, so that the final approach always
 came from the nmos side. Half-integrator bench: settled error at 4.0 ns of -8 mV at tt and
@@ -40,27 +141,27 @@ the 2 ns left in the phase at the slow corners, and the edge itself overshoots i
 side. Not kept; the lock residue still follows the sign of the step (R1 stays open).
 
 Wrong level on the top plates in a single-ended bench
------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 In the half-integrator bench the integrated step came out 60% low. Cause: the replica that
 made vcmx had 1.35 pF of decoupling, and the input step kicked it by 60 mV through the
 sampling capacitor, which a pseudo-differential pair would cancel. Fix in the bench: vcmx
 decoupled by 20 pF there. In the filter both sides share vcmx.
 
 Large switches for the ss_cold rule (design-review finding R7)
---------------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Switches sized for an on-resistance time constant of 0.25 ns at ss_cold (44/88 um at the
 input, 87/174 um at the top plate) were tried in the half-integrator bench. The integrated
 step then read 186 mV for 100 mV at tt. Cause: the gate charge of the 87/174 um gate lands
 on the virtual ground as the phase starts. The integrators keep 10/20 um gates; R7 stays open.
 
 Operating point of the whole filter
------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The whole-filter decks stopped with 'Transient op failed' once the clock generator had its
 cross-coupled release. Cause: the two stable states of the non-overlap latch. Fix: every
 whole-filter deck gives .nodeset values for p1, p2 and their complements.
 
 Bias replicas out of step with the ring amplifier
--------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 After the ring amplifier's stages were resized, the bias replicas kept the old sizes. The
 dead zone became one-sided (stage-two offsets of 6 mV and 156 mV, ringamp bench at tt) and
 vcmx sat 46 mV above the auto-zero level. Fix: the replicas now copy the stage-one and
@@ -68,7 +169,7 @@ stage-two sizes, and Vos is about 37 mV; the ringamp bench at tt then gave a dea
 8.4 mV from -3.0 to +5.4 mV.
 
 Operating point at ss_cold
---------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 Every whole-filter deck stopped at ss_cold with 'Transient op failed' (gmin and source
 stepping both failed), while tt, ss_hot and ff_cold converged. Cause: at DC the held
 integrator outputs, the active virtual grounds and the stage-two inputs have no path to
@@ -79,7 +180,7 @@ simulator options (0.6 pA at mid-rail, about 12 uV of drift on 1 pF over 20 ns) 
 decks.
 
 Self-test window fired on every injection
------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The first test-mode run at tt gave 8 failures in 8 injections, with win_hi and win_lo
 high together. Cause: tinj moves just after the rising clk edge, about when p2e falls and
 the window compares, so its auto-zero control az changed while the latches were
@@ -87,7 +188,7 @@ resolving. Fix: az is latched from the inverted tinj while strobe is high, so it
 after the comparison. The same run then gave no failure at tt, ss_hot and ff_cold.
 
 Common-mode decay on the limit
-------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The common-mode step run at tt gave a decay factor of 0.900 per cycle against 0.9, where
 the plan's leak factors (0.70 in the first integrator, 0.50 in the second) predict 0.81.
 The record shows the common mode still moving from its start towards an offset of about
@@ -96,14 +197,14 @@ integrator (375 fF capacitors, leak factor 0.60, predicted 0.70) gave 0.898, so 
 mode is not the one that the leak capacitors set. Not kept; the cause is open.
 
 Distortion far above the limit
-------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The THD run at tt gave -32.0 dBc against -50 dBc, with 1.14 mW of supply power and
 1457 s of ngspice analysis time. The output common mode sat about 100 mV above mid-rail,
 each phase start kicks the outputs by up to 150 mV, and the lock residue follows the step
 sign (R1). Not mended yet.
 
 Loop delay, attempt 2 (rows ringamp_delay_linear and ringamp_delay_deadzone)
------------------------------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 About 40 sizings of the ring amplifier were run in its block bench. The best, stage one at
 3.5/7 um and 0.15 um, cut the loop delay from 749 to 580 ps at tt and the ratios from 6.7
 and 4.7 to 4.6 and 3.3, but raised the settled error at 4 ns at ss_hot from 20 to 28 mV and

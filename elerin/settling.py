@@ -4,6 +4,8 @@ from elerin import MeasurementError, check_record, edges, pulses, value_at
 
 GUARD = 50e-12
 HOLD_LIMIT = 0.1
+HOLD_DELAY = 1.5e-9
+HOLD_END_GUARD = 0.5e-9
 
 
 def settle_error(t, v, phase, *, vdd, t_settle, expected_step, step_tolerance=0.25,
@@ -45,6 +47,11 @@ def settle_error(t, v, phase, *, vdd, t_settle, expected_step, step_tolerance=0.
     hold_end = t_rise - GUARD
     if hold_end <= hold_start:
         raise MeasurementError("no reset phase before the stretched phase")
+    # The hold is judged from 1.5 ns into the reset phase to 0.5 ns before the active phase,
+    # because the virtual-ground reset and the sampling switches kick the held output as the
+    # reset phase starts, and the amplifier leaves reset while a slow phase edge rises.
+    hold_end = t_rise - HOLD_END_GUARD
+    hold_start = min(hold_start + HOLD_DELAY, hold_end - GUARD)
     inside = (t > hold_start) & (t < hold_end)
     held = np.concatenate([value_at(t, v, [hold_start, hold_end]), v[inside]])
     drift = np.ptp(held)

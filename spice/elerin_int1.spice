@@ -2,12 +2,12 @@
 + tinj tpol test_en vcm vcmx vbp vbn vdd vss
 
 * branches, p side; the top plates are the virtual ground itself
-xsinp inp sbp p1n p1nb vdd vss elerin_tgate wn=40u wp=80u   ; 0.25 ns on Cs at ss_cold
+xsinp inp sbp p1n p1nb vdd vss elerin_tgate wn=50u wp=100u   ; 0.25 ns on Cs at ss_cold, wcs
 xstcp vcm sbp p1t p1tb vdd vss elerin_tgate wn=4u wp=8u
-xscmp vcm sbp p2 p2b vdd vss elerin_tgate wn=40u wp=80u
+xscmp vcm sbp p2 p2b vdd vss elerin_tgate wn=50u wp=100u
 xcsp vgp sbp cap_cmim w=17.27u l=17.27u   ; 450 fF, kT/C budget
-xsfbp fbp fbbp p1 p1b vdd vss elerin_tgate wn=40u wp=80u
-xsfcp vcm fbbp p2 p2b vdd vss elerin_tgate wn=40u wp=80u
+xsfbp fbp fbbp p1 p1b vdd vss elerin_tgate wn=50u wp=100u
+xsfcp vcm fbbp p2 p2b vdd vss elerin_tgate wn=50u wp=100u
 xcfbp vgp fbbp cap_cmim w=17.27u l=17.27u   ; k1 = 0.4
 xctp vgp tbp cap_cmim w=15.22u l=15.22u   ; 350 fF, a dead ring amplifier moves its virtual ground past the window
 xtvp tbp hib vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -21,12 +21,12 @@ xsbop outn bbp p2 p2b vdd vss elerin_tgate wn=4u wp=8u
 xsbmp vcm bbp p1 p1b vdd vss elerin_tgate wn=2u wp=4u
 
 * branches, n side
-xsinn inn sbn p1n p1nb vdd vss elerin_tgate wn=40u wp=80u
+xsinn inn sbn p1n p1nb vdd vss elerin_tgate wn=50u wp=100u
 xstcn vcm sbn p1t p1tb vdd vss elerin_tgate wn=4u wp=8u
-xscmn vcm sbn p2 p2b vdd vss elerin_tgate wn=40u wp=80u
+xscmn vcm sbn p2 p2b vdd vss elerin_tgate wn=50u wp=100u
 xcsn vgn sbn cap_cmim w=17.27u l=17.27u
-xsfbn fbn fbbn p1 p1b vdd vss elerin_tgate wn=40u wp=80u
-xsfcn vcm fbbn p2 p2b vdd vss elerin_tgate wn=40u wp=80u
+xsfbn fbn fbbn p1 p1b vdd vss elerin_tgate wn=50u wp=100u
+xsfcn vcm fbbn p2 p2b vdd vss elerin_tgate wn=50u wp=100u
 xcfbn vgn fbbn cap_cmim w=17.27u l=17.27u
 xctn vgn tbn cap_cmim w=15.22u l=15.22u
 xtvn tbn lob vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

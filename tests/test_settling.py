@@ -114,6 +114,20 @@ def test_drift_in_reset_phase(drift, fails):
         assert measure(t, v, phase)["step"] == pytest.approx(0.4, rel=1e-3)
 
 
+@pytest.mark.parametrize("at, fails", [(0.3e-9, False), (4.0e-9, True)])
+def test_kick_in_reset_phase(at, fails):
+    """A 0.2 V kick that dies in 0.2 ns is allowed as the reset phase starts, not later."""
+    t, v, phase = record()
+    rises, falls, _ = phases((25e-9,))
+    start = falls[2] + at
+    v = v + np.where(t >= start, 0.2 * np.exp(-(t - start) / 0.2e-9), 0.0)
+    if fails:
+        with pytest.raises(MeasurementError, match="reset phase"):
+            measure(t, v, phase)
+    else:
+        assert measure(t, v, phase)["step"] == pytest.approx(0.4, rel=1e-3)
+
+
 @pytest.mark.parametrize("step", [0.2, -0.4, 0.55])
 def test_wrong_step(step):
     t, v, phase = record(steps=(step,))
