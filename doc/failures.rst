@@ -45,6 +45,16 @@ Settling over mismatch (row settling_mismatch), attempt 1
     then met, the worst 2.41 mV at ss_cold (integrator_step, 10 samples at ss_cold and
     ff_cold).
 
+THD, gain at 10 MHz, noise and lock (rows thd, gain_10mhz, noise, ringamp_lock), attempt 1
+    With the restructured ring amplifier and virtual ground, the clean-clone CI run of
+    2026-12-23 gave THD of -31.3, -32.7, -28.7 and -34.2 dBc (tt, ss_hot, ss_cold,
+    ff_cold), a 10 MHz gain of -2.99, -3.35, -2.05 and -3.19 dB (met except at ss_cold), a
+    noise estimate of 531 to 580 uV, and a lock peak-to-peak of 3.7 to 6.3 mV, which is
+    creep after lock, not oscillation. The
+    first cut's 81 mV limit cycle at ss_cold is gone. The distortion and the gain error at
+    ss_cold follow the residue spread of 6 to 11 mV, since no one-sided lock is built. All
+    four rows stay open.
+
 Loop delay, attempt 3 (rows ringamp_delay_linear and ringamp_delay_deadzone)
     The restructured stage one (AC-coupled, full supply, 6/12 um) gave a loop delay of
     409 ps at tt, 653 ps at ss_cold and 279 ps at ff_cold, of which stage one takes 200,
