@@ -4,6 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from elerin import MeasurementError, check_record, edges, pulses, value_at
+from elerin.ringamp import edge_passes
 
 
 @dataclass(frozen=True)
@@ -142,38 +143,25 @@ def crossings(t, v, a1, i, fit, a1_low, a1_high):
     t, v, a1, i = check_record(t, v, a1, i)
     if not a1_low > a1_high:
         raise MeasurementError("stage one does not invert: its level at the low edge is not the higher")
-    half = 0.5 * fit.i_ramp
+    levels = {"sink": a1_high, "source": a1_low}
+    outside = {"sink": v > fit.high, "source": v < fit.low}
     found = []
-    for side, edge, sign, level in (("sink", fit.high, 1, a1_high), ("source", fit.low, -1, a1_low)):
-        outside = sign * (v - edge) > 0
-        drive = -sign * i
-        for j in np.flatnonzero(~outside[:-1] & outside[1:]):
-            t_edge = _time_at(t, v, j, edge)
-            if drive[j] >= half:
-                raise MeasurementError(
-                    f"{side} current is past half of I_ramp before the edge at {t_edge * 1e9:.3f} ns"
-                )
-            back = np.flatnonzero(~outside[j + 1:])
-            stop = j + 1 + back[0] if len(back) else len(t)
-            driven = np.flatnonzero(drive[j:stop] >= half)
-            if not len(driven):
-                raise MeasurementError(
-                    f"{side} current never reaches half of I_ramp after the edge at {t_edge * 1e9:.3f} ns"
-                )
-            k = j + driven[0]
-            t_half = _time_at(t, drive, k - 1, half)
+    for edge_pass in edge_passes(t, v, i, fit):
+        side, j, k = edge_pass.side, edge_pass.j, edge_pass.k
+        level = levels[side]
 
-            # last pass of stage one through its level, from the input's previous exit
-            beyond = np.flatnonzero(outside[:j])
-            first = beyond[-1] if len(beyond) else 0
-            gain = sign * (a1[first:k] - level)
-            passes = np.flatnonzero((gain[:-1] > 0) & (gain[1:] <= 0)) + first
-            if not len(passes):
-                raise MeasurementError(
-                    f"stage one never passes {level:.4f} V on the {side} pass at {t_edge * 1e9:.3f} ns"
-                )
-            t_one = _time_at(t, a1, passes[-1], level)
-            found.append(Crossing(side, float(t_edge), float(t_one), float(t_half)))
+        # last pass of stage one through its level, from the input's previous exit
+        beyond = np.flatnonzero(outside[side][:j])
+        first = beyond[-1] if len(beyond) else 0
+        gain = edge_pass.sign * (a1[first:k] - level)
+        passes = np.flatnonzero((gain[:-1] > 0) & (gain[1:] <= 0)) + first
+        if not len(passes):
+            raise MeasurementError(
+                f"stage one never passes {level:.4f} V on the {side} pass at "
+                f"{edge_pass.t_edge * 1e9:.3f} ns"
+            )
+        t_one = _time_at(t, a1, passes[-1], level)
+        found.append(Crossing(side, edge_pass.t_edge, float(t_one), edge_pass.t_half))
     for side in ("source", "sink"):
         if not any(crossing.side == side for crossing in found):
             raise MeasurementError(f"the input never crosses the {side} edge of the dead zone")

@@ -131,6 +131,44 @@ def _plateau(v, i, k, name, first):
         )
 
 
+@dataclass(frozen=True)
+class EdgePass:
+    side: str
+    sign: int
+    j: int
+    k: int
+    t_edge: float
+    t_half: float
+
+
+def edge_passes(t, v, i, fit):
+    """Each crossing of a dead-zone edge by the input, with the instant the output current
+    then passes half of I_ramp. The sink edge comes first. j is the sample before the
+    crossing and k the first at or past half of I_ramp."""
+    half = 0.5 * fit.i_ramp
+    for side, edge, sign in (("sink", fit.high, 1), ("source", fit.low, -1)):
+        outside = sign * (v - edge) > 0
+        drive = -sign * i
+        for j in np.flatnonzero(~outside[:-1] & outside[1:]):
+            t_edge = t[j] + (edge - v[j]) * (t[j + 1] - t[j]) / (v[j + 1] - v[j])
+            if drive[j] >= half:
+                raise MeasurementError(
+                    f"{side} current is past half of I_ramp before the edge at "
+                    f"{t_edge * 1e9:.3f} ns"
+                )
+            back = np.flatnonzero(~outside[j + 1:])
+            stop = j + 1 + back[0] if len(back) else len(t)
+            driven = np.flatnonzero(drive[j:stop] >= half)
+            if not len(driven):
+                raise MeasurementError(
+                    f"{side} current never reaches half of I_ramp while the input stays "
+                    f"beyond the edge crossed at {t_edge * 1e9:.3f} ns"
+                )
+            k = j + driven[0]
+            t_half = t[k - 1] + (half - drive[k - 1]) * (t[k] - t[k - 1]) / (drive[k] - drive[k - 1])
+            yield EdgePass(side, sign, int(j), int(k), float(t_edge), float(t_half))
+
+
 def loop_delay(t, v, i, fit):
     """Delays from a dead-zone edge crossing to the current passing half of I_ramp.
 
@@ -140,29 +178,9 @@ def loop_delay(t, v, i, fit):
     crossings.
     """
     t, v, i = check_record(t, v, i)
-    half = 0.5 * fit.i_ramp
     delays = {"source": [], "sink": []}
-    for name, edge, sign in (("sink", fit.high, 1), ("source", fit.low, -1)):
-        outside = sign * (v - edge) > 0
-        drive = -sign * i
-        for j in np.flatnonzero(~outside[:-1] & outside[1:]):
-            t_edge = t[j] + (edge - v[j]) * (t[j + 1] - t[j]) / (v[j + 1] - v[j])
-            if drive[j] >= half:
-                raise MeasurementError(
-                    f"{name} current is past half of I_ramp before the edge at "
-                    f"{t_edge * 1e9:.3f} ns"
-                )
-            back = np.flatnonzero(~outside[j + 1:])
-            stop = j + 1 + back[0] if len(back) else len(t)
-            driven = np.flatnonzero(drive[j:stop] >= half)
-            if not len(driven):
-                raise MeasurementError(
-                    f"{name} current never reaches half of I_ramp while the input stays "
-                    f"beyond the edge crossed at {t_edge * 1e9:.3f} ns"
-                )
-            k = j + driven[0]
-            t_half = t[k - 1] + (half - drive[k - 1]) * (t[k] - t[k - 1]) / (drive[k] - drive[k - 1])
-            delays[name].append(t_half - t_edge)
+    for edge_pass in edge_passes(t, v, i, fit):
+        delays[edge_pass.side].append(edge_pass.t_half - edge_pass.t_edge)
     for name, found in delays.items():
         if not found:
             raise MeasurementError(f"the input never crosses the {name} edge of the dead zone")
