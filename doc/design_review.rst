@@ -6,7 +6,9 @@ cases was read against it later. Each finding is kept below with its failing cas
 severity, the fix taken into the design (or the reason for none) and the row or run that
 covers it. Rows named as ``bench.figure`` are in the project's sign-off configuration; their
 state at every corner is in the sign-off report, and rows not yet met are on the pending
-list.
+list. Figures given for the restructured design are from the clean-clone
+CI run of 2026-12-23 on the schematic, unless the row names another run; those of the first
+cut are from its own CI run.
 
 First review
 ------------

@@ -92,6 +92,14 @@ Auto-zero released at the early phase
     charge injection at the end of phase 1. Fix: reset by p2b again, so the amplifier
     leaves reset as phase 2 starts.
 
+Held outputs at 0 V after the operating point
+    The first runs of the restructured integrator began with both outputs near 0 V, and
+    the common mode took most of the record to recover. Cause: the decks started with clk
+    low, so the first integrator was active at the operating point with its virtual ground
+    floating, and only rshunt set its level. Fix: every deck starts with clk high, the
+    first integrator in reset, its outputs set to mid-rail by .ic, and the clock
+    generator's latch given the matching .nodeset values.
+
 Slew against ringing
     With the first cut's output pair (1/0.8 um) the restructured integrator slewed at about
     70 mV/ns and locked only after 6 ns at ss_cold. With 4/3.2 um it locked by 3 ns at tt
