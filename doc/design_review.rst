@@ -123,8 +123,10 @@ Review of the measured first cut
      - Every lock stops at the near dead-zone edge, so the residue follows the approach side
        (6.9 mV spread), which explains -32 dBc and the gain error at 10 MHz.
      - serious
-     - Not built. Neither the late threshold shift nor the defined idle current is in the
-       circuit yet.
+     - Both the late threshold shift and the defined idle current were built as variants
+       and compared on the ringamp bench. The shift cut the spread to 2.3 mV at tt but
+       raised the settled error at ss_cold to 25.7 mV, and the idle current gave 8.1 mV.
+       Neither is kept (third attempt in the failures log).
      - ``ringamp.vg_residue_spread_mv`` over a kick swept through zero in 0.2 mV steps and over
        full scale, both integrators' loads, every corner (open)
    * - S3
@@ -198,7 +200,7 @@ Review of the revised plan
    * - P4
      - A steep sinking edge does not force a one-sided lock.
      - serious
-     - Not built (see S2).
+     - Compared and not kept (see S2).
      - ``ringamp.vg_residue_spread_mv`` at every corner (open)
    * - P5
      - 150 CPU-minutes did not hold the locked rows.

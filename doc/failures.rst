@@ -71,6 +71,39 @@ Lock residue spread (row lock_residue_spread), attempt 2
     9.8 mV at ss_cold and 6.9 mV at ff_cold (ringamp bench, worst of both loads). Neither
     the late threshold shift nor the defined idle current has been built. Row open.
 
+Lock residue spread, attempt 3 (late threshold shift against a defined idle current)
+    Both mechanisms were built as variants of the present design and compared on the
+    ringamp bench, whose kick sweep is the half-integrator comparison. Neither is kept, and
+    the variants are not in the project. The figures below come from the project's ringamp,
+    clkgen, integrator_step, filter_gain and filter_thd benches run on them.
+
+    The late threshold shift put a 4.2 um cap_cmim (about 26 fF) from a shift line to the
+    stage-one input of each ring amplifier, which moves both thresholds by about 25 mV at
+    the virtual ground. The clock generator raised the line with each active phase and
+    released it through an rppd and MIM delay, 1.06 ns later at tt (1.40 ns at ss_cold and
+    0.80 ns at ff_cold). The spread became 2.28 mV at tt, 7.13 mV at ss_cold, 8.80 mV at
+    ss_hot and 12.1 mV at ff_cold. After the release the amplifier crosses the lower edge
+    with k beta T_d / C_load near 6.7 at tt and 15 at ss_cold, far above the 1/e that a
+    monotonic approach needs, so it overshoots into the dead zone and creeps back. The
+    release also moves the output by about 50 mV late in the phase. The settled error at
+    4.0 ns rose from 0.75 to 25.7 mV at ss_cold and from 0.17 to 6.2 mV at ff_cold
+    (integrator_step). At tt the THD read -30.6 dBc and the power 2.004 mW (filter_thd),
+    which is over the 2 mW limit. The 10 MHz gain at ss_cold came inside its limits
+    (-2.43 dB, filter_gain).
+
+    The defined idle current was tried by lowering Vos, with offset resistors of 6, 5, 2 and
+    1 um in place of 8 um, so that the output pair idles with a growing current inside the
+    dead zone. At 1 um the spread was 8.1 mV at tt and 7.6 mV at ss_cold. The idle
+    transconductance that a tail needs to converge within 4 ns again puts
+    k beta T_d / C_load above 1/e, so at this loop delay the tail cannot be both fast and
+    monotonic.
+
+    With the release time set by hand in the bench, releases of 0.7 to 2.0 ns and shift
+    capacitors of 3, 4.2 and 6 um were swept at tt and ss_cold. The best was 1.0 ns with
+    4.2 um, which gave 1.95 mV at tt and 6.8 mV at ss_cold. This is the third recorded
+    attempt. The row stays open at 10.8 mV (tt). By the analysis above it is out of reach
+    while the loop delay keeps k beta T_d / C_load above 1/e.
+
 Common-mode decay (row cm_decay), attempt 2
     The second integrator's capacitors were scaled 1.8 times with its cross-coupled
     capacitor, which carries the larger part of the common-mode leak. The decay factor read
