@@ -55,6 +55,15 @@ THD, gain at 10 MHz, noise and lock (rows thd, gain_10mhz, noise, ringamp_lock),
     ss_cold follow the residue spread of 6 to 11 mV, since no one-sided lock is built. All
     four rows stay open.
 
+Gain at 10 MHz (row gain_10mhz), attempt 2
+    The 10 MHz gain spread over the corners from -2.05 dB (ss_cold) to -3.35 dB (ss_hot),
+    so only ss_cold fell outside -3.8 to -2.2 dB. The damping capacitor Cd of the second
+    integrator was raised by 2%, from 29.2 um to 29.5 um square, which lowers the loop's Q
+    and its corner slightly at every corner. filter_gain then read -3.34 dB at tt,
+    -3.65 dB at ss_hot, -2.46 dB at ss_cold and -3.51 dB at ff_cold, with the 1 MHz gain
+    at -0.32, -0.19, +0.24 and -0.53 dB. The row is met at the four corners. The noise
+    estimate at ss_hot fell from 580 to 570 uV and cm_decay at tt stayed at 0.943.
+
 Loop delay, attempt 3 (rows ringamp_delay_linear and ringamp_delay_deadzone)
     The restructured stage one (AC-coupled, full supply, 6/12 um) gave a loop delay of
     409 ps at tt, 653 ps at ss_cold and 279 ps at ff_cold, of which stage one takes 200,
