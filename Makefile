@@ -5,7 +5,7 @@ TYPICAL := filter_gain filter_thd integrator_step
 SHORTEST := clkgen startup switch_ron ringamp integrator_step window hold
 JOBS ?= 3
 
-.PHONY: typical test pytest signoff pending crossings clean
+.PHONY: typical test pytest signoff pending crossings layout clean
 
 # whole filter at the typical corner, its benches side by side
 typical:
@@ -17,7 +17,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole
-signoff: pending
+signoff: pending layout
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		signoff run $$config || exit 1; \
@@ -30,6 +30,10 @@ pending:
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings:
 	signoff sim $(CROSSINGS) $(SHORTEST) --corner ff_lowv_hot,ss_bcs_cold,ff_wcs_hot --samples 0 -j $(JOBS) --out build/crossings
+
+# drawn first integrator, written to build/layout
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/elerin_int1.tcl </dev/null
 
 clean:
 	rm -rf build

@@ -2,21 +2,45 @@
 + tinj tpol test_en vcm vcmx vbp vbn vdd vss
 
 * branches, p side; the top plates are the virtual ground itself
+* every capacitor is a whole number of 75 fF units of one common-centroid array
 xsinp inp sbp p1n p1nb vdd vss elerin_tgate wn=50u wp=100u   ; 0.25 ns on Cs at ss_cold, wcs
 xstcp vcm sbp p1t p1tb vdd vss elerin_tgate wn=4u wp=8u
 xscmp vcm sbp p2 p2b vdd vss elerin_tgate wn=50u wp=100u
-xcsp vgp sbp cap_cmim w=17.27u l=17.27u   ; 450 fF, kT/C budget
+* Cs, 6 units (450 fF), kT/C budget
+xcsp1 vgp sbp cap_cmim w=7.02u l=7.02u
+xcsp2 vgp sbp cap_cmim w=7.02u l=7.02u
+xcsp3 vgp sbp cap_cmim w=7.02u l=7.02u
+xcsp4 vgp sbp cap_cmim w=7.02u l=7.02u
+xcsp5 vgp sbp cap_cmim w=7.02u l=7.02u
+xcsp6 vgp sbp cap_cmim w=7.02u l=7.02u
 xsfbp fbp fbbp p1 p1b vdd vss elerin_tgate wn=50u wp=100u
 xsfcp vcm fbbp p2 p2b vdd vss elerin_tgate wn=50u wp=100u
-xcfbp vgp fbbp cap_cmim w=17.27u l=17.27u   ; k1 = 0.4
-xctp vgp tbp cap_cmim w=15.22u l=15.22u   ; 350 fF, a dead ring amplifier moves its virtual ground past the window
+* Cfb, 6 units, k1 = Cfb/Ci1 = 0.4
+xcfbp1 vgp fbbp cap_cmim w=7.02u l=7.02u
+xcfbp2 vgp fbbp cap_cmim w=7.02u l=7.02u
+xcfbp3 vgp fbbp cap_cmim w=7.02u l=7.02u
+xcfbp4 vgp fbbp cap_cmim w=7.02u l=7.02u
+xcfbp5 vgp fbbp cap_cmim w=7.02u l=7.02u
+xcfbp6 vgp fbbp cap_cmim w=7.02u l=7.02u
+* Ct, 5 units (375 fF), a dead ring amplifier moves its virtual ground past the window
+xctp1 vgp tbp cap_cmim w=7.02u l=7.02u
+xctp2 vgp tbp cap_cmim w=7.02u l=7.02u
+xctp3 vgp tbp cap_cmim w=7.02u l=7.02u
+xctp4 vgp tbp cap_cmim w=7.02u l=7.02u
+xctp5 vgp tbp cap_cmim w=7.02u l=7.02u
 xtvp tbp hib vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtgp tbp lo vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtmp vcm tbp idle idleb vdd vss elerin_tgate wn=4u wp=8u
-xcap vgp abp cap_cmim w=12.6u l=12.6u   ; 240 fF, common-mode leak with Cb
+* Ca, 3 units (225 fF), common-mode leak with Cb
+xcap1 vgp abp cap_cmim w=7.02u l=7.02u
+xcap2 vgp abp cap_cmim w=7.02u l=7.02u
+xcap3 vgp abp cap_cmim w=7.02u l=7.02u
 xsaop outp abp p2 p2b vdd vss elerin_tgate wn=4u wp=8u
 xsamp vcm abp p1 p1b vdd vss elerin_tgate wn=2u wp=4u
-xcbp vgp bbp cap_cmim w=12.6u l=12.6u   ; cross-coupled, cancels Ca for the difference
+* Cb, 3 units, cross-coupled, cancels Ca for the difference
+xcbp1 vgp bbp cap_cmim w=7.02u l=7.02u
+xcbp2 vgp bbp cap_cmim w=7.02u l=7.02u
+xcbp3 vgp bbp cap_cmim w=7.02u l=7.02u
 xsbop outn bbp p2 p2b vdd vss elerin_tgate wn=4u wp=8u
 xsbmp vcm bbp p1 p1b vdd vss elerin_tgate wn=2u wp=4u
 
@@ -24,18 +48,36 @@ xsbmp vcm bbp p1 p1b vdd vss elerin_tgate wn=2u wp=4u
 xsinn inn sbn p1n p1nb vdd vss elerin_tgate wn=50u wp=100u
 xstcn vcm sbn p1t p1tb vdd vss elerin_tgate wn=4u wp=8u
 xscmn vcm sbn p2 p2b vdd vss elerin_tgate wn=50u wp=100u
-xcsn vgn sbn cap_cmim w=17.27u l=17.27u
+xcsn1 vgn sbn cap_cmim w=7.02u l=7.02u
+xcsn2 vgn sbn cap_cmim w=7.02u l=7.02u
+xcsn3 vgn sbn cap_cmim w=7.02u l=7.02u
+xcsn4 vgn sbn cap_cmim w=7.02u l=7.02u
+xcsn5 vgn sbn cap_cmim w=7.02u l=7.02u
+xcsn6 vgn sbn cap_cmim w=7.02u l=7.02u
 xsfbn fbn fbbn p1 p1b vdd vss elerin_tgate wn=50u wp=100u
 xsfcn vcm fbbn p2 p2b vdd vss elerin_tgate wn=50u wp=100u
-xcfbn vgn fbbn cap_cmim w=17.27u l=17.27u
-xctn vgn tbn cap_cmim w=15.22u l=15.22u
+xcfbn1 vgn fbbn cap_cmim w=7.02u l=7.02u
+xcfbn2 vgn fbbn cap_cmim w=7.02u l=7.02u
+xcfbn3 vgn fbbn cap_cmim w=7.02u l=7.02u
+xcfbn4 vgn fbbn cap_cmim w=7.02u l=7.02u
+xcfbn5 vgn fbbn cap_cmim w=7.02u l=7.02u
+xcfbn6 vgn fbbn cap_cmim w=7.02u l=7.02u
+xctn1 vgn tbn cap_cmim w=7.02u l=7.02u
+xctn2 vgn tbn cap_cmim w=7.02u l=7.02u
+xctn3 vgn tbn cap_cmim w=7.02u l=7.02u
+xctn4 vgn tbn cap_cmim w=7.02u l=7.02u
+xctn5 vgn tbn cap_cmim w=7.02u l=7.02u
 xtvn tbn lob vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtgn tbn hi vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtmn vcm tbn idle idleb vdd vss elerin_tgate wn=4u wp=8u
-xcan vgn abn cap_cmim w=12.6u l=12.6u
+xcan1 vgn abn cap_cmim w=7.02u l=7.02u
+xcan2 vgn abn cap_cmim w=7.02u l=7.02u
+xcan3 vgn abn cap_cmim w=7.02u l=7.02u
 xsaon outn abn p2 p2b vdd vss elerin_tgate wn=4u wp=8u
 xsamn vcm abn p1 p1b vdd vss elerin_tgate wn=2u wp=4u
-xcbn vgn bbn cap_cmim w=12.6u l=12.6u
+xcbn1 vgn bbn cap_cmim w=7.02u l=7.02u
+xcbn2 vgn bbn cap_cmim w=7.02u l=7.02u
+xcbn3 vgn bbn cap_cmim w=7.02u l=7.02u
 xsbon outp bbn p2 p2b vdd vss elerin_tgate wn=4u wp=8u
 xsbmn vcm bbn p1 p1b vdd vss elerin_tgate wn=2u wp=4u
 
@@ -45,8 +87,37 @@ xrstp vgp p1e vcmx vss sg13_lv_nmos w=16u l=0.13u ng=4 as=2.96p ad=2.96p ps=20.7
 xrstn vgn p1e vcmx vss sg13_lv_nmos w=16u l=0.13u ng=4 as=2.96p ad=2.96p ps=20.7u pd=20.7u
 
 * integrating capacitors and ring amplifiers, active in phase 2
-xcip vgp outp cap_cmim w=27.33u l=27.33u   ; 1.125 pF, k_in = Cs/Ci1 = 0.4
-xcin vgn outn cap_cmim w=27.33u l=27.33u
+* Ci1, 15 units (1.125 pF), k_in = Cs/Ci1 = 0.4
+xcip1 vgp outp cap_cmim w=7.02u l=7.02u
+xcip2 vgp outp cap_cmim w=7.02u l=7.02u
+xcip3 vgp outp cap_cmim w=7.02u l=7.02u
+xcip4 vgp outp cap_cmim w=7.02u l=7.02u
+xcip5 vgp outp cap_cmim w=7.02u l=7.02u
+xcip6 vgp outp cap_cmim w=7.02u l=7.02u
+xcip7 vgp outp cap_cmim w=7.02u l=7.02u
+xcip8 vgp outp cap_cmim w=7.02u l=7.02u
+xcip9 vgp outp cap_cmim w=7.02u l=7.02u
+xcip10 vgp outp cap_cmim w=7.02u l=7.02u
+xcip11 vgp outp cap_cmim w=7.02u l=7.02u
+xcip12 vgp outp cap_cmim w=7.02u l=7.02u
+xcip13 vgp outp cap_cmim w=7.02u l=7.02u
+xcip14 vgp outp cap_cmim w=7.02u l=7.02u
+xcip15 vgp outp cap_cmim w=7.02u l=7.02u
+xcin1 vgn outn cap_cmim w=7.02u l=7.02u
+xcin2 vgn outn cap_cmim w=7.02u l=7.02u
+xcin3 vgn outn cap_cmim w=7.02u l=7.02u
+xcin4 vgn outn cap_cmim w=7.02u l=7.02u
+xcin5 vgn outn cap_cmim w=7.02u l=7.02u
+xcin6 vgn outn cap_cmim w=7.02u l=7.02u
+xcin7 vgn outn cap_cmim w=7.02u l=7.02u
+xcin8 vgn outn cap_cmim w=7.02u l=7.02u
+xcin9 vgn outn cap_cmim w=7.02u l=7.02u
+xcin10 vgn outn cap_cmim w=7.02u l=7.02u
+xcin11 vgn outn cap_cmim w=7.02u l=7.02u
+xcin12 vgn outn cap_cmim w=7.02u l=7.02u
+xcin13 vgn outn cap_cmim w=7.02u l=7.02u
+xcin14 vgn outn cap_cmim w=7.02u l=7.02u
+xcin15 vgn outn cap_cmim w=7.02u l=7.02u
 xrap vgp outp p2b p2 vbp vbn vdd vss elerin_ringamp
 xran vgn outn p2b p2 vbp vbn vdd vss elerin_ringamp
 
@@ -87,13 +158,4 @@ xlo4 lo3 tpol vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.
 xlob1 lob lo vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xlob2 lob lo vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* wire load estimate
-cw1 vgp vss 30f
-cw2 vgn vss 30f
-cw3 outp vss 20f
-cw4 outn vss 20f
-cw5 sbp vss 10f
-cw6 sbn vss 10f
-cw7 fbbp vss 10f
-cw8 fbbn vss 10f
 .ends elerin_int1

@@ -1,7 +1,27 @@
 .subckt elerin_ringamp vg out rst rstb vbp vbn vdd vss
 
 * coupling from the virtual ground
-xcc vg a0 cap_cmim w=31.6u l=31.6u   ; 1.5 pF, its auto-zero kT/C must stay under the noise line
+* 20 units (1.5 pF) of the integrator's array, its auto-zero kT/C must stay under the noise line
+xcc1 vg a0 cap_cmim w=7.02u l=7.02u
+xcc2 vg a0 cap_cmim w=7.02u l=7.02u
+xcc3 vg a0 cap_cmim w=7.02u l=7.02u
+xcc4 vg a0 cap_cmim w=7.02u l=7.02u
+xcc5 vg a0 cap_cmim w=7.02u l=7.02u
+xcc6 vg a0 cap_cmim w=7.02u l=7.02u
+xcc7 vg a0 cap_cmim w=7.02u l=7.02u
+xcc8 vg a0 cap_cmim w=7.02u l=7.02u
+xcc9 vg a0 cap_cmim w=7.02u l=7.02u
+xcc10 vg a0 cap_cmim w=7.02u l=7.02u
+xcc11 vg a0 cap_cmim w=7.02u l=7.02u
+xcc12 vg a0 cap_cmim w=7.02u l=7.02u
+xcc13 vg a0 cap_cmim w=7.02u l=7.02u
+xcc14 vg a0 cap_cmim w=7.02u l=7.02u
+xcc15 vg a0 cap_cmim w=7.02u l=7.02u
+xcc16 vg a0 cap_cmim w=7.02u l=7.02u
+xcc17 vg a0 cap_cmim w=7.02u l=7.02u
+xcc18 vg a0 cap_cmim w=7.02u l=7.02u
+xcc19 vg a0 cap_cmim w=7.02u l=7.02u
+xcc20 vg a0 cap_cmim w=7.02u l=7.02u
 
 * stage one, full supply, auto-zeroed in reset
 * 6/12 um sets the loop delay at ss_cold, where the trip-point overdrive is under 0.1 V
@@ -32,11 +52,4 @@ xmon out gn vss vss sg13_lv_nmos w=2.4u l=0.13u as=0.82p ad=0.82p ps=5.48u pd=5.
 xclp gp rstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcln gn rst vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* wire load estimate
-cw1 a1 vss 3f
-cw2 gp vss 2f
-cw3 gn vss 2f
-cw4 out vss 5f
-cw5 vg vss 5f
-cw6 a0 vss 3f
 .ends elerin_ringamp

@@ -1,0 +1,497 @@
+# Magic script for the drawn first integrator, elerin_int1.
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/elerin_int1.tcl
+# Devices come from the kit's generators. Every wire is drawn here: each device
+# terminal rises in metal2 to one metal3 track of its net in the channel above the
+# device row, and the capacitor array drops metal4 lines into the same channel.
+
+set out [file normalize build/layout]
+file delete -force $out
+file mkdir $out
+cd $out
+drc off
+crashbackups stop
+load elerin_int1 -silent
+box values 0 0 0 0
+
+# grid and drawing helpers
+proc snap {x} { return [format %.3f [expr {round($x / 0.005) * 0.005}]] }
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
+    paint $layer
+}
+
+# square via of layer $via with pads of $below and $above
+proc via {via below above x y {half 0.1} {pad 0.15}} {
+    rect $below [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    rect $above [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    rect $via [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc place {cell x y} {
+    box position [snap $x]um [snap $y]um
+    getcell $cell child 0 0
+}
+
+# net list of the block, filled by the procedures below
+set devices {}
+set capacitors {}
+
+proc mos {name type w l nf d g s} {
+    lappend ::devices [list $name $type $w $l $nf $d $g $s]
+}
+
+# fingers of 5 um at most, as in the schematic of the transmission gate
+proc tgate {name a b on onb wn wp} {
+    set nn [expr {int(ceil($wn / 5.0 - 1e-3))}]
+    set np [expr {int(ceil($wp / 5.0 - 1e-3))}]
+    mos ${name}.n n $wn 0.13 $nn $a $on $b
+    mos ${name}.p p $wp 0.13 $np $a $onb $b
+}
+
+# ring amplifier; its coupling capacitor lives in the common array
+proc ringamp {name vg out rst rstb vbp vbn} {
+    set a0 ${name}.a0
+    set a1 ${name}.a1
+    set in2p ${name}.in2p
+    set in2n ${name}.in2n
+    set gp ${name}.gp
+    set gn ${name}.gn
+    mos ${name}.az1n n 1 0.13 1 $a0 $rst $a1
+    mos ${name}.az1p p 2 0.13 1 $a0 $rstb $a1
+    mos ${name}.m1n n 6 0.18 2 $a1 $a0 vss
+    mos ${name}.m1p p 12 0.18 3 $a1 $a0 vdd
+    mos ${name}.setpn n 0.5 0.13 1 $in2p $rst $vbp
+    mos ${name}.setpp p 1 0.13 1 $in2p $rstb $vbp
+    mos ${name}.m2pn n 1.2 0.3 1 $gp $in2p vss
+    mos ${name}.m2pp p 2.4 0.3 1 $gp $in2p vdd
+    mos ${name}.clp p 0.5 0.13 1 $gp $rstb vdd
+    mos ${name}.mop p 3 0.13 1 $out $gp vdd
+    mos ${name}.mon n 2.4 0.13 1 $out $gn vss
+    mos ${name}.cln n 0.5 0.13 1 $gn $rst vss
+    mos ${name}.m2nn n 1.2 0.3 1 $gn $in2n vss
+    mos ${name}.m2np p 2.4 0.3 1 $gn $in2n vdd
+    mos ${name}.setnn n 0.5 0.13 1 $in2n $rst $vbn
+    mos ${name}.setnp p 1 0.13 1 $in2n $rstb $vbn
+    lappend ::capacitors [list ${name}.cosp 2.8 $a1 $in2p]
+    lappend ::capacitors [list ${name}.cosn 2.8 $a1 $in2n]
+    return $a0
+}
+
+# one side of the branches; x is p or n
+proc side {x in fb out other tv tg} {
+    tgate sin$x $in sb$x p1n p1nb 50 100
+    tgate stc$x vcm sb$x p1t p1tb 4 8
+    tgate scm$x vcm sb$x p2 p2b 50 100
+    tgate sfb$x $fb fbb$x p1 p1b 50 100
+    tgate sfc$x vcm fbb$x p2 p2b 50 100
+    mos tv$x p 2 0.13 1 tb$x $tv vdd
+    mos tg$x n 1 0.13 1 tb$x $tg vss
+    tgate tm$x vcm tb$x idle idleb 4 8
+    tgate sao$x $out ab$x p2 p2b 4 8
+    tgate sam$x vcm ab$x p1 p1b 2 4
+    tgate sbo$x $other bb$x p2 p2b 4 8
+    tgate sbm$x vcm bb$x p1 p1b 2 4
+    mos rst$x n 16 0.13 4 vg$x p1e vcmx
+}
+
+# device row, p side first, then the test-mode logic, then the n side
+side p inp fbp outp outn hib lo
+set a0p [ringamp rap vgp outp p2b p2 vbp vbn]
+
+mos teb1 n 0.5 0.13 1 teb test_en vss
+mos teb2 p 1 0.13 1 teb test_en vdd
+mos pn1 n 4 0.13 1 p1n p1b vss
+mos pn2 n 2 0.13 1 p1n test_en vss
+mos pn3 p 16 0.13 4 p1n p1b pn3
+mos pn4 p 16 0.13 4 pn3 test_en vdd
+mos pnb1 n 4 0.13 1 p1nb p1n vss
+mos pnb2 p 8 0.13 2 p1nb p1n vdd
+mos pt1 n 0.5 0.13 1 p1t p1b vss
+mos pt2 n 0.5 0.13 1 p1t teb vss
+mos pt3 p 2 0.13 1 p1t p1b pt3
+mos pt4 p 2 0.13 1 pt3 teb vdd
+mos ptb1 n 0.5 0.13 1 p1tb p1t vss
+mos ptb2 p 1 0.13 1 p1tb p1t vdd
+mos id1 n 0.5 0.13 1 idle p1 id1
+mos id2 n 0.5 0.13 1 id1 tinj vss
+mos id3 p 0.5 0.13 1 idle p1 vdd
+mos id4 p 0.5 0.13 1 idle tinj vdd
+mos idb1 n 0.5 0.13 1 idleb idle vss
+mos idb2 p 1 0.13 1 idleb idle vdd
+mos tp1 n 0.5 0.13 1 tpb tpol vss
+mos tp2 p 1 0.13 1 tpb tpol vdd
+mos hi1 n 0.5 0.13 1 hi idle vss
+mos hi2 n 0.5 0.13 1 hi tpb vss
+mos hi3 p 2 0.13 1 hi idle hi3
+mos hi4 p 2 0.13 1 hi3 tpb vdd
+mos hib1 n 0.5 0.13 1 hib hi vss
+mos hib2 p 1 0.13 1 hib hi vdd
+mos lo1 n 0.5 0.13 1 lo idle vss
+mos lo2 n 0.5 0.13 1 lo tpol vss
+mos lo3 p 2 0.13 1 lo idle lo3
+mos lo4 p 2 0.13 1 lo3 tpol vdd
+mos lob1 n 0.5 0.13 1 lob lo vss
+mos lob2 p 1 0.13 1 lob lo vdd
+
+set a0n [ringamp ran vgn outn p2b p2 vbp vbn]
+side n inn fbn outn outp lob hi
+
+# unit capacitors of the common array, each side: Cs, Cfb, Ct, Ca, Cb, Ci1, Cc
+foreach x {p n} a0 [list $a0p $a0n] {
+    set units($x) [list sb$x 6 fbb$x 6 tb$x 5 ab$x 3 bb$x 3 out$x 15 $a0 20]
+}
+
+# generated cells, with their shapes read back from the saved .mag
+proc shapes {cell} {
+    writeall force $cell
+    set file [open $cell.mag]
+    set layer ""
+    set found [dict create]
+    foreach line [split [read $file] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
+            dict lappend found $layer [list [expr {$x0 * 0.005}] [expr {$y0 * 0.005}] \
+                [expr {$x1 * 0.005}] [expr {$y1 * 0.005}]]
+        }
+    }
+    close $file
+    return $found
+}
+
+proc bounds {boxes} {
+    set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
+    foreach b $boxes {
+        lassign $b a b2 c d
+        set x0 [expr {min($x0, $a)}]; set y0 [expr {min($y0, $b2)}]
+        set x1 [expr {max($x1, $c)}]; set y1 [expr {max($y1, $d)}]
+    }
+    return [list $x0 $y0 $x1 $y1]
+}
+
+# merge the rectangles that share a column into one per column
+proc columns {boxes} {
+    set merged {}
+    foreach b [lsort -real -index 0 $boxes] {
+        lassign $b x0 y0 x1 y1
+        if {[llength $merged] && $x0 <= [lindex $merged end 2] + 0.001} {
+            lassign [lindex $merged end] a b2 c d
+            lset merged end [list [expr {min($a, $x0)}] [expr {min($b2, $y0)}] \
+                [expr {max($c, $x1)}] [expr {max($d, $y1)}]]
+        } else {
+            lappend merged $b
+        }
+    }
+    return $merged
+}
+
+array set made {}
+proc mos_cell {type w l nf} {
+    set key $type/$w/$l/$nf
+    if {[info exists ::made($key)]} { return $::made($key) }
+    set device [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+    set cell [magic::gencell_makecell sg13g2::$device w $w l $l nf $nf guard 1 \
+        topc 1 botc 0 doports 0]
+    set found [shapes $cell]
+    set diff [expr {$type eq "n" ? "ndiffc" : "pdiffc"}]
+    set tap [expr {$type eq "n" ? "psubdiffcont" : "nsubdiffcont"}]
+    set strips {}
+    set gates {}
+    foreach strip [columns [dict get $found $diff]] {
+        lassign $strip x0 y0 x1 y1
+        set vias {}
+        foreach v [dict get $found via1] {
+            if {[lindex $v 2] > $x0 - 0.05 && [lindex $v 0] < $x1 + 0.05 && [lindex $v 1] < $y1} {
+                lappend vias $v
+            }
+        }
+        lassign [bounds $vias] a b c d
+        lappend strips [list [expr {($x0 + $x1) / 2}] [expr {$b - 0.045}] [expr {$d + 0.045}]]
+    }
+    foreach gate [columns [dict get $found polycont]] {
+        lassign $gate x0 y0 x1 y1
+        lappend gates [list [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}]]
+    }
+    set ::made($key) [list $cell $strips $gates [bounds [dict get $found $tap]]]
+    return $::made($key)
+}
+
+foreach device $devices {
+    lassign $device name type w l nf
+    mos_cell $type [expr {$w / $nf}] $l $nf
+}
+load elerin_int1
+box values 0 0 0 0
+
+proc riser {net x y} {
+    lappend ::risers [list $net $x $y]
+    lappend ::pins($net) $x
+}
+
+# device row: drains joined on metal3 below each device, sources on metal3 across it
+set risers {}
+set x 0.0
+set rowtop -1e9
+foreach device $devices {
+    lassign $device name type w l nf d g s
+    lassign [mos_cell $type [expr {$w / $nf}] $l $nf] cell strips gates ring
+    lassign $ring rx0 ry0 rx1 ry1
+    set cx [expr {$x - $rx0}]
+    place $cell $cx 0
+    set rowtop [expr {max($rowtop, $ry1)}]
+    set xd [expr {$cx + $rx1 + 0.6}]
+    set xs [expr {$cx + $rx1 + 1.2}]
+    set yd [expr {$ry0 - 0.6}]
+
+    # drains
+    set first 1e9
+    foreach {strip} [lmap {a b} $strips {set a}] {
+        lassign $strip sx y0 y1
+        set sx [expr {$cx + $sx}]
+        set first [expr {min($first, $sx)}]
+        rect m2 [expr {$sx - 0.1}] [expr {$yd - 0.15}] [expr {$sx + 0.1}] $y0
+        via v2 m2 m3 $sx $yd
+    }
+    rect m3 [expr {$first - 0.15}] [expr {$yd - 0.15}] [expr {$xd + 0.15}] [expr {$yd + 0.15}]
+    via v2 m2 m3 $xd $yd
+    riser $d $xd $yd
+
+    # sources
+    set first 1e9
+    foreach {skip strip} $strips {
+        if {$strip eq ""} continue
+        lassign $strip sx y0 y1
+        set sx [expr {$cx + $sx}]
+        set ys [expr {($y0 + $y1) / 2}]
+        set first [expr {min($first, $sx)}]
+        via v2 m2 m3 $sx $ys
+    }
+    rect m3 [expr {$first - 0.15}] [expr {$ys - 0.15}] [expr {$xs + 0.15}] [expr {$ys + 0.15}]
+    via v2 m2 m3 $xs $ys
+    riser $s $xs $ys
+
+    # gates
+    set gx0 [expr {$cx + [lindex $gates 0 0] - 0.135}]
+    set gx1 [expr {$cx + [lindex $gates end 0] + 0.135}]
+    set gy [lindex $gates 0 1]
+    rect m1 $gx0 [expr {$gy - 0.105}] $gx1 [expr {$gy + 0.105}]
+    set middle [lindex $gates [expr {[llength $gates] / 2}] 0]
+    riser $g [expr {$cx + $middle}] $gy
+
+    # bulk, from the guard ring's upper left corner
+    set bx [expr {$cx + $rx0 + 0.08}]
+    set by [expr {$ry1 - 0.08}]
+    via v1 m1 m2 $bx $by
+    riser [expr {$type eq "n" ? "vss" : "vdd"}] $bx $by
+
+    set x [expr {$xs + 0.9}]
+}
+set rowend $x
+puts "device row: [llength $devices] devices, [snap $rowend] um"
+
+# common-centroid placement of the units: 15 rows and 8 columns, the p side in
+# columns 0, 3, 4 and 7, the n side beside them in 1, 2, 5 and 6. Each net of a side
+# takes slots in pairs that are point-symmetric about the centre; the odd units of
+# Ci1 and Ct share the pair at the centre, those of Ca and Cb the one beside it.
+set rows 15
+set cols 8
+array set slot {}
+proc pair {r c net {other ""}} {
+    if {$other eq ""} { set other $net }
+    set ::slot($r,$c) $net
+    set ::slot([expr {$::rows - 1 - $r}],[expr {$::cols - 1 - $c}]) $other
+}
+set pairs {}
+for {set r 0} {$r < $rows} {incr r} {
+    foreach c {0 3} { lappend pairs [list $r $c] }
+}
+set split {{7 3} {7 0}}
+set spare {{0 0}}
+
+# one plan of whole pairs serves both sides
+set order {}
+foreach {net count} $units(p) {
+    set quota($net) [expr {$count / 2}]
+    set total($net) [expr {max(1, $count / 2)}]
+    lappend order $net
+}
+set rest [lsearch -all -inline -not -exact $pairs [lindex $split 0]]
+set rest [lsearch -all -inline -not -exact $rest [lindex $split 1]]
+set rest [lsearch -all -inline -not -exact $rest [lindex $spare 0]]
+set plan {}
+foreach place $rest {
+    set best ""
+    set score -1
+    foreach net $order {
+        if {$quota($net) <= 0} continue
+        set s [expr {double($quota($net)) / $total($net)}]
+        if {$s > $score + 1e-9} { set score $s; set best $net }
+    }
+    incr quota($best) -1
+    lappend plan [list {*}$place $best]
+}
+set sidemap {0 1 3 2 4 5 7 6}
+foreach x {p n} {
+    foreach {net count} $units(p) {other count} $units($x) { set alias($net) $other }
+    foreach item $plan {
+        lassign $item r c net
+        set cx [expr {$x eq "p" ? $c : [dict get $sidemap $c]}]
+        set cm [expr {$cols - 1 - $c}]
+        set cm [expr {$x eq "p" ? $cm : [dict get $sidemap $cm]}]
+        set slot($r,$cx) $alias($net)
+        set slot([expr {$rows - 1 - $r}],$cm) $alias($net)
+    }
+    lassign [lindex $split 0] r c
+    set c1 [expr {$x eq "p" ? $c : [dict get $sidemap $c]}]
+    set c2 [expr {$x eq "p" ? $cols - 1 - $c : [dict get $sidemap [expr {$cols - 1 - $c}]]}]
+    set slot($r,$c1) $alias(outp)
+    set slot($r,$c2) $alias(tbp)
+    lassign [lindex $split 1] r c
+    set c1 [expr {$x eq "p" ? $c : [dict get $sidemap $c]}]
+    set c2 [expr {$x eq "p" ? $cols - 1 - $c : [dict get $sidemap [expr {$cols - 1 - $c}]]}]
+    set slot($r,$c1) $alias(abp)
+    set slot($r,$c2) $alias(bbp)
+    lassign [lindex $spare 0] r c
+    set c1 [expr {$x eq "p" ? $c : [dict get $sidemap $c]}]
+    set c2 [expr {$x eq "p" ? $cols - 1 - $c : [dict get $sidemap [expr {$cols - 1 - $c}]]}]
+    set slot($r,$c1) vg$x
+    set slot([expr {$rows - 1 - $r}],$c2) vg$x
+}
+
+# capacitor columns: units above a top-plate via stack, and one metal4 line
+# for each net of the column in the channel on its right
+set unit 7.02
+set unitcell [magic::gencell_makecell sg13g2::cap_cmim w $unit l $unit doports 0]
+set smallcell [magic::gencell_makecell sg13g2::cap_cmim w 2.8 l 2.8 doports 0]
+load elerin_int1
+box values 0 0 0 0
+set drops {}
+
+proc column {draw y0 cell size x pitch top bottoms} {
+    set plate [expr {$size / 2 + 0.6}]
+    set metal [expr {$size / 2 - 0.2}]
+    set lines [list $top]
+    foreach net $bottoms {
+        if {$net ni $lines} { lappend lines $net }
+    }
+    foreach net $lines {
+        set line($net) [expr {$x + $plate + 0.5 + 0.6 * [lsearch $lines $net]}]
+        set reach($net) [expr {$y0 + 0.5}]
+    }
+    if {!$draw} {
+        foreach net $lines { lappend ::pins($net) $line($net) }
+        return
+    }
+    set ys [expr {$y0 + 0.5}]
+    set y [expr {$ys + 1.1 + $plate}]
+    foreach net $bottoms {
+        place $cell $x $y
+        rect m5 [expr {$x + $plate - 0.1}] [expr {$y - 0.5}] [expr {$line($net) + 0.15}] [expr {$y + 0.5}]
+        via v4 m4 m5 $line($net) $y
+        set reach($net) [expr {max($reach($net), $y)}]
+        set ylast $y
+        set y [expr {$y + $pitch}]
+    }
+
+    # top plates joined on TopMetal1, down to metal4 below the first unit
+    rect m6 [expr {$x - $metal}] [expr {$ys - 0.82}] [expr {$x + $metal}] [expr {$ylast + $metal}]
+    rect m5 [expr {$x - 0.5}] [expr {$ys - 0.5}] [expr {$line($top) + 0.15}] [expr {$ys + 0.5}]
+    via v5 m5 m6 $x $ys 0.31 0.41
+    via v4 m4 m5 $line($top) $ys
+    foreach net $lines { lappend ::drops [list $net $line($net) $reach($net)] }
+}
+
+set plate [expr {$unit / 2 + 0.6}]
+set pitchx [expr {2 * $plate + 0.5 + 0.6 * 8 + 0.6}]
+set pitchy [expr {2 * $plate + 0.6}]
+set arraywidth [expr {($cols + 2) * $pitchx}]
+set x0 [expr {($rowend - $arraywidth) / 2 + $plate}]
+
+# columns are drawn once the channel below them is known
+for {set c -1} {$c <= $cols} {incr c} {
+    set x [expr {$x0 + ($c + 1) * $pitchx}]
+    if {$c < 0 || $c == $cols} {
+        set top vss
+        set bottoms [lrepeat [expr {$rows + 2}] vss]
+    } else {
+        set top [expr {$c in {0 3 4 7} ? "vgp" : "vgn"}]
+        set bottoms [list $top]
+        for {set r 0} {$r < $rows} {incr r} { lappend bottoms $slot($r,$c) }
+        lappend bottoms $top
+    }
+    lappend columnlist [list $unitcell $unit $x $pitchy $top $bottoms]
+    column 0 0 {*}[lindex $columnlist end]
+}
+
+# offset capacitors of the ring amplifiers, right of the array
+set x [expr {$x0 + ($cols + 1) * $pitchx + $pitchx}]
+foreach cap $capacitors {
+    lassign $cap name size top bottom
+    lappend columnlist [list $smallcell $size $x 0 $top [list $bottom]]
+    column 0 0 {*}[lindex $columnlist end]
+    set x [expr {$x + $size + 1.2 + 0.5 + 1.2 + 0.6 + 0.5}]
+}
+
+# channel: one metal3 track a net, packed by left edge
+set spans {}
+foreach net [array names pins] {
+    set xs [lsort -real $pins($net)]
+    lappend spans [list $net [lindex $xs 0] [lindex $xs end]]
+}
+set ends {}
+foreach span [lsort -real -index 1 $spans] {
+    lassign $span net left right
+    set track -1
+    for {set i 0} {$i < [llength $ends]} {incr i} {
+        if {[lindex $ends $i] < $left - 0.6} { set track $i; break }
+    }
+    if {$track < 0} {
+        set track [llength $ends]
+        lappend ends $right
+    } else {
+        lset ends $track $right
+    }
+    set tracky($net) [expr {$rowtop + 1.2 + 0.6 * $track}]
+    rect m3 [expr {$left - 0.15}] [expr {$tracky($net) - 0.15}] [expr {$right + 0.15}] [expr {$tracky($net) + 0.15}]
+    set trackleft($net) $left
+}
+set channeltop [expr {$rowtop + 1.2 + 0.6 * [llength $ends]}]
+puts "channel: [llength $ends] tracks for [llength $spans] nets"
+
+foreach item $risers {
+    lassign $item net x y
+    rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $tracky($net)
+    via v2 m2 m3 $x $tracky($net)
+}
+
+set arraybottom [expr {$channeltop + 1.0}]
+foreach entry $columnlist { column 1 $arraybottom {*}$entry }
+foreach item $drops {
+    lassign $item net x y
+    rect m4 [expr {$x - 0.15}] $tracky($net) [expr {$x + 0.15}] [expr {$y + 0.15}]
+    via v3 m3 m4 $x $tracky($net)
+}
+
+# ports, labelled on their tracks in the order of the schematic
+set ports {inp inn fbp fbn outp outn vgp vgn p1 p1b p1e p1eb p2 p2b p2e p2eb
+    tinj tpol test_en vcm vcmx vbp vbn vdd vss}
+set index 0
+foreach net $ports {
+    incr index
+    if {![info exists tracky($net)]} {
+        # p1eb and p2e drive nothing in this block; their labels sit on their own stubs
+        set y [expr {$rowtop + 1.2 - 2.0 - 0.6 * $index}]
+        set tracky($net) $y
+        set trackleft($net) [expr {-4.0}]
+        rect m3 -4.15 [expr {$y - 0.15}] -2.85 [expr {$y + 0.15}]
+    }
+    box values [snap [expr {$trackleft($net)}]]um [snap [expr {$tracky($net) - 0.15}]]um \
+        [snap [expr {$trackleft($net) + 0.3}]]um [snap [expr {$tracky($net) + 0.15}]]um
+    label $net c metal3
+    port make $index
+}
+
+select top cell
+puts "top cell: [box values]"
+writeall force
+quit -noprompt
