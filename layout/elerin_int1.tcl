@@ -191,7 +191,7 @@ proc mos_cell {type w l nf} {
     if {[info exists ::made($key)]} { return $::made($key) }
     set device [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
     set cell [magic::gencell_makecell sg13g2::$device w $w l $l nf $nf guard 1 \
-        topc 1 botc 0 doports 0]
+        topc 1 botc 0 viagate 0 set_y_to_guard 0.5 doports 0]
     set found [shapes $cell]
     set diff [expr {$type eq "n" ? "ndiffc" : "pdiffc"}]
     set tap [expr {$type eq "n" ? "psubdiffcont" : "nsubdiffcont"}]
@@ -228,7 +228,7 @@ proc riser {net x y} {
     lappend ::pins($net) $x
 }
 
-# device row: drains joined on metal3 below each device, sources on metal3 across it
+# device row: drains joined on metal3 below each device, sources on metal3 inside its ring
 set risers {}
 set x 0.0
 set rowtop -1e9
@@ -262,8 +262,9 @@ foreach device $devices {
         if {$strip eq ""} continue
         lassign $strip sx y0 y1
         set sx [expr {$cx + $sx}]
-        set ys [expr {($y0 + $y1) / 2}]
+        set ys [expr {$y0 + 0.1}]
         set first [expr {min($first, $sx)}]
+        rect m2 [expr {$sx - 0.1}] [expr {$y0 - 0.35}] [expr {$sx + 0.1}] $y0
         via v2 m2 m3 $sx $ys
     }
     rect m3 [expr {$first - 0.15}] [expr {$ys - 0.15}] [expr {$xs + 0.15}] [expr {$ys + 0.15}]
@@ -275,8 +276,12 @@ foreach device $devices {
     set gx1 [expr {$cx + [lindex $gates end 0] + 0.135}]
     set gy [lindex $gates 0 1]
     rect m1 $gx0 [expr {$gy - 0.105}] $gx1 [expr {$gy + 0.105}]
-    set middle [lindex $gates [expr {[llength $gates] / 2}] 0]
-    riser $g [expr {$cx + $middle}] $gy
+    set middle [expr {$cx + [lindex $gates [expr {[llength $gates] / 2}] 0]}]
+    rect m1 [expr {$middle - 0.15}] [expr {$gy - 0.105}] [expr {$middle + 0.15}] [expr {$gy + 0.31}]
+
+    # the gate via sits above the contact row, clear of the drain and source metal2
+    via v1 m1 m2 $middle [expr {$gy + 0.16}]
+    riser $g $middle [expr {$gy + 0.16}]
 
     # bulk, from the guard ring's upper left corner
     set bx [expr {$cx + $rx0 + 0.08}]
