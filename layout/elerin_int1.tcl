@@ -95,10 +95,8 @@ proc side {x in fb out other tv tg} {
     mos rst$x n 16 0.13 4 vg$x p1e vcmx
 }
 
-# device row, p side first, then the test-mode logic, then the n side
-side p inp fbp outp outn hib lo
-set a0p [ringamp rap vgp outp p2b p2 vbp vbn]
-
+# device row: the test-mode logic, the p side, both ring amplifiers, then the n side
+# in mirrored order, so that each ring amplifier sits beside its own switches
 mos teb1 n 0.5 0.13 1 teb test_en vss
 mos teb2 p 1 0.13 1 teb test_en vdd
 mos pn1 n 4 0.13 1 p1n p1b vss
@@ -134,8 +132,12 @@ mos lo4 p 2 0.13 1 lo3 tpol vdd
 mos lob1 n 0.5 0.13 1 lob lo vss
 mos lob2 p 1 0.13 1 lob lo vdd
 
+side p inp fbp outp outn hib lo
+set a0p [ringamp rap vgp outp p2b p2 vbp vbn]
 set a0n [ringamp ran vgn outn p2b p2 vbp vbn]
+set first [llength $devices]
 side n inn fbn outn outp lob hi
+set devices [concat [lrange $devices 0 $first-1] [lreverse [lrange $devices $first end]]]
 
 # unit capacitors of the common array, each side: Cs, Cfb, Ct, Ca, Cb, Ci1, Cc
 foreach x {p n} a0 [list $a0p $a0n] {
@@ -238,6 +240,7 @@ foreach device $devices {
     lassign $ring rx0 ry0 rx1 ry1
     set cx [expr {$x - $rx0}]
     place $cell $cx 0
+    set where($name) $cx
     set rowtop [expr {max($rowtop, $ry1)}]
     set xd [expr {$cx + $rx1 + 0.6}]
     set xs [expr {$cx + $rx1 + 1.2}]
@@ -294,37 +297,41 @@ foreach device $devices {
 set rowend $x
 puts "device row: [llength $devices] devices, [snap $rowend] um"
 
-# common-centroid placement of the units: 15 rows and 8 columns, the p side in
-# columns 0, 3, 4 and 7, the n side beside them in 1, 2, 5 and 6. Each net of a side
-# takes slots in pairs that are point-symmetric about the centre; the odd units of
-# Ci1 and Ct share the pair at the centre, those of Ca and Cb the one beside it.
+# placement of the units: 15 rows and 8 columns, the p side in columns 0, 3, 4 and 7,
+# the n side beside them in 1, 2, 5 and 6, so the two sides mirror each other.
+# Cc fills the five lowest rows, which keeps its high-impedance a0 lines short; its
+# value sets no coefficient. The other nets of a side fill the ten rows above in pairs
+# that are point-symmetric about the centre of those rows. The odd units of Ci1 and Ct
+# share the pair at the centre, those of Ca and Cb the pair beside it.
 set rows 15
 set cols 8
+set ccrows 5
 array set slot {}
-proc pair {r c net {other ""}} {
-    if {$other eq ""} { set other $net }
-    set ::slot($r,$c) $net
-    set ::slot([expr {$::rows - 1 - $r}],[expr {$::cols - 1 - $c}]) $other
+set sidemap {0 0 3 3 4 4 7 7}
+set nmap {0 1 3 2 4 5 7 6}
+
+proc mirror {r c} {
+    return [list [expr {$::rows + $::ccrows - 1 - $r}] [expr {$::cols - 1 - $c}]]
 }
+
 set pairs {}
-for {set r 0} {$r < $rows} {incr r} {
-    foreach c {0 3} { lappend pairs [list $r $c] }
+for {set r $ccrows} {$r < ($rows + $ccrows) / 2} {incr r} {
+    foreach c {0 3 4 7} { lappend pairs [list $r $c] }
 }
-set split {{7 3} {7 0}}
-set spare {{0 0}}
+set middle [expr {($rows + $ccrows) / 2 - 1}]
+set split [list [list $middle 3] [list $middle 0]]
+set spare [list [list $ccrows 0]]
 
 # one plan of whole pairs serves both sides
 set order {}
-foreach {net count} $units(p) {
+foreach {net count} [lrange $units(p) 0 end-2] {
     set quota($net) [expr {$count / 2}]
-    set total($net) [expr {max(1, $count / 2)}]
+    set total($net) [expr {$count / 2}]
     lappend order $net
 }
-set rest [lsearch -all -inline -not -exact $pairs [lindex $split 0]]
-set rest [lsearch -all -inline -not -exact $rest [lindex $split 1]]
-set rest [lsearch -all -inline -not -exact $rest [lindex $spare 0]]
 set plan {}
-foreach place $rest {
+foreach place $pairs {
+    if {$place in $split || $place in $spare} continue
     set best ""
     set score -1
     foreach net $order {
@@ -333,34 +340,25 @@ foreach place $rest {
         if {$s > $score + 1e-9} { set score $s; set best $net }
     }
     incr quota($best) -1
-    lappend plan [list {*}$place $best]
+    lappend plan [list {*}$place $best $best]
 }
-set sidemap {0 1 3 2 4 5 7 6}
+lappend plan [list {*}[lindex $split 0] outp tbp]
+lappend plan [list {*}[lindex $split 1] abp bbp]
+lappend plan [list {*}[lindex $spare 0] vgp vgp]
+
 foreach x {p n} {
+    set map [expr {$x eq "p" ? $sidemap : $nmap}]
     foreach {net count} $units(p) {other count} $units($x) { set alias($net) $other }
+    set alias(vgp) vg$x
     foreach item $plan {
-        lassign $item r c net
-        set cx [expr {$x eq "p" ? $c : [dict get $sidemap $c]}]
-        set cm [expr {$cols - 1 - $c}]
-        set cm [expr {$x eq "p" ? $cm : [dict get $sidemap $cm]}]
-        set slot($r,$cx) $alias($net)
-        set slot([expr {$rows - 1 - $r}],$cm) $alias($net)
+        lassign $item r c net other
+        set slot($r,[dict get $map $c]) $alias($net)
+        lassign [mirror $r $c] r c
+        set slot($r,[dict get $map $c]) $alias($other)
     }
-    lassign [lindex $split 0] r c
-    set c1 [expr {$x eq "p" ? $c : [dict get $sidemap $c]}]
-    set c2 [expr {$x eq "p" ? $cols - 1 - $c : [dict get $sidemap [expr {$cols - 1 - $c}]]}]
-    set slot($r,$c1) $alias(outp)
-    set slot($r,$c2) $alias(tbp)
-    lassign [lindex $split 1] r c
-    set c1 [expr {$x eq "p" ? $c : [dict get $sidemap $c]}]
-    set c2 [expr {$x eq "p" ? $cols - 1 - $c : [dict get $sidemap [expr {$cols - 1 - $c}]]}]
-    set slot($r,$c1) $alias(abp)
-    set slot($r,$c2) $alias(bbp)
-    lassign [lindex $spare 0] r c
-    set c1 [expr {$x eq "p" ? $c : [dict get $sidemap $c]}]
-    set c2 [expr {$x eq "p" ? $cols - 1 - $c : [dict get $sidemap [expr {$cols - 1 - $c}]]}]
-    set slot($r,$c1) vg$x
-    set slot([expr {$rows - 1 - $r}],$c2) vg$x
+    for {set r 0} {$r < $ccrows} {incr r} {
+        foreach c {0 3 4 7} { set slot($r,[dict get $map $c]) $alias([lindex $units(p) end-1]) }
+    }
 }
 
 # capacitor columns: units above a top-plate via stack, and one metal4 line
@@ -372,6 +370,12 @@ load elerin_int1
 box values 0 0 0 0
 set drops {}
 
+# the second line carries a0 or a bottom plate next to the top plate's own line;
+# the rest keep more space from it
+proc linex {x plate index} {
+    return [expr {$x + $plate + 0.5 + 0.9 * $index + ($index >= 2 ? 0.6 : 0)}]
+}
+
 proc column {draw y0 cell size x pitch top bottoms} {
     set plate [expr {$size / 2 + 0.6}]
     set metal [expr {$size / 2 - 0.2}]
@@ -380,7 +384,7 @@ proc column {draw y0 cell size x pitch top bottoms} {
         if {$net ni $lines} { lappend lines $net }
     }
     foreach net $lines {
-        set line($net) [expr {$x + $plate + 0.5 + 0.6 * [lsearch $lines $net]}]
+        set line($net) [linex $x $plate [lsearch $lines $net]]
         set reach($net) [expr {$y0 + 0.5}]
     }
     if {!$draw} {
@@ -407,10 +411,19 @@ proc column {draw y0 cell size x pitch top bottoms} {
 }
 
 set plate [expr {$unit / 2 + 0.6}]
-set pitchx [expr {2 * $plate + 0.5 + 0.6 * 8 + 0.6}]
+set pitchx [expr {2 * $plate + 0.5 + 0.9 * 8 + 1.2}]
 set pitchy [expr {2 * $plate + 0.6}]
 set arraywidth [expr {($cols + 2) * $pitchx}]
-set x0 [expr {($rowend - $arraywidth) / 2 + $plate}]
+foreach amp {rap ran} {
+    set sum 0.0
+    set count 0
+    foreach name [array names where $amp.*] {
+        set sum [expr {$sum + $where($name)}]
+        incr count
+    }
+    set centre($amp) [expr {$sum / $count}]
+}
+set x0 [expr {($centre(rap) + $centre(ran) - $arraywidth) / 2 + $plate}]
 
 # columns are drawn once the channel below them is known
 for {set c -1} {$c <= $cols} {incr c} {
@@ -428,16 +441,22 @@ for {set c -1} {$c <= $cols} {incr c} {
     column 0 0 {*}[lindex $columnlist end]
 }
 
-# offset capacitors of the ring amplifiers, right of the array
-set x [expr {$x0 + ($cols + 1) * $pitchx + $pitchx}]
-foreach cap $capacitors {
-    lassign $cap name size top bottom
-    lappend columnlist [list $smallcell $size $x 0 $top [list $bottom]]
-    column 0 0 {*}[lindex $columnlist end]
-    set x [expr {$x + $size + 1.2 + 0.5 + 1.2 + 0.6 + 0.5}]
+# offset capacitors of the ring amplifiers, under the array near their own amplifier,
+# each below the plates of one array column, where no array line runs
+set smalllist {}
+foreach amp {rap ran} {
+    set near [lsort -real -index 1 [lmap c [lrange [lsearch -all [lrepeat [expr {$cols + 2}] 0] 0] 0 end] {
+        list $c [expr {abs($x0 + $c * $pitchx - $centre($amp))}]
+    }]]
+    foreach cap [lsearch -all -inline -index 0 -glob $capacitors $amp.*] column [lrange $near 0 1] {
+        lassign $cap name size top bottom
+        set x [expr {$x0 + [lindex $column 0] * $pitchx - 1.5}]
+        lappend smalllist [list $smallcell $size $x 0 $top [list $bottom]]
+        column 0 0 {*}[lindex $smalllist end]
+    }
 }
 
-# channel: one metal3 track a net, packed by left edge
+# channel: one metal3 track a net, packed by left edge at a wide pitch against coupling
 set spans {}
 foreach net [array names pins] {
     set xs [lsort -real $pins($net)]
@@ -456,11 +475,11 @@ foreach span [lsort -real -index 1 $spans] {
     } else {
         lset ends $track $right
     }
-    set tracky($net) [expr {$rowtop + 1.2 + 0.6 * $track}]
+    set tracky($net) [expr {$rowtop + 1.2 + 0.9 * $track}]
     rect m3 [expr {$left - 0.15}] [expr {$tracky($net) - 0.15}] [expr {$right + 0.15}] [expr {$tracky($net) + 0.15}]
     set trackleft($net) $left
 }
-set channeltop [expr {$rowtop + 1.2 + 0.6 * [llength $ends]}]
+set channeltop [expr {$rowtop + 1.2 + 0.9 * [llength $ends]}]
 puts "channel: [llength $ends] tracks for [llength $spans] nets"
 
 foreach item $risers {
@@ -469,7 +488,8 @@ foreach item $risers {
     via v2 m2 m3 $x $tracky($net)
 }
 
-set arraybottom [expr {$channeltop + 1.0}]
+foreach entry $smalllist { column 1 [expr {$channeltop + 1.0}] {*}$entry }
+set arraybottom [expr {$channeltop + 8.0}]
 foreach entry $columnlist { column 1 $arraybottom {*}$entry }
 foreach item $drops {
     lassign $item net x y
