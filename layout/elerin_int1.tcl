@@ -519,4 +519,5 @@ foreach net $ports {
 select top cell
 puts "top cell: [box values]"
 writeall force
+gds write elerin_int1.gds
 quit -noprompt
