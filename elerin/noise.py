@@ -188,8 +188,13 @@ class Capacitor:
 
 
 def capacitors(subckt, model, temp):
-    """Every cap_cmim and plain capacitor of a subcircuit, in farads at the corner."""
+    """Every cap_cmim and plain capacitor of a subcircuit, in farads at the corner.
+
+    The unit instances of one capacitor of an array (xcsp1, xcsp2, ...) are summed under
+    their common name (xcsp), which the roles use.
+    """
     found = {}
+    units = {}
     for element in subckt.elements:
         if element.model in ("cap_cmim", "c") and any("{" in value for value in element.params.values()):
             raise MeasurementError(f"{subckt.source}: {element.name} holds an expression, not a value")
@@ -205,7 +210,15 @@ def capacitors(subckt, model, temp):
             continue
         if not farads > 0:
             raise MeasurementError(f"{subckt.source}: {element.name} is not a positive capacitor")
-        found[element.name] = Capacitor(element.name, *element.nodes, farads)
+        unit = re.fullmatch(r"(x[a-z_]*[a-z_])\d+", element.name) if element.model == "cap_cmim" else None
+        if unit:
+            units.setdefault(unit.group(1), []).append(Capacitor(element.name, *element.nodes, farads))
+        else:
+            found[element.name] = Capacitor(element.name, *element.nodes, farads)
+    for name, parts in units.items():
+        if name in found or len({(part.plus, part.minus) for part in parts}) != 1:
+            raise MeasurementError(f"{subckt.source}: the units of {name} do not share their nodes")
+        found[name] = Capacitor(name, parts[0].plus, parts[0].minus, sum(part.farads for part in parts))
     return found
 
 

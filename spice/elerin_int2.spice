@@ -40,4 +40,11 @@ cw3 outp vss 20f
 cw4 outn vss 20f
 cw5 c12bp vss 10f
 cw6 c12bn vss 10f
+
+* the ring amplifiers' wire loads on vg and out; their inner nets a0, a1, gp and gn
+* have none here, since the amplifier's schematic is now the drawn one's
+cw7 vgp vss 5f
+cw8 vgn vss 5f
+cw9 outp vss 5f
+cw10 outn vss 5f
 .ends elerin_int2

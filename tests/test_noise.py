@@ -113,6 +113,23 @@ def test_cmim_capacitance():
     assert slow.capacitance(10, 10, 85) == approx(166.6e-15 * (1 + 3.6e-6 * 58 + 2e-9 * 58**2))
 
 
+def test_unit_instances_add_up_under_their_common_name(tmp_path):
+    path = netlist(tmp_path, ".subckt cell vg a b\n"
+                   "xcsp1 vg a cap_cmim w=7.02u l=7.02u\nxcsp2 vg a cap_cmim w=7.02u l=7.02u\n"
+                   "xc12p vg b cap_cmim w=10u l=10u\ncw1 a 0 5f\n.ends cell\n")
+    caps = noise.capacitors(noise.read_subckt("cell", path), TYPICAL, 27)
+    assert sorted(caps) == ["cw1", "xc12p", "xcsp"]
+    assert caps["xcsp"].farads == approx(2 * cmim(7.02))
+    assert (caps["xcsp"].plus, caps["xcsp"].minus) == ("vg", "a")
+
+
+def test_unit_instances_on_other_nodes_raise(tmp_path):
+    path = netlist(tmp_path, ".subckt cell vg a b\n"
+                   "xcsp1 vg a cap_cmim w=7.02u l=7.02u\nxcsp2 vg b cap_cmim w=7.02u l=7.02u\n.ends cell\n")
+    with pytest.raises(MeasurementError):
+        noise.capacitors(noise.read_subckt("cell", path), TYPICAL, 27)
+
+
 def test_cap_model_follows_the_corner_section(tmp_path):
     (tmp_path / "capacitors_mod.lib").write_text(
         ".model cmim_core C (TC1=3.6E-6 TC2=2E-9 TNOM=27 CJ=cap_carea CJSW=40E-18)\n")
