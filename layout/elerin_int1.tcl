@@ -441,8 +441,9 @@ for {set c -1} {$c <= $cols} {incr c} {
     column 0 0 {*}[lindex $columnlist end]
 }
 
-# offset capacitors of the ring amplifiers, under the array near their own amplifier,
-# each below the plates of one array column, where no array line runs
+# offset capacitors of the ring amplifiers, right above their own amplifier over the
+# channel, which they cross on metal4 and above only; each sits below the plates of
+# one array column, where no array line runs
 set smalllist {}
 foreach amp {rap ran} {
     set near [lsort -real -index 1 [lmap c [lrange [lsearch -all [lrepeat [expr {$cols + 2}] 0] 0] 0 end] {
@@ -456,31 +457,34 @@ foreach amp {rap ran} {
     }
 }
 
-# channel: one metal3 track a net, packed by left edge at a wide pitch against coupling
+# channel: one metal3 track a net at a wide pitch against coupling. The ring
+# amplifiers' inner nets take the lowest free tracks first, since their risers load
+# the amplifier's own delay; the other nets follow, packed by left edge.
 set spans {}
 foreach net [array names pins] {
     set xs [lsort -real $pins($net)]
-    lappend spans [list $net [lindex $xs 0] [lindex $xs end]]
+    set rank [expr {[regexp {^ra[pn]\.} $net] ? 0 : [regexp {^(vg|out)[pn]$} $net] ? 1 : 2}]
+    lappend spans [list $net [lindex $xs 0] [lindex $xs end] $rank]
 }
-set ends {}
-foreach span [lsort -real -index 1 $spans] {
+set used {}
+foreach span [lsort -integer -index 3 [lsort -real -index 1 $spans]] {
     lassign $span net left right
-    set track -1
-    for {set i 0} {$i < [llength $ends]} {incr i} {
-        if {[lindex $ends $i] < $left - 0.6} { set track $i; break }
+    for {set track 0} {1} {incr track} {
+        if {$track == [llength $used]} { lappend used {} }
+        set free 1
+        foreach taken [lindex $used $track] {
+            lassign $taken a b
+            if {$left < $b + 0.6 && $right > $a - 0.6} { set free 0; break }
+        }
+        if {$free} break
     }
-    if {$track < 0} {
-        set track [llength $ends]
-        lappend ends $right
-    } else {
-        lset ends $track $right
-    }
+    lset used $track [concat [lindex $used $track] [list [list $left $right]]]
     set tracky($net) [expr {$rowtop + 1.2 + 0.9 * $track}]
     rect m3 [expr {$left - 0.15}] [expr {$tracky($net) - 0.15}] [expr {$right + 0.15}] [expr {$tracky($net) + 0.15}]
     set trackleft($net) $left
 }
-set channeltop [expr {$rowtop + 1.2 + 0.9 * [llength $ends]}]
-puts "channel: [llength $ends] tracks for [llength $spans] nets"
+set channeltop [expr {$rowtop + 1.2 + 0.9 * [llength $used]}]
+puts "channel: [llength $used] tracks for [llength $spans] nets"
 
 foreach item $risers {
     lassign $item net x y
@@ -488,8 +492,8 @@ foreach item $risers {
     via v2 m2 m3 $x $tracky($net)
 }
 
-foreach entry $smalllist { column 1 [expr {$channeltop + 1.0}] {*}$entry }
-set arraybottom [expr {$channeltop + 8.0}]
+foreach entry $smalllist { column 1 [expr {$rowtop + 1.2}] {*}$entry }
+set arraybottom [expr {max($channeltop + 1.0, $rowtop + 9.4)}]
 foreach entry $columnlist { column 1 $arraybottom {*}$entry }
 foreach item $drops {
     lassign $item net x y
