@@ -1,5 +1,8 @@
 first integrator step, 1 Vpp differential, one stretched active phase
 .include spice/elerin_int1.spice
+.include spice/elerin_clkgen.spice
+.include spice/elerin_bias.spice
+.include spice/elerin_tgate.spice
 
 * the first integrator with its clock generator, its bias and the sampling branch of the
 * second integrator as its load
