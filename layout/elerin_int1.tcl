@@ -246,23 +246,18 @@ foreach device $devices {
     set xs [expr {$cx + $rx1 + 1.2}]
     set yd [expr {$ry0 - 0.6}]
 
-    # drains; a single drain rises straight from its strip, clear of the gate via
-    if {$nf == 1} {
-        lassign [lindex $strips 0] sx y0 y1
-        riser $d [expr {$cx + $sx}] $y1
-    } else {
-        set first 1e9
-        foreach {strip} [lmap {a b} $strips {set a}] {
-            lassign $strip sx y0 y1
-            set sx [expr {$cx + $sx}]
-            set first [expr {min($first, $sx)}]
-            rect m2 [expr {$sx - 0.1}] [expr {$yd - 0.15}] [expr {$sx + 0.1}] $y0
-            via v2 m2 m3 $sx $yd
-        }
-        rect m3 [expr {$first - 0.15}] [expr {$yd - 0.15}] [expr {$xd + 0.15}] [expr {$yd + 0.15}]
-        via v2 m2 m3 $xd $yd
-        riser $d $xd $yd
+    # drains
+    set first 1e9
+    foreach {strip} [lmap {a b} $strips {set a}] {
+        lassign $strip sx y0 y1
+        set sx [expr {$cx + $sx}]
+        set first [expr {min($first, $sx)}]
+        rect m2 [expr {$sx - 0.1}] [expr {$yd - 0.15}] [expr {$sx + 0.1}] $y0
+        via v2 m2 m3 $sx $yd
     }
+    rect m3 [expr {$first - 0.15}] [expr {$yd - 0.15}] [expr {$xd + 0.15}] [expr {$yd + 0.15}]
+    via v2 m2 m3 $xd $yd
+    riser $d $xd $yd
 
     # sources
     set first 1e9
@@ -285,16 +280,14 @@ foreach device $devices {
     set gy [lindex $gates 0 1]
     rect m1 $gx0 [expr {$gy - 0.105}] $gx1 [expr {$gy + 0.105}]
     set middle [expr {$cx + [lindex $gates [expr {[llength $gates] / 2}] 0]}]
-    if {$nf == 1} { set middle [expr {$cx + [lindex $strips 1 0]}] }
-    rect m1 [expr {min($gx0, $middle - 0.15)}] [expr {$gy - 0.105}] [expr {max($gx1, $middle + 0.15)}] [expr {$gy + 0.105}]
     rect m1 [expr {$middle - 0.15}] [expr {$gy - 0.105}] [expr {$middle + 0.15}] [expr {$gy + 0.31}]
 
     # the gate via sits above the contact row, clear of the drain and source metal2
     via v1 m1 m2 $middle [expr {$gy + 0.16}]
     riser $g $middle [expr {$gy + 0.16}]
 
-    # bulk, from just outside the guard ring's upper left corner
-    set bx [expr {$cx + $rx0 - 0.05}]
+    # bulk, from the guard ring's upper left corner
+    set bx [expr {$cx + $rx0 + 0.08}]
     set by [expr {$ry1 - 0.08}]
     via v1 m1 m2 $bx $by
     riser [expr {$type eq "n" ? "vss" : "vdd"}] $bx $by
