@@ -121,9 +121,14 @@ must fail. The table is from `signoff run signoff/elerin_int1.toml -j 2` on the 
 | settled error at 4.0 ns, extracted (mV), limit 2.5 | 1.40 at tt, 17.1 at ss_hot, 4.15 at ss_cold, 6.36 at ff_cold |
 | area (um2) | 1.109e5 |
 
-The extracted ring amplifier sees more load than its schematic had. Each a0 carries 118 fF
-(54 fF of it to the virtual ground, in parallel with Cc), each a1 22 fF, gp and gn 9 to
-11 fF and in2p and in2n 11 to 14 fF. The second integrator stays a schematic and keeps only
+The extracted ring amplifier sees more load than its schematic had. Each a0 carries 113 to
+118 fF (54 fF of it to the virtual ground, in parallel with Cc), each a1 22 fF, gp and gn 9
+to 12 fF and in2p and in2n 11 to 14 fF. At ss_cold the extracted integrator does not lock but
+keeps a limit cycle of about 90 mV peak to peak through the phase, so its figure there depends
+on where the cycle stands at 4.0 ns. With the extracted capacitors of a1, gp, gn, in2p and
+in2n left out, the same netlist settled to 2.30 mV at ss_cold, so the extra delay on those
+inner nets is what breaks the lock. At tt the output settles by 5 ns, and at ss_hot and
+ff_cold it creeps after lock as the schematic does. The second integrator stays a schematic and keeps only
 the wire loads of its ring amplifiers on vg and out, since its amplifiers' inner nets are
 not reachable from its own netlist.
 
