@@ -1,8 +1,7 @@
-# Magic script for the drawn first integrator, elerin_int1.
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/elerin_int1.tcl
-# Devices come from the kit's generators. Every wire is drawn here: each device
-# terminal rises in metal2 to one metal3 track of its net in the channel above the
-# device row, and the capacitor array drops metal4 lines into the same channel.
+# Drawn first integrator, run from the project root by 'make layout'. Devices come from
+# the kit's generators and every wire is painted here. Each device terminal rises on
+# metal2 to one metal3 track of its net in the channel above the device row, and the
+# capacitor array drops metal4 lines into the same channel.
 
 set out [file normalize build/layout]
 file delete -force $out
@@ -446,9 +445,11 @@ for {set c -1} {$c <= $cols} {incr c} {
 # one array column, where no array line runs
 set smalllist {}
 foreach amp {rap ran} {
-    set near [lsort -real -index 1 [lmap c [lrange [lsearch -all [lrepeat [expr {$cols + 2}] 0] 0] 0 end] {
-        list $c [expr {abs($x0 + $c * $pitchx - $centre($amp))}]
-    }]]
+    set near {}
+    for {set c 0} {$c < $cols + 2} {incr c} {
+        lappend near [list $c [expr {abs($x0 + $c * $pitchx - $centre($amp))}]]
+    }
+    set near [lsort -real -index 1 $near]
     foreach cap [lsearch -all -inline -index 0 -glob $capacitors $amp.*] column [lrange $near 0 1] {
         lassign $cap name size top bottom
         set x [expr {$x0 + [lindex $column 0] * $pitchx - 1.5}]

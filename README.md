@@ -122,7 +122,7 @@ must fail. The table is from `signoff run signoff/elerin_int1.toml -j 2` on the 
 | area (um2) | 1.109e5 |
 
 The extracted ring amplifier sees more load than its schematic had. Each a0 carries 113 to
-118 fF (54 fF of it to the virtual ground, in parallel with Cc), each a1 22 fF, gp and gn 9
+118 fF (54 fF of it to the virtual ground, in parallel with Cc), each a1 22 to 23 fF, gp and gn 9
 to 12 fF and in2p and in2n 11 to 14 fF. At ss_cold the extracted integrator does not lock but
 keeps a limit cycle of about 90 mV peak to peak through the phase, so its figure there depends
 on where the cycle stands at 4.0 ns. With the extracted capacitors of a1, gp, gn, in2p and
