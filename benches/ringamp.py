@@ -374,9 +374,10 @@ def sampler_side(values):
 def stage_one_output(netlist):
     ringamp = read_subckt(RINGAMP, netlist)
     coupled = [element for element in ringamp.elements if element.model == "cap_cmim" and "vg" in element.nodes]
-    if len(coupled) != 1:
-        raise MeasurementError(f"{RINGAMP}: {len(coupled)} capacitors on vg, expected the coupling alone")
-    gate = (set(coupled[0].nodes) - {"vg"}).pop()
+    gates = {(set(element.nodes) - {"vg"}).pop() for element in coupled}
+    if len(gates) != 1:
+        raise MeasurementError(f"{RINGAMP}: capacitors on vg reach {sorted(gates)}, expected the coupling alone")
+    gate = gates.pop()
     outputs = {element.nodes[0] for element in ringamp.elements if element.model in MOS and element.nodes[1] == gate}
     if len(outputs) != 1:
         raise MeasurementError(f"{RINGAMP}: stage one on {gate} drives {sorted(outputs)}")
