@@ -16,7 +16,8 @@ box values 0 0 0 0
 proc snap {x} { return [format %.3f [expr {round($x / 0.005) * 0.005}]] }
 
 proc rect {layer x0 y0 x1 y1} {
-    box values [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
+    box values [snap [expr {min($x0, $x1)}]]um [snap [expr {min($y0, $y1)}]]um \
+        [snap [expr {max($x0, $x1)}]]um [snap [expr {max($y0, $y1)}]]um
     paint $layer
 }
 
@@ -56,22 +57,22 @@ proc ringamp {name vg out rst rstb vbp vbn} {
     set in2n ${name}.in2n
     set gp ${name}.gp
     set gn ${name}.gn
+    mos ${name}.mop p 3 0.13 1 $out $gp vdd
+    mos ${name}.clp p 0.5 0.13 1 $gp $rstb vdd
+    mos ${name}.m2pp p 2.4 0.3 1 $gp $in2p vdd
+    mos ${name}.m2pn n 1.2 0.3 1 $gp $in2p vss
+    mos ${name}.setpp p 1 0.13 1 $in2p $rstb $vbp
+    mos ${name}.setpn n 0.5 0.13 1 $in2p $rst $vbp
     mos ${name}.az1n n 1 0.13 1 $a0 $rst $a1
     mos ${name}.az1p p 2 0.13 1 $a0 $rstb $a1
     mos ${name}.m1n n 6 0.18 2 $a1 $a0 vss
     mos ${name}.m1p p 12 0.18 3 $a1 $a0 vdd
-    mos ${name}.setpn n 0.5 0.13 1 $in2p $rst $vbp
-    mos ${name}.setpp p 1 0.13 1 $in2p $rstb $vbp
-    mos ${name}.m2pn n 1.2 0.3 1 $gp $in2p vss
-    mos ${name}.m2pp p 2.4 0.3 1 $gp $in2p vdd
-    mos ${name}.clp p 0.5 0.13 1 $gp $rstb vdd
-    mos ${name}.mop p 3 0.13 1 $out $gp vdd
-    mos ${name}.mon n 2.4 0.13 1 $out $gn vss
-    mos ${name}.cln n 0.5 0.13 1 $gn $rst vss
-    mos ${name}.m2nn n 1.2 0.3 1 $gn $in2n vss
-    mos ${name}.m2np p 2.4 0.3 1 $gn $in2n vdd
     mos ${name}.setnn n 0.5 0.13 1 $in2n $rst $vbn
     mos ${name}.setnp p 1 0.13 1 $in2n $rstb $vbn
+    mos ${name}.m2nn n 1.2 0.3 1 $gn $in2n vss
+    mos ${name}.m2np p 2.4 0.3 1 $gn $in2n vdd
+    mos ${name}.cln n 0.5 0.13 1 $gn $rst vss
+    mos ${name}.mon n 2.4 0.13 1 $out $gn vss
     lappend ::capacitors [list ${name}.cosp 2.8 $a1 $in2p]
     lappend ::capacitors [list ${name}.cosn 2.8 $a1 $in2n]
     return $a0
@@ -229,14 +230,19 @@ proc riser {net x y} {
     lappend ::pins($net) $x
 }
 
+# inner nets of the ring amplifiers stay below the row on their own short tracks
+proc local {net} { return [regexp {^ra[pn]\.(a1|in2p|in2n|gp|gn)$} $net] }
+
 # device row: drains joined on metal3 below each device, sources on metal3 inside its ring
 set risers {}
+set rowbottom 1e9
 set x 0.0
 set rowtop -1e9
 foreach device $devices {
     lassign $device name type w l nf d g s
     lassign [mos_cell $type [expr {$w / $nf}] $l $nf] cell strips gates ring
     lassign $ring rx0 ry0 rx1 ry1
+    if {[local $g]} { set x [expr {$x + 0.3}] }
     set cx [expr {$x - $rx0}]
     place $cell $cx 0
     set where($name) $cx
@@ -244,6 +250,7 @@ foreach device $devices {
     set xd [expr {$cx + $rx1 + 0.6}]
     set xs [expr {$cx + $rx1 + 1.2}]
     set yd [expr {$ry0 - 0.6}]
+    if {[string match ra* $name]} { set rowbottom [expr {min($rowbottom, $yd)}] }
 
     # drains
     set first 1e9
@@ -258,7 +265,8 @@ foreach device $devices {
     via v2 m2 m3 $xd $yd
     riser $d $xd $yd
 
-    # sources
+    # sources; a source on the bulk net is tied to its own guard ring on metal1
+    set bulk [expr {$type eq "n" ? "vss" : "vdd"}]
     set first 1e9
     foreach {skip strip} $strips {
         if {$strip eq ""} continue
@@ -267,11 +275,19 @@ foreach device $devices {
         set ys [expr {$y0 + 0.1}]
         set first [expr {min($first, $sx)}]
         rect m2 [expr {$sx - 0.1}] [expr {$y0 - 0.35}] [expr {$sx + 0.1}] $y0
+        if {$s eq $bulk} {
+            rect m1 [expr {$sx - 0.08}] [expr {$ry0 + 0.1}] [expr {$sx + 0.08}] [expr {$y0 + 0.1}]
+            continue
+        }
         via v2 m2 m3 $sx $ys
     }
-    rect m3 [expr {$first - 0.15}] [expr {$ys - 0.15}] [expr {$xs + 0.15}] [expr {$ys + 0.15}]
-    via v2 m2 m3 $xs $ys
-    riser $s $xs $ys
+    if {$s ne $bulk} {
+        rect m3 [expr {$first - 0.15}] [expr {$ys - 0.15}] [expr {$xs + 0.15}] [expr {$ys + 0.15}]
+        via v2 m2 m3 $xs $ys
+        riser $s $xs $ys
+    } else {
+        set xs $xd
+    }
 
     # gates
     set gx0 [expr {$cx + [lindex $gates 0 0] - 0.135}]
@@ -283,13 +299,19 @@ foreach device $devices {
 
     # the gate via sits above the contact row, clear of the drain and source metal2
     via v1 m1 m2 $middle [expr {$gy + 0.16}]
-    riser $g $middle [expr {$gy + 0.16}]
+    if {[local $g]} {
+        set xg [expr {$cx + $rx0 - 0.45}]
+        rect m2 [expr {$xg - 0.1}] [expr {$gy + 0.06}] $middle [expr {$gy + 0.26}]
+        riser $g $xg [expr {$gy + 0.16}]
+    } else {
+        riser $g $middle [expr {$gy + 0.16}]
+    }
 
     # bulk, from the guard ring's upper left corner
     set bx [expr {$cx + $rx0 + 0.08}]
     set by [expr {$ry1 - 0.08}]
     via v1 m1 m2 $bx $by
-    riser [expr {$type eq "n" ? "vss" : "vdd"}] $bx $by
+    riser $bulk $bx $by
 
     set x [expr {$xs + 0.9}]
 }
@@ -440,19 +462,13 @@ for {set c -1} {$c <= $cols} {incr c} {
     column 0 0 {*}[lindex $columnlist end]
 }
 
-# offset capacitors of the ring amplifiers, right above their own amplifier over the
-# channel, which they cross on metal4 and above only; each sits below the plates of
-# one array column, where no array line runs
+# offset capacitors below their own ring amplifier, each between its two stages
 set smalllist {}
 foreach amp {rap ran} {
-    set near {}
-    for {set c 0} {$c < $cols + 2} {incr c} {
-        lappend near [list $c [expr {abs($x0 + $c * $pitchx - $centre($amp))}]]
-    }
-    set near [lsort -real -index 1 $near]
-    foreach cap [lsearch -all -inline -index 0 -glob $capacitors $amp.*] column [lrange $near 0 1] {
+    set between [list [expr {($where($amp.setpn) + $where($amp.az1n)) / 2 - 1.0}] \
+        [expr {($where($amp.m1p) + $where($amp.setnn)) / 2 - 1.0}]]
+    foreach cap [lsearch -all -inline -index 0 -glob $capacitors $amp.*] x $between {
         lassign $cap name size top bottom
-        set x [expr {$x0 + [lindex $column 0] * $pitchx - 1.5}]
         lappend smalllist [list $smallcell $size $x 0 $top [list $bottom]]
         column 0 0 {*}[lindex $smalllist end]
     }
@@ -462,7 +478,13 @@ foreach amp {rap ran} {
 # amplifiers' inner nets take the lowest free tracks first, since their risers load
 # the amplifier's own delay; the other nets follow, packed by left edge.
 set spans {}
+set localspans {}
 foreach net [array names pins] {
+    if {[local $net]} {
+        set xs [lsort -real $pins($net)]
+        lappend localspans [list $net [lindex $xs 0] [lindex $xs end]]
+        continue
+    }
     set xs [lsort -real $pins($net)]
     set rank [expr {[regexp {^ra[pn]\.} $net] ? 0 : [regexp {^(vg|out)[pn]$} $net] ? 1 : 2}]
     lappend spans [list $net [lindex $xs 0] [lindex $xs end] $rank]
@@ -487,13 +509,39 @@ foreach span [lsort -integer -index 3 [lsort -real -index 1 $spans]] {
 set channeltop [expr {$rowtop + 1.2 + 0.9 * [llength $used]}]
 puts "channel: [llength $used] tracks for [llength $spans] nets"
 
+set used {}
+foreach span [lsort -real -index 1 $localspans] {
+    lassign $span net left right
+    for {set track 0} {1} {incr track} {
+        if {$track == [llength $used]} { lappend used {} }
+        set free 1
+        foreach taken [lindex $used $track] {
+            lassign $taken a b
+            if {$left < $b + 0.6 && $right > $a - 0.6} { set free 0; break }
+        }
+        if {$free} break
+    }
+    lset used $track [concat [lindex $used $track] [list [list $left $right]]]
+    set tracky($net) [expr {$rowbottom - 0.9 - 0.9 * $track}]
+    rect m3 [expr {$left - 0.15}] [expr {$tracky($net) - 0.15}] [expr {$right + 0.15}] [expr {$tracky($net) + 0.15}]
+}
+set localbottom [expr {$rowbottom - 0.9 * [llength $used]}]
+puts "below the row: [llength $used] tracks for [llength $localspans] nets"
+
 foreach item $risers {
     lassign $item net x y
     rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $tracky($net)
     via v2 m2 m3 $x $tracky($net)
 }
 
-foreach entry $smalllist { column 1 [expr {$rowtop + 1.2}] {*}$entry }
+set drops {}
+foreach entry $smalllist { column 1 [expr {$localbottom - 6.5}] {*}$entry }
+foreach item $drops {
+    lassign $item net x y
+    rect m4 [expr {$x - 0.15}] $tracky($net) [expr {$x + 0.15}] [expr {$y - 0.15}]
+    via v3 m3 m4 $x $tracky($net)
+}
+set drops {}
 set arraybottom [expr {max($channeltop + 1.0, $rowtop + 9.4)}]
 foreach entry $columnlist { column 1 $arraybottom {*}$entry }
 foreach item $drops {
