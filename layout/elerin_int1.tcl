@@ -57,20 +57,22 @@ proc ringamp {name vg out rst rstb vbp vbn} {
     set in2n ${name}.in2n
     set gp ${name}.gp
     set gn ${name}.gn
+    # a gate that leaves downwards passes its left neighbour, which must not be the
+    # stage's own output
     mos ${name}.mop p 3 0.13 1 $out $gp vdd
     mos ${name}.clp p 0.5 0.13 1 $gp $rstb vdd
-    mos ${name}.m2pp p 2.4 0.3 1 $gp $in2p vdd
-    mos ${name}.m2pn n 1.2 0.3 1 $gp $in2p vss
     mos ${name}.setpp p 1 0.13 1 $in2p $rstb $vbp
+    mos ${name}.m2pp p 2.4 0.3 1 $gp $in2p vdd
     mos ${name}.setpn n 0.5 0.13 1 $in2p $rst $vbp
+    mos ${name}.m2pn n 1.2 0.3 1 $gp $in2p vss
     mos ${name}.az1n n 1 0.13 1 $a0 $rst $a1
     mos ${name}.az1p p 2 0.13 1 $a0 $rstb $a1
     mos ${name}.m1n n 6 0.18 2 $a1 $a0 vss
     mos ${name}.m1p p 12 0.18 3 $a1 $a0 vdd
-    mos ${name}.setnn n 0.5 0.13 1 $in2n $rst $vbn
+    mos ${name}.m2np p 2.4 0.3 1 $gn $in2n vdd
     mos ${name}.setnp p 1 0.13 1 $in2n $rstb $vbn
     mos ${name}.m2nn n 1.2 0.3 1 $gn $in2n vss
-    mos ${name}.m2np p 2.4 0.3 1 $gn $in2n vdd
+    mos ${name}.setnn n 0.5 0.13 1 $in2n $rst $vbn
     mos ${name}.cln n 0.5 0.13 1 $gn $rst vss
     mos ${name}.mon n 2.4 0.13 1 $out $gn vss
     lappend ::capacitors [list ${name}.cosp 2.8 $a1 $in2p]
@@ -210,6 +212,20 @@ proc mos_cell {type w l nf} {
         lassign [bounds $vias] a b c d
         lappend strips [list [expr {($x0 + $x1) / 2}] [expr {$b - 0.045}] [expr {$d + 0.045}]]
     }
+    # metal2 stays only on the lowest half micron of each strip, where the wiring
+    # lands; the rest of the strip is metal1, which halves its coupling to the
+    # neighbouring strips
+    load $cell
+    foreach strip $strips {
+        lassign $strip sx y0 y1
+        if {$y1 - $y0 < 0.8} continue
+        box values [snap [expr {$sx - 0.15}]]um [snap [expr {$y0 + 0.5}]]um [snap [expr {$sx + 0.15}]]um [snap [expr {$y1 + 0.1}]]um
+        erase via1
+        erase m2
+        box values [snap [expr {$sx - 0.1}]]um [snap [expr {$y0 + 0.5}]]um [snap [expr {$sx + 0.1}]]um [snap [expr {$y1 - 0.045}]]um
+        paint m1
+    }
+    writeall force $cell
     foreach gate [columns [dict get $found polycont]] {
         lassign $gate x0 y0 x1 y1
         lappend gates [list [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}]]
@@ -465,8 +481,8 @@ for {set c -1} {$c <= $cols} {incr c} {
 # offset capacitors below their own ring amplifier, each between its two stages
 set smalllist {}
 foreach amp {rap ran} {
-    set between [list [expr {($where($amp.setpn) + $where($amp.az1n)) / 2 - 1.0}] \
-        [expr {($where($amp.m1p) + $where($amp.setnn)) / 2 - 1.0}]]
+    set between [list [expr {($where($amp.m2pn) + $where($amp.az1n)) / 2 - 1.0}] \
+        [expr {($where($amp.m1p) + $where($amp.m2np)) / 2 - 1.0}]]
     foreach cap [lsearch -all -inline -index 0 -glob $capacitors $amp.*] x $between {
         lassign $cap name size top bottom
         lappend smalllist [list $smallcell $size $x 0 $top [list $bottom]]
@@ -489,42 +505,63 @@ foreach net [array names pins] {
     set rank [expr {[regexp {^ra[pn]\.} $net] ? 0 : [regexp {^(vg|out)[pn]$} $net] ? 1 : 2}]
     lappend spans [list $net [lindex $xs 0] [lindex $xs end] $rank]
 }
+proc clear {track left right} {
+    if {$track < 0} { return 1 }
+    foreach taken [lindex $::used $track] {
+        lassign $taken a b
+        if {$left < $b + 0.6 && $right > $a - 0.6} { return 0 }
+    }
+    return 1
+}
+
+# the ring amplifiers' inputs (a0) keep an empty track on either side, because a
+# neighbour that carries an output couples straight into the loop
 set used {}
 foreach span [lsort -integer -index 3 [lsort -real -index 1 $spans]] {
-    lassign $span net left right
+    lassign $span net left right rank
+    set quiet [expr {$rank == 0}]
     for {set track 0} {1} {incr track} {
-        if {$track == [llength $used]} { lappend used {} }
-        set free 1
-        foreach taken [lindex $used $track] {
-            lassign $taken a b
-            if {$left < $b + 0.6 && $right > $a - 0.6} { set free 0; break }
-        }
-        if {$free} break
+        while {[llength $used] < $track + 2} { lappend used {} }
+        if {![clear $track $left $right]} continue
+        if {$quiet && !([clear [expr {$track - 1}] $left $right] && [clear [expr {$track + 1}] $left $right])} continue
+        break
     }
     lset used $track [concat [lindex $used $track] [list [list $left $right]]]
+    if {$quiet} {
+        foreach side [list [expr {$track - 1}] [expr {$track + 1}]] {
+            if {$side >= 0} { lset used $side [concat [lindex $used $side] [list [list $left $right]]] }
+        }
+    }
     set tracky($net) [expr {$rowtop + 1.2 + 0.9 * $track}]
     rect m3 [expr {$left - 0.15}] [expr {$tracky($net) - 0.15}] [expr {$right + 0.15}] [expr {$tracky($net) + 0.15}]
     set trackleft($net) $left
 }
+while {[llength [lindex $used end]] == 0} { set used [lrange $used 0 end-1] }
 set channeltop [expr {$rowtop + 1.2 + 0.9 * [llength $used]}]
 puts "channel: [llength $used] tracks for [llength $spans] nets"
 
+# the second stage's inputs keep an empty track on either side, against Miller
+# coupling from its outputs
 set used {}
 foreach span [lsort -real -index 1 $localspans] {
     lassign $span net left right
+    set quiet [regexp {in2[pn]$} $net]
     for {set track 0} {1} {incr track} {
-        if {$track == [llength $used]} { lappend used {} }
-        set free 1
-        foreach taken [lindex $used $track] {
-            lassign $taken a b
-            if {$left < $b + 0.6 && $right > $a - 0.6} { set free 0; break }
-        }
-        if {$free} break
+        while {[llength $used] < $track + 2} { lappend used {} }
+        if {![clear $track $left $right]} continue
+        if {$quiet && !([clear [expr {$track - 1}] $left $right] && [clear [expr {$track + 1}] $left $right])} continue
+        break
     }
     lset used $track [concat [lindex $used $track] [list [list $left $right]]]
+    if {$quiet} {
+        foreach side [list [expr {$track - 1}] [expr {$track + 1}]] {
+            if {$side >= 0} { lset used $side [concat [lindex $used $side] [list [list $left $right]]] }
+        }
+    }
     set tracky($net) [expr {$rowbottom - 0.9 - 0.9 * $track}]
     rect m3 [expr {$left - 0.15}] [expr {$tracky($net) - 0.15}] [expr {$right + 0.15}] [expr {$tracky($net) + 0.15}]
 }
+while {[llength [lindex $used end]] == 0} { set used [lrange $used 0 end-1] }
 set localbottom [expr {$rowbottom - 0.9 * [llength $used]}]
 puts "below the row: [llength $used] tracks for [llength $localspans] nets"
 
