@@ -478,16 +478,41 @@ for {set c -1} {$c <= $cols} {incr c} {
     column 0 0 {*}[lindex $columnlist end]
 }
 
-# offset capacitors below their own ring amplifier, each between its two stages
-set smalllist {}
-foreach amp {rap ran} {
-    set between [list [expr {($where($amp.m2pn) + $where($amp.az1n)) / 2 - 1.0}] \
-        [expr {($where($amp.m1p) + $where($amp.m2np)) / 2 - 1.0}]]
-    foreach cap [lsearch -all -inline -index 0 -glob $capacitors $amp.*] x $between {
-        lassign $cap name size top bottom
-        lappend smalllist [list $smallcell $size $x 0 $top [list $bottom]]
-        column 0 0 {*}[lindex $smalllist end]
+# offset capacitors of a ring amplifier, one column below the middle of its first
+# stage with the shared top plate's via stack on top, so the a1 line stays short
+proc offsetpair {draw ys x top bottoms} {
+    set plate [expr {2.8 / 2 + 0.6}]
+    set metal [expr {2.8 / 2 - 0.2}]
+    set pitch [expr {2 * $plate + 0.6}]
+    set lines [list $top {*}$bottoms]
+    foreach net $lines index {0 1 2} { set line($net) [linex $x $plate $index] }
+    if {!$draw} {
+        foreach net $lines { lappend ::pins($net) $line($net) }
+        return
     }
+    set y [expr {$ys - 1.1 - $plate}]
+    foreach net $bottoms {
+        place $::smallcell $x $y
+        rect m5 [expr {$x + $plate - 0.1}] [expr {$y - 0.5}] [expr {$line($net) + 0.15}] [expr {$y + 0.5}]
+        via v4 m4 m5 $line($net) $y
+        lappend ::drops [list $net $line($net) $y]
+        set ylast $y
+        set y [expr {$y - $pitch}]
+    }
+    rect m6 [expr {$x - $metal}] [expr {$ylast - $metal}] [expr {$x + $metal}] [expr {$ys + 0.82}]
+    rect m5 [expr {$x - 0.5}] [expr {$ys - 0.5}] [expr {$line($top) + 0.15}] [expr {$ys + 0.5}]
+    via v5 m5 m6 $x $ys 0.31 0.41
+    via v4 m4 m5 $line($top) $ys
+    lappend ::drops [list $top $line($top) $ys]
+}
+
+set offsetlist {}
+foreach amp {rap ran} {
+    set sum 0.0
+    foreach pin $pins($amp.a1) { set sum [expr {$sum + $pin}] }
+    set x [expr {$sum / [llength $pins($amp.a1)] - 2.5}]
+    lappend offsetlist [list $x $amp.a1 [list $amp.in2p $amp.in2n]]
+    offsetpair 0 0 {*}[lindex $offsetlist end]
 }
 
 # channel: one metal3 track a net at a wide pitch against coupling. The ring
@@ -572,7 +597,7 @@ foreach item $risers {
 }
 
 set drops {}
-foreach entry $smalllist { column 1 [expr {$localbottom - 6.5}] {*}$entry }
+foreach entry $offsetlist { offsetpair 1 [expr {$localbottom - 1.4}] {*}$entry }
 foreach item $drops {
     lassign $item net x y
     rect m4 [expr {$x - 0.15}] $tracky($net) [expr {$x + 0.15}] [expr {$y - 0.15}]
