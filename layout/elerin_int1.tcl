@@ -65,9 +65,9 @@ proc ringamp {name vg out rst rstb vbp vbn} {
     mos ${name}.m2pp p 2.4 0.3 1 $gp $in2p vdd
     mos ${name}.setpn n 0.5 0.13 1 $in2p $rst $vbp
     mos ${name}.m2pn n 1.2 0.3 1 $gp $in2p vss
-    mos ${name}.az1n n 1 0.13 1 $a0 $rst $a1
-    mos ${name}.az1p p 2 0.13 1 $a0 $rstb $a1
-    mos ${name}.m1n n 6 0.18 2 $a1 $a0 vss
+    mos ${name}.az1n n 1 0.13 1 $a1 $rst $a0
+    mos ${name}.az1p p 2 0.13 1 $a1 $rstb $a0
+    mos ${name}.m1n n 6 0.18 2 vss $a0 $a1
     mos ${name}.m1p p 12 0.18 3 $a1 $a0 vdd
     mos ${name}.m2np p 2.4 0.3 1 $gn $in2n vdd
     mos ${name}.setnp p 1 0.13 1 $in2n $rstb $vbn
@@ -268,21 +268,29 @@ foreach device $devices {
     set yd [expr {$ry0 - 0.6}]
     if {[string match ra* $name]} { set rowbottom [expr {min($rowbottom, $yd)}] }
 
-    # drains
+    # drains; strips on the bulk net, here and below, are tied to their own guard
+    # ring on metal1
+    set bulk [expr {$type eq "n" ? "vss" : "vdd"}]
     set first 1e9
     foreach {strip} [lmap {a b} $strips {set a}] {
         lassign $strip sx y0 y1
         set sx [expr {$cx + $sx}]
         set first [expr {min($first, $sx)}]
+        if {$d eq $bulk} {
+            rect m2 [expr {$sx - 0.1}] [expr {$y0 - 0.35}] [expr {$sx + 0.1}] $y0
+            rect m1 [expr {$sx - 0.08}] [expr {$ry0 + 0.1}] [expr {$sx + 0.08}] [expr {$y0 + 0.1}]
+            continue
+        }
         rect m2 [expr {$sx - 0.1}] [expr {$yd - 0.15}] [expr {$sx + 0.1}] $y0
         via v2 m2 m3 $sx $yd
     }
-    rect m3 [expr {$first - 0.15}] [expr {$yd - 0.15}] [expr {$xd + 0.15}] [expr {$yd + 0.15}]
-    via v2 m2 m3 $xd $yd
-    riser $d $xd $yd
+    if {$d ne $bulk} {
+        rect m3 [expr {$first - 0.15}] [expr {$yd - 0.15}] [expr {$xd + 0.15}] [expr {$yd + 0.15}]
+        via v2 m2 m3 $xd $yd
+        riser $d $xd $yd
+    }
 
-    # sources; a source on the bulk net is tied to its own guard ring on metal1
-    set bulk [expr {$type eq "n" ? "vss" : "vdd"}]
+    # sources
     set first 1e9
     foreach {skip strip} $strips {
         if {$strip eq ""} continue
