@@ -84,8 +84,18 @@ own device generators and draws every wire with paint commands. `make layout` wr
 `build/layout/elerin_int1.mag`, its generated subcells and a GDS copy. Every transistor
 stands in one row in its own guard ring, with fingers as in the schematics (5 um at most
 in the switches). Each terminal rises on metal2 to one metal3 track of its net in a channel
-above the row. The inner nets of the ring amplifiers take the lowest tracks, and their offset
-capacitors sit right above them, because every femtofarad there adds to the loop delay.
+above the row. A source or drain on the bulk net is tied to its own guard ring on metal1
+instead, and the transistor strips carry metal2 only on their lowest half micron, where the
+wiring lands.
+
+Each ring amplifier is placed as one group, stage by stage, with its first stage in the
+middle. Its inner nets (a1, in2p, in2n, gp, gn) leave the row downwards to short metal3 tracks
+of their own below it, so only vg, out, a0, the reset phases, the bias lines and the supplies
+reach the channel. The two offset capacitors stand in one column under the first stage, and
+their shared top plate (a1) is reached from above. A gate driven from below passes its left
+neighbour, so no stage has its own output on that side. The tracks of in2p and in2n, and in
+the channel those of a0, keep an empty track on either side. Every femtofarad on these nets
+adds to the loop delay, and a neighbour that carries a stage output adds Miller feedback.
 
 ![first integrator](doc/int1_layout.png)
 
@@ -112,23 +122,37 @@ virtual ground, or vss in the outer columns), so LVS drops it.
 against `spice/elerin_int1.spice` with its ring amplifiers and switches, extraction of
 capacitance only, and the settling row on the extracted netlist. Its fault
 `int1_layout_missing_via` leaves out the Via4 under every column's top-plate stack, and LVS
-must fail. The table is from `signoff run signoff/elerin_int1.toml -j 2` on the first cut.
+must fail. The table and the figure are from `signoff run signoff/elerin_int1.toml -j 2
+--out build/lay_run` on the layout with the grouped ring amplifiers.
 
 | Check | Result |
 |---|---|
 | DRC, kit deck, one thread | 0 errors |
 | LVS | 232 devices and 25 ports match |
-| settled error at 4.0 ns, extracted (mV), limit 2.5 | 1.40 at tt, 17.1 at ss_hot, 4.15 at ss_cold, 6.36 at ff_cold |
+| settled error at 4.0 ns, extracted (mV), limit 2.5 | 2.08 at tt, 16.4 at ss_hot, 1.01 at ss_cold, 9.69 at ff_cold |
 | area (um2) | 1.109e5 |
 
-The extracted ring amplifier sees more load than its schematic had. Each a0 carries 113 to
-118 fF (54 fF of it to the virtual ground, in parallel with Cc), each a1 22 to 23 fF, gp and gn 9
-to 12 fF and in2p and in2n 11 to 14 fF. At ss_cold the extracted integrator does not lock but
-keeps a limit cycle of about 90 mV peak to peak through the phase, so its figure there depends
-on where the cycle stands at 4.0 ns. With the extracted capacitors of a1, gp, gn, in2p and
-in2n left out, the same netlist settled to 2.30 mV at ss_cold, so the extra delay on those
-inner nets is what breaks the lock. At tt the output settles by 5 ns, and at ss_hot and
-ff_cold it creeps after lock as the schematic does. The second integrator stays a schematic and keeps only
+The extracted loads of each ring amplifier are listed below. The schematic estimated 3 fF on
+a1 and 2 fF on gp and gn. The a0 line runs from the Cc rows of the array to the amplifier,
+and 54 fF of its load is to the virtual ground, in parallel with Cc.
+
+| Net | Extracted (fF) |
+|---|---|
+| a0 | 108 to 110 |
+| a1 | 9.9 |
+| in2p, in2n | 7.6 to 7.7 |
+| gp | 5.4 |
+| gn | 4.6 |
+
+With these loads the integrator locks at ss_cold. The output still rings after the step, by
+about 20 mV at 3 ns into the phase, and is within 2 mV of its final value from 7 ns on, so
+the 1.01 mV at 4.0 ns falls close to a zero crossing of that ringing. The load on a1 sets the
+ringing: with the extracted capacitors of a1 left out, the same netlist settles to 0.10 mV at
+ss_cold. At ss_hot the output creeps after lock as the schematic does. At ff_cold it stands
+about 9 mV from its final value at 4.0 ns and creeps the rest of the phase. That error does
+not come from wiring, because it stays at 8.7 mV with every extracted capacitor left out.
+
+The second integrator stays a schematic and keeps only
 the wire loads of its ring amplifiers on vg and out, since its amplifiers' inner nets are
 not reachable from its own netlist.
 
