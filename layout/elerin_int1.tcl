@@ -1,7 +1,8 @@
 # Drawn first integrator, run from the project root by 'make layout'. Devices come from
 # the kit's generators and every wire is painted here. Each device terminal rises on
 # metal2 to one metal3 track of its net in the channel above the device row, and the
-# capacitor array drops metal4 lines into the same channel.
+# capacitor array drops metal4 lines into the same channel. The inner nets of the ring
+# amplifiers stay below the row instead.
 
 set out [file normalize build/layout]
 file delete -force $out
@@ -524,8 +525,8 @@ foreach amp {rap ran} {
 }
 
 # channel: one metal3 track a net at a wide pitch against coupling. The ring
-# amplifiers' inner nets take the lowest free tracks first, since their risers load
-# the amplifier's own delay; the other nets follow, packed by left edge.
+# amplifiers' inputs take the lowest free tracks first, then vg and out, then the
+# other nets, packed by left edge.
 set spans {}
 set localspans {}
 foreach net [array names pins] {
