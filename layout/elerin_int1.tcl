@@ -282,10 +282,14 @@ foreach device $devices {
             rect m1 [expr {$sx - 0.08}] [expr {$ry0 + 0.1}] [expr {$sx + 0.08}] [expr {$y0 + 0.1}]
             continue
         }
+        if {[local $d]} {
+            riser $d $sx $y0
+            continue
+        }
         rect m2 [expr {$sx - 0.1}] [expr {$yd - 0.15}] [expr {$sx + 0.1}] $y0
         via v2 m2 m3 $sx $yd
     }
-    if {$d ne $bulk} {
+    if {$d ne $bulk && ![local $d]} {
         rect m3 [expr {$first - 0.15}] [expr {$yd - 0.15}] [expr {$xd + 0.15}] [expr {$yd + 0.15}]
         via v2 m2 m3 $xd $yd
         riser $d $xd $yd
@@ -299,6 +303,10 @@ foreach device $devices {
         set sx [expr {$cx + $sx}]
         set ys [expr {$y0 + 0.1}]
         set first [expr {min($first, $sx)}]
+        if {[local $s]} {
+            riser $s $sx $y0
+            continue
+        }
         rect m2 [expr {$sx - 0.1}] [expr {$y0 - 0.35}] [expr {$sx + 0.1}] $y0
         if {$s eq $bulk} {
             rect m1 [expr {$sx - 0.08}] [expr {$ry0 + 0.1}] [expr {$sx + 0.08}] [expr {$y0 + 0.1}]
@@ -306,7 +314,7 @@ foreach device $devices {
         }
         via v2 m2 m3 $sx $ys
     }
-    if {$s ne $bulk} {
+    if {$s ne $bulk && ![local $s]} {
         rect m3 [expr {$first - 0.15}] [expr {$ys - 0.15}] [expr {$xs + 0.15}] [expr {$ys + 0.15}]
         via v2 m2 m3 $xs $ys
         riser $s $xs $ys
