@@ -91,7 +91,7 @@ wiring lands.
 Each ring amplifier is placed as one group, stage by stage, with its first stage in the
 middle. Its inner nets (a1, in2p, in2n, gp, gn) leave the row downwards to short metal3 tracks
 of their own below it, so only vg, out, a0, the reset phases, the bias lines and the supplies
-reach the channel. The two offset capacitors stand in one column under the first stage, and
+reach the channel. Their strips drop straight to those tracks on metal2. The two offset capacitors stand in one column under the first stage, and
 their shared top plate (a1) is reached from above. A gate driven from below passes its left
 neighbour, so no stage has its own output on that side. The tracks of in2p and in2n, and in
 the channel those of a0, keep an empty track on either side. Every femtofarad on these nets
@@ -129,8 +129,8 @@ must fail. The table and the figure are from `signoff run signoff/elerin_int1.to
 |---|---|
 | DRC, kit deck, one thread | 0 errors |
 | LVS | 232 devices and 25 ports match |
-| settled error at 4.0 ns, extracted (mV), limit 2.5 | 2.08 at tt, 16.4 at ss_hot, 1.01 at ss_cold, 9.69 at ff_cold |
-| area (um2) | 1.109e5 |
+| settled error at 4.0 ns, extracted (mV), limit 2.5 | 2.11 at tt, 15.6 at ss_hot, 0.31 at ss_cold, 10.7 at ff_cold |
+| area (um2) | 1.106e5 |
 
 The extracted loads of each ring amplifier are listed below. The schematic estimated 3 fF on
 a1 and 2 fF on gp and gn. The a0 line runs from the Cc rows of the array to the amplifier,
@@ -139,18 +139,20 @@ and 54 fF of its load is to the virtual ground, in parallel with Cc.
 | Net | Extracted (fF) |
 |---|---|
 | a0 | 108 to 110 |
-| a1 | 9.9 |
-| in2p, in2n | 7.6 to 7.7 |
-| gp | 5.4 |
+| a1 | 9.4 |
+| in2p | 7.7 |
+| in2n | 7.2 |
+| gp | 5.1 |
 | gn | 4.6 |
 
 With these loads the integrator locks at ss_cold. The output still rings after the step, by
-about 20 mV at 3 ns into the phase, and is within 2 mV of its final value from 7 ns on, so
-the 1.01 mV at 4.0 ns falls close to a zero crossing of that ringing. The load on a1 sets the
-ringing: with the extracted capacitors of a1 left out, the same netlist settles to 0.10 mV at
-ss_cold. At ss_hot the output creeps after lock as the schematic does. At ff_cold it stands
-about 9 mV from its final value at 4.0 ns and creeps the rest of the phase. That error does
-not come from wiring, because it stays at 8.7 mV with every extracted capacitor left out.
+about 19 mV at 3 ns into the phase and 10 mV at 4.5 ns, and is within 2 mV of its final value
+from 7 ns on, so the 0.31 mV at 4.0 ns falls close to a zero crossing of that ringing. The
+load on a1 sets the ringing: with the extracted capacitors of a1 left out, the same netlist
+is within 1 mV of its final value from 4.5 ns on. At ss_hot the output creeps after lock as
+the schematic does. At ff_cold it stands about 10 mV from its final value at 4.0 ns and
+creeps the rest of the phase. That error does not come from wiring, because it stays at
+7.9 mV with every extracted capacitor left out.
 
 The second integrator stays a schematic and keeps only
 the wire loads of its ring amplifiers on vg and out, since its amplifiers' inner nets are
