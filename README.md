@@ -91,9 +91,10 @@ wiring lands.
 Each ring amplifier is placed as one group, stage by stage, with its first stage in the
 middle. Its inner nets (a1, in2p, in2n, gp, gn) leave the row downwards to short metal3 tracks
 of their own below it, so only vg, out, a0, the reset phases, the bias lines and the supplies
-reach the channel. Their strips drop straight to those tracks on metal2. The two offset capacitors stand in one column under the first stage, and
-their shared top plate (a1) is reached from above. A gate driven from below passes its left
-neighbour, so no stage has its own output on that side. The tracks of in2p and in2n, and in
+reach the channel. Their strips drop straight to those tracks on metal2. The two offset
+capacitors stand in one column under the first stage, and their shared top plate (a1) is
+reached from above. A gate driven from below passes its left neighbour, so no stage has its
+own output on that side. The tracks of in2p and in2n, and in
 the channel those of a0, keep an empty track on either side. Every femtofarad on these nets
 adds to the loop delay, and a neighbour that carries a stage output adds Miller feedback.
 
