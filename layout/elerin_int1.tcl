@@ -1,7 +1,8 @@
 # Drawn first integrator, run from the project root by 'make layout'. Devices come from
 # the kit's generators and every wire is painted here. Each device terminal rises on
 # metal2 to one metal3 track of its net in the channel above the device row, and the
-# capacitor array drops metal4 lines into the same channel.
+# capacitor array drops metal4 lines into the same channel. The inner nets of the ring
+# amplifiers stay below the row instead.
 
 set out [file normalize build/layout]
 file delete -force $out
@@ -16,7 +17,8 @@ box values 0 0 0 0
 proc snap {x} { return [format %.3f [expr {round($x / 0.005) * 0.005}]] }
 
 proc rect {layer x0 y0 x1 y1} {
-    box values [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
+    box values [snap [expr {min($x0, $x1)}]]um [snap [expr {min($y0, $y1)}]]um \
+        [snap [expr {max($x0, $x1)}]]um [snap [expr {max($y0, $y1)}]]um
     paint $layer
 }
 
@@ -56,22 +58,24 @@ proc ringamp {name vg out rst rstb vbp vbn} {
     set in2n ${name}.in2n
     set gp ${name}.gp
     set gn ${name}.gn
-    mos ${name}.az1n n 1 0.13 1 $a0 $rst $a1
-    mos ${name}.az1p p 2 0.13 1 $a0 $rstb $a1
-    mos ${name}.m1n n 6 0.18 2 $a1 $a0 vss
-    mos ${name}.m1p p 12 0.18 3 $a1 $a0 vdd
-    mos ${name}.setpn n 0.5 0.13 1 $in2p $rst $vbp
-    mos ${name}.setpp p 1 0.13 1 $in2p $rstb $vbp
-    mos ${name}.m2pn n 1.2 0.3 1 $gp $in2p vss
-    mos ${name}.m2pp p 2.4 0.3 1 $gp $in2p vdd
-    mos ${name}.clp p 0.5 0.13 1 $gp $rstb vdd
+    # a gate that leaves downwards passes its left neighbour, which must not be the
+    # stage's own output
     mos ${name}.mop p 3 0.13 1 $out $gp vdd
-    mos ${name}.mon n 2.4 0.13 1 $out $gn vss
-    mos ${name}.cln n 0.5 0.13 1 $gn $rst vss
-    mos ${name}.m2nn n 1.2 0.3 1 $gn $in2n vss
+    mos ${name}.clp p 0.5 0.13 1 $gp $rstb vdd
+    mos ${name}.setpp p 1 0.13 1 $in2p $rstb $vbp
+    mos ${name}.m2pp p 2.4 0.3 1 $gp $in2p vdd
+    mos ${name}.setpn n 0.5 0.13 1 $in2p $rst $vbp
+    mos ${name}.m2pn n 1.2 0.3 1 $gp $in2p vss
+    mos ${name}.az1n n 1 0.13 1 $a1 $rst $a0
+    mos ${name}.az1p p 2 0.13 1 $a1 $rstb $a0
+    mos ${name}.m1n n 6 0.18 2 vss $a0 $a1
+    mos ${name}.m1p p 12 0.18 3 $a1 $a0 vdd
     mos ${name}.m2np p 2.4 0.3 1 $gn $in2n vdd
-    mos ${name}.setnn n 0.5 0.13 1 $in2n $rst $vbn
     mos ${name}.setnp p 1 0.13 1 $in2n $rstb $vbn
+    mos ${name}.m2nn n 1.2 0.3 1 $gn $in2n vss
+    mos ${name}.setnn n 0.5 0.13 1 $in2n $rst $vbn
+    mos ${name}.cln n 0.5 0.13 1 $gn $rst vss
+    mos ${name}.mon n 2.4 0.13 1 $out $gn vss
     lappend ::capacitors [list ${name}.cosp 2.8 $a1 $in2p]
     lappend ::capacitors [list ${name}.cosn 2.8 $a1 $in2n]
     return $a0
@@ -209,6 +213,20 @@ proc mos_cell {type w l nf} {
         lassign [bounds $vias] a b c d
         lappend strips [list [expr {($x0 + $x1) / 2}] [expr {$b - 0.045}] [expr {$d + 0.045}]]
     }
+    # metal2 stays only on the lowest half micron of each strip, where the wiring
+    # lands; the rest of the strip is metal1, which halves its coupling to the
+    # neighbouring strips
+    load $cell
+    foreach strip $strips {
+        lassign $strip sx y0 y1
+        if {$y1 - $y0 < 0.8} continue
+        box values [snap [expr {$sx - 0.15}]]um [snap [expr {$y0 + 0.5}]]um [snap [expr {$sx + 0.15}]]um [snap [expr {$y1 + 0.1}]]um
+        erase via1
+        erase m2
+        box values [snap [expr {$sx - 0.1}]]um [snap [expr {$y0 + 0.5}]]um [snap [expr {$sx + 0.1}]]um [snap [expr {$y1 - 0.045}]]um
+        paint m1
+    }
+    writeall force $cell
     foreach gate [columns [dict get $found polycont]] {
         lassign $gate x0 y0 x1 y1
         lappend gates [list [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}]]
@@ -229,14 +247,19 @@ proc riser {net x y} {
     lappend ::pins($net) $x
 }
 
+# inner nets of the ring amplifiers stay below the row on their own short tracks
+proc local {net} { return [regexp {^ra[pn]\.(a1|in2p|in2n|gp|gn)$} $net] }
+
 # device row: drains joined on metal3 below each device, sources on metal3 inside its ring
 set risers {}
+set rowbottom 1e9
 set x 0.0
 set rowtop -1e9
 foreach device $devices {
     lassign $device name type w l nf d g s
     lassign [mos_cell $type [expr {$w / $nf}] $l $nf] cell strips gates ring
     lassign $ring rx0 ry0 rx1 ry1
+    if {[local $g]} { set x [expr {$x + 0.3}] }
     set cx [expr {$x - $rx0}]
     place $cell $cx 0
     set where($name) $cx
@@ -244,19 +267,33 @@ foreach device $devices {
     set xd [expr {$cx + $rx1 + 0.6}]
     set xs [expr {$cx + $rx1 + 1.2}]
     set yd [expr {$ry0 - 0.6}]
+    if {[string match ra* $name]} { set rowbottom [expr {min($rowbottom, $yd)}] }
 
-    # drains
+    # drains; strips on the bulk net, here and below, are tied to their own guard
+    # ring on metal1
+    set bulk [expr {$type eq "n" ? "vss" : "vdd"}]
     set first 1e9
     foreach {strip} [lmap {a b} $strips {set a}] {
         lassign $strip sx y0 y1
         set sx [expr {$cx + $sx}]
         set first [expr {min($first, $sx)}]
+        if {$d eq $bulk} {
+            rect m2 [expr {$sx - 0.1}] [expr {$y0 - 0.35}] [expr {$sx + 0.1}] $y0
+            rect m1 [expr {$sx - 0.08}] [expr {$ry0 + 0.1}] [expr {$sx + 0.08}] [expr {$y0 + 0.1}]
+            continue
+        }
+        if {[local $d]} {
+            riser $d $sx $y0
+            continue
+        }
         rect m2 [expr {$sx - 0.1}] [expr {$yd - 0.15}] [expr {$sx + 0.1}] $y0
         via v2 m2 m3 $sx $yd
     }
-    rect m3 [expr {$first - 0.15}] [expr {$yd - 0.15}] [expr {$xd + 0.15}] [expr {$yd + 0.15}]
-    via v2 m2 m3 $xd $yd
-    riser $d $xd $yd
+    if {$d ne $bulk && ![local $d]} {
+        rect m3 [expr {$first - 0.15}] [expr {$yd - 0.15}] [expr {$xd + 0.15}] [expr {$yd + 0.15}]
+        via v2 m2 m3 $xd $yd
+        riser $d $xd $yd
+    }
 
     # sources
     set first 1e9
@@ -266,12 +303,24 @@ foreach device $devices {
         set sx [expr {$cx + $sx}]
         set ys [expr {$y0 + 0.1}]
         set first [expr {min($first, $sx)}]
+        if {[local $s]} {
+            riser $s $sx $y0
+            continue
+        }
         rect m2 [expr {$sx - 0.1}] [expr {$y0 - 0.35}] [expr {$sx + 0.1}] $y0
+        if {$s eq $bulk} {
+            rect m1 [expr {$sx - 0.08}] [expr {$ry0 + 0.1}] [expr {$sx + 0.08}] [expr {$y0 + 0.1}]
+            continue
+        }
         via v2 m2 m3 $sx $ys
     }
-    rect m3 [expr {$first - 0.15}] [expr {$ys - 0.15}] [expr {$xs + 0.15}] [expr {$ys + 0.15}]
-    via v2 m2 m3 $xs $ys
-    riser $s $xs $ys
+    if {$s ne $bulk && ![local $s]} {
+        rect m3 [expr {$first - 0.15}] [expr {$ys - 0.15}] [expr {$xs + 0.15}] [expr {$ys + 0.15}]
+        via v2 m2 m3 $xs $ys
+        riser $s $xs $ys
+    } else {
+        set xs $xd
+    }
 
     # gates
     set gx0 [expr {$cx + [lindex $gates 0 0] - 0.135}]
@@ -283,13 +332,19 @@ foreach device $devices {
 
     # the gate via sits above the contact row, clear of the drain and source metal2
     via v1 m1 m2 $middle [expr {$gy + 0.16}]
-    riser $g $middle [expr {$gy + 0.16}]
+    if {[local $g]} {
+        set xg [expr {$cx + $rx0 - 0.45}]
+        rect m2 [expr {$xg - 0.1}] [expr {$gy + 0.06}] $middle [expr {$gy + 0.26}]
+        riser $g $xg [expr {$gy + 0.16}]
+    } else {
+        riser $g $middle [expr {$gy + 0.16}]
+    }
 
     # bulk, from the guard ring's upper left corner
     set bx [expr {$cx + $rx0 + 0.08}]
     set by [expr {$ry1 - 0.08}]
     via v1 m1 m2 $bx $by
-    riser [expr {$type eq "n" ? "vss" : "vdd"}] $bx $by
+    riser $bulk $bx $by
 
     set x [expr {$xs + 0.9}]
 }
@@ -440,52 +495,117 @@ for {set c -1} {$c <= $cols} {incr c} {
     column 0 0 {*}[lindex $columnlist end]
 }
 
-# offset capacitors of the ring amplifiers, right above their own amplifier over the
-# channel, which they cross on metal4 and above only; each sits below the plates of
-# one array column, where no array line runs
-set smalllist {}
+# offset capacitors of a ring amplifier, one column below the middle of its first
+# stage with the shared top plate's via stack on top, so the a1 line stays short
+proc offsetpair {draw ys x top bottoms} {
+    set plate [expr {2.8 / 2 + 0.6}]
+    set metal [expr {2.8 / 2 - 0.2}]
+    set pitch [expr {2 * $plate + 0.6}]
+    set lines [list $top {*}$bottoms]
+    foreach net $lines index {0 1 2} { set line($net) [linex $x $plate $index] }
+    if {!$draw} {
+        foreach net $lines { lappend ::pins($net) $line($net) }
+        return
+    }
+    set y [expr {$ys - 1.1 - $plate}]
+    foreach net $bottoms {
+        place $::smallcell $x $y
+        rect m5 [expr {$x + $plate - 0.1}] [expr {$y - 0.5}] [expr {$line($net) + 0.15}] [expr {$y + 0.5}]
+        via v4 m4 m5 $line($net) $y
+        lappend ::drops [list $net $line($net) $y]
+        set ylast $y
+        set y [expr {$y - $pitch}]
+    }
+    rect m6 [expr {$x - $metal}] [expr {$ylast - $metal}] [expr {$x + $metal}] [expr {$ys + 0.82}]
+    rect m5 [expr {$x - 0.5}] [expr {$ys - 0.5}] [expr {$line($top) + 0.15}] [expr {$ys + 0.5}]
+    via v5 m5 m6 $x $ys 0.31 0.41
+    via v4 m4 m5 $line($top) $ys
+    lappend ::drops [list $top $line($top) $ys]
+}
+
+set offsetlist {}
 foreach amp {rap ran} {
-    set near {}
-    for {set c 0} {$c < $cols + 2} {incr c} {
-        lappend near [list $c [expr {abs($x0 + $c * $pitchx - $centre($amp))}]]
-    }
-    set near [lsort -real -index 1 $near]
-    foreach cap [lsearch -all -inline -index 0 -glob $capacitors $amp.*] column [lrange $near 0 1] {
-        lassign $cap name size top bottom
-        set x [expr {$x0 + [lindex $column 0] * $pitchx - 1.5}]
-        lappend smalllist [list $smallcell $size $x 0 $top [list $bottom]]
-        column 0 0 {*}[lindex $smalllist end]
-    }
+    set sum 0.0
+    foreach pin $pins($amp.a1) { set sum [expr {$sum + $pin}] }
+    set x [expr {$sum / [llength $pins($amp.a1)] - 2.5}]
+    lappend offsetlist [list $x $amp.a1 [list $amp.in2p $amp.in2n]]
+    offsetpair 0 0 {*}[lindex $offsetlist end]
 }
 
 # channel: one metal3 track a net at a wide pitch against coupling. The ring
-# amplifiers' inner nets take the lowest free tracks first, since their risers load
-# the amplifier's own delay; the other nets follow, packed by left edge.
+# amplifiers' inputs take the lowest free tracks first, then vg and out, then the
+# other nets, packed by left edge.
 set spans {}
+set localspans {}
 foreach net [array names pins] {
+    if {[local $net]} {
+        set xs [lsort -real $pins($net)]
+        lappend localspans [list $net [lindex $xs 0] [lindex $xs end]]
+        continue
+    }
     set xs [lsort -real $pins($net)]
     set rank [expr {[regexp {^ra[pn]\.} $net] ? 0 : [regexp {^(vg|out)[pn]$} $net] ? 1 : 2}]
     lappend spans [list $net [lindex $xs 0] [lindex $xs end] $rank]
 }
+proc clear {track left right} {
+    if {$track < 0} { return 1 }
+    foreach taken [lindex $::used $track] {
+        lassign $taken a b
+        if {$left < $b + 0.6 && $right > $a - 0.6} { return 0 }
+    }
+    return 1
+}
+
+# the ring amplifiers' inputs (a0) keep an empty track on either side, because a
+# neighbour that carries an output couples straight into the loop
 set used {}
 foreach span [lsort -integer -index 3 [lsort -real -index 1 $spans]] {
-    lassign $span net left right
+    lassign $span net left right rank
+    set quiet [expr {$rank == 0}]
     for {set track 0} {1} {incr track} {
-        if {$track == [llength $used]} { lappend used {} }
-        set free 1
-        foreach taken [lindex $used $track] {
-            lassign $taken a b
-            if {$left < $b + 0.6 && $right > $a - 0.6} { set free 0; break }
-        }
-        if {$free} break
+        while {[llength $used] < $track + 2} { lappend used {} }
+        if {![clear $track $left $right]} continue
+        if {$quiet && !([clear [expr {$track - 1}] $left $right] && [clear [expr {$track + 1}] $left $right])} continue
+        break
     }
     lset used $track [concat [lindex $used $track] [list [list $left $right]]]
+    if {$quiet} {
+        foreach side [list [expr {$track - 1}] [expr {$track + 1}]] {
+            if {$side >= 0} { lset used $side [concat [lindex $used $side] [list [list $left $right]]] }
+        }
+    }
     set tracky($net) [expr {$rowtop + 1.2 + 0.9 * $track}]
     rect m3 [expr {$left - 0.15}] [expr {$tracky($net) - 0.15}] [expr {$right + 0.15}] [expr {$tracky($net) + 0.15}]
     set trackleft($net) $left
 }
+while {[llength [lindex $used end]] == 0} { set used [lrange $used 0 end-1] }
 set channeltop [expr {$rowtop + 1.2 + 0.9 * [llength $used]}]
 puts "channel: [llength $used] tracks for [llength $spans] nets"
+
+# the second stage's inputs keep an empty track on either side, against Miller
+# coupling from its outputs
+set used {}
+foreach span [lsort -real -index 1 $localspans] {
+    lassign $span net left right
+    set quiet [regexp {in2[pn]$} $net]
+    for {set track 0} {1} {incr track} {
+        while {[llength $used] < $track + 2} { lappend used {} }
+        if {![clear $track $left $right]} continue
+        if {$quiet && !([clear [expr {$track - 1}] $left $right] && [clear [expr {$track + 1}] $left $right])} continue
+        break
+    }
+    lset used $track [concat [lindex $used $track] [list [list $left $right]]]
+    if {$quiet} {
+        foreach side [list [expr {$track - 1}] [expr {$track + 1}]] {
+            if {$side >= 0} { lset used $side [concat [lindex $used $side] [list [list $left $right]]] }
+        }
+    }
+    set tracky($net) [expr {$rowbottom - 0.9 - 0.9 * $track}]
+    rect m3 [expr {$left - 0.15}] [expr {$tracky($net) - 0.15}] [expr {$right + 0.15}] [expr {$tracky($net) + 0.15}]
+}
+while {[llength [lindex $used end]] == 0} { set used [lrange $used 0 end-1] }
+set localbottom [expr {$rowbottom - 0.9 * [llength $used]}]
+puts "below the row: [llength $used] tracks for [llength $localspans] nets"
 
 foreach item $risers {
     lassign $item net x y
@@ -493,7 +613,14 @@ foreach item $risers {
     via v2 m2 m3 $x $tracky($net)
 }
 
-foreach entry $smalllist { column 1 [expr {$rowtop + 1.2}] {*}$entry }
+set drops {}
+foreach entry $offsetlist { offsetpair 1 [expr {$localbottom - 1.4}] {*}$entry }
+foreach item $drops {
+    lassign $item net x y
+    rect m4 [expr {$x - 0.15}] $tracky($net) [expr {$x + 0.15}] [expr {$y - 0.15}]
+    via v3 m3 m4 $x $tracky($net)
+}
+set drops {}
 set arraybottom [expr {max($channeltop + 1.0, $rowtop + 9.4)}]
 foreach entry $columnlist { column 1 $arraybottom {*}$entry }
 foreach item $drops {
