@@ -26,9 +26,9 @@ First review
      - With a 2 mV dead zone every lock of the 1.953 MHz tone stops at the near edge, so the
        residue follows the step sign and gives about -41 dBc.
      - serious
-     - Planned: every lock enters the dead zone from one side. Not built: a withdrawn
-       dead-zone shift was tried and missed the settling time (see the failures log).
-       The residue still follows the step sign.
+     - Planned: every lock enters the dead zone from one side. A dead-zone shift, a late
+       threshold shift and a defined idle current were tried (see the failures log) and
+       none is kept. The residue still follows the step sign.
      - ``ringamp.vg_residue_spread_mv`` at tt (at most 0.3 mV; open), ``filter_thd.thd_dbc``
    * - R2
      - In reset the output pair idles near threshold and its current moves the held output
@@ -227,7 +227,8 @@ Second review, cases
        run at tt the first virtual ground kicks by about 120 mV as phase 2 starts, from C12
        and the common-mode caps together.
      - serious
-     - Still open. The withdrawn shift pulse was tried (failures log); no placement is used.
+     - Still open. Two shift pulses were tried and withdrawn (failures log), so no
+       placement is used.
      - ``ringamp.vg_residue_spread_mv`` (open)
    * - 2
      - No clock edge is assigned to a phase, so a sequencer can read the non-inject result on

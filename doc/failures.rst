@@ -64,6 +64,31 @@ Gain at 10 MHz (row gain_10mhz), attempt 2
     at -0.32, -0.19, +0.24 and -0.53 dB. The row is met at the four corners. The noise
     estimate at ss_hot fell from 580 to 570 uV and cm_decay at tt stayed at 0.943.
 
+Gain at 10 MHz, attempt 3
+    Once the first integrator's schematic became the drawn one's (capacitors in 75 fF units,
+    Ct at 375 fF, Ca and Cb at 225 fF, no estimated wire loads), the 10 MHz gain with the
+    29.5 um Cd read -3.71 dB at tt, -4.08 dB at ss_hot, -2.92 dB at ss_cold and -3.75 dB at
+    ff_cold, so ss_hot fell below -3.8 dB. Cd was set to 29.0 um square (1.26 pF, 1.5%
+    under the LDI value). filter_gain then read -3.15, -3.52, -2.41 and -3.27 dB, with the
+    1 MHz gain at -0.59, -0.46, +0.02 and -0.73 dB. The row is met at the four corners.
+
+Settling over mismatch (row settling_mismatch), attempt 2
+    The same change to the first integrator's schematic moved the settled error at 4.0 ns
+    to 3.98 mV at tt, 20.3 mV at ss_hot, 1.68 mV at ss_cold and 4.46 mV at ff_cold
+    (integrator_step), against 2.20, 14.6, 0.72 and 0.17 mV with the estimated wire loads.
+    Over 10 samples at ss_cold and ff_cold, 12 of the 20 miss 2.5 mV, the worst 6.64 mV at
+    ff_cold. The ring amplifier's lock is that sensitive to a few femtofarads on its inner
+    nets, whose estimates had to leave the schematic because LVS refuses ideal capacitors.
+    The row, met before, is open again.
+
+First integrator's extraction in the whole filter
+    With the extracted first integrator (attempt 2 of the layout) in place of its
+    schematic, filter_gain gave a 1 MHz gain of -1.25 dB at ss_hot and -2.18 dB at ff_cold,
+    outside -1 to 1 dB, and no coherent 10 MHz bin at ss_cold, ss_hot and ff_cold. The
+    whole-filter benches therefore keep the schematic of the first integrator, with its
+    virtual grounds' wire loads estimated at the top level, and its drawn netlist is judged
+    in its own configuration. The item stays on the pending list.
+
 Loop delay, attempt 3 (rows ringamp_delay_linear and ringamp_delay_deadzone)
     The restructured stage one (AC-coupled, full supply, 6/12 um) gave a loop delay of
     409 ps at tt, 653 ps at ss_cold and 279 ps at ff_cold, of which stage one takes 200,
@@ -123,6 +148,31 @@ Hold drift (row hold_drift), attempt 1
     With the presets now reached (within 0.03 mV at tt), both integrators drift by 0.7 to
     2.0 mV at tt, 2.8 mV at ss_hot and 4.7 mV at ff_cold over 15.5 ns of reset (hold). Both
     sides move the same way, so most of it is common mode. Row open.
+
+Drawn first integrator (row int1_settling), attempt 1
+    The first layout placed every transistor in one row and ran each net along its own
+    metal3 track in a channel above it. The extracted ring amplifiers carried 22 fF on a1,
+    11 to 14 fF on in2p and in2n and 9 to 12 fF on gp and gn, against the 2 to 3 fF that
+    the schematic had estimated. The settled error at 4.0 ns on the extracted integrator
+    was 1.40 mV at tt, 17.1 mV at ss_hot, 4.15 mV at ss_cold and 6.36 mV at ff_cold
+    (``signoff run signoff/elerin_int1.toml``). At ss_cold the integrator did not lock and
+    kept a limit cycle of about 90 mV peak to peak. With the extracted capacitors of those
+    inner nets left out of the same netlist, ss_cold settled to 2.30 mV, so the extra delay
+    on them broke the lock. Fix: attempt 2.
+
+Drawn first integrator, attempt 2
+    The inner nets of each ring amplifier were moved to short tracks right below the
+    device row, with the offset capacitors below them, and a1 was moved onto the middle
+    strip of the stage-one nmos and the drains of the auto-zero switches. The loads became
+    9.4 fF on a1, 7.2 to 7.7 fF on in2p and in2n and 4.6 to 5.1 fF on gp and gn. The
+    settled error was 2.11 mV at tt, 15.6 mV at ss_hot, 0.31 mV at ss_cold and 10.7 mV at
+    ff_cold (same run). The limit cycle at ss_cold is gone, but the output still rings
+    there (about 19 mV at 3 ns and 10 mV at 4.5 ns), so the 0.31 mV falls near a zero
+    crossing of that ringing. Runs of the extracted netlist with single nets' capacitors
+    removed point to a1, which now sits mostly in the device strips themselves. With every
+    extracted capacitor removed, ff_cold still gives 7.9 mV of slow creep, so the rise at
+    ff_cold comes from the extracted devices, most likely the diffusion areas that the
+    terminal swap moved between nets. That cause has not been isolated. Row open.
 
 Restructured ring amplifier
 ---------------------------

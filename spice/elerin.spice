@@ -40,4 +40,6 @@ cw3 outp vss 30f
 cw4 outn vss 30f
 cw5 vcm vss 50f
 cw6 vcmx vss 50f
+cw7 vg1p vss 30f
+cw8 vg1n vss 30f
 .ends elerin

@@ -22,7 +22,7 @@ and judges the change of its virtual-ground residue with a two-latch error windo
 The first integrator samples the input and the cross-coupled output in phase 1 (clk high)
 and integrates in phase 2; the second samples v1 in phase 2 and integrates in phase 1, so
 the output is valid at the end of phase 1. The coefficients are k_in = k1 = 0.4,
-k2 = 0.594 and rho = 0.41.
+k2 = 0.617 and rho = 0.43.
 
 ## Blocks
 
