@@ -147,7 +147,9 @@ Review of the measured first cut
      - serious
      - Gain record of 100 samples after 20 cycles, THD record of 256 after 20, reltol 1e-3
        in the whole-filter decks, no fine phases, window and strobe idle in normal mode,
-       integrator_step as the first integrator with its next stage.
+       integrator_step as the first integrator with its next stage. The CI run of
+       2026-12-23 took 21.8 minutes and 161 CPU-minutes for all of make test, which bounds
+       the ngspice share from above but does not show it under 150 minutes (pending).
      - the wall time and CPU time printed by the CI log
    * - S6
      - The common-mode extractor takes its final value too early, so 0.92 reads 0.895.

@@ -39,43 +39,48 @@ k2 = 0.617 and rho = 0.43.
 
 ## Results
 
-The table is signoff's summary of the sign-off run of `signoff/elerin.toml` in the work
-tree on 2026-12-23 (signoff 1.6c, verdict SIGNOFF OPEN, 14 of 33 items passed), with the
-settling over mismatch re-judged after the extractor repair described in doc/failures.rst
-(10 samples at ss_cold and ff_cold, all met). Every figure comes from a schematic netlist of
-the blocks on transistors, with the kit's capacitors and resistors and the estimated wire
-loads. The noise figure is an estimate from .noise plus sampled kT/C, since ngspice has no
-periodic noise analysis. Rows that are not met stand with their reasons in
-`signoff/pending`, and the attempts at each are numbered in doc/failures.rst.
+The table gives the figures of the CI run of commit 61635d7 on a clean clone on 2026-12-23
+(`.ci/run`, signoff 1.6c). Both configurations ended in SIGNOFF OPEN: `signoff/elerin.toml`
+passed 15 of its 33 spec items and its planted fault, and `signoff/elerin_int1.toml` passed
+DRC, LVS, extraction and its planted fault with its settling row open. The whole-filter and
+block figures come from schematic netlists of the blocks on transistors, with the kit's
+capacitors and resistors and estimated wire loads. The first integrator's schematic is the
+drawn one's, so its inner nets carry no wire-load estimate there. The noise figure is an
+estimate from .noise plus sampled kT/C, since ngspice has no periodic noise analysis. Rows
+that are not met stand with their reasons in `signoff/pending`, and the attempts at each are
+numbered in doc/failures.rst.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| gain at 1 MHz (dB) | -1 to 1 | -0.33 | -0.20 | +0.22 | -0.54 | met |
-| gain at 10 MHz relative to 1 MHz (dB) | -3.8 to -2.2 | -2.99 | -3.35 | -2.05 | -3.19 | missed at ss_cold |
-| settled error at 4.0 ns (mV) | at most 2.5 | 2.20 | 14.6 | 0.72 | 0.17 | missed at ss_hot |
-| settled error over 10 samples (mV) | at most 2.5 | | | 2.41 worst | 1.55 worst | met |
-| THD, 1 Vpp at 1.953 MHz (dBc) | at most -50 | -31.3 | -32.7 | -28.7 | -34.2 | missed |
-| input noise in 10 MHz, estimate (uV) | at most 250 | 531 | 580 | 454 | 516 | missed |
+| gain at 1 MHz (dB) | -1 to 1 | -0.59 | -0.46 | +0.02 | -0.73 | met |
+| gain at 10 MHz relative to 1 MHz (dB) | -3.8 to -2.2 | -3.15 | -3.52 | -2.41 | -3.27 | met |
+| settled error at 4.0 ns (mV) | at most 2.5 | 3.98 | 20.3 | 1.68 | 4.46 | missed |
+| settled error at 4.0 ns, extracted first integrator (mV) | at most 2.5 | 2.11 | 15.6 | 0.31 | 10.7 | missed |
+| settled error over 10 samples (mV) | at most 2.5 | | | 5.13 worst | 6.64 worst | missed |
+| THD, 1 Vpp at 1.953 MHz (dBc) | at most -50 | -32.1 | -30.8 | -28.2 | -29.0 | missed |
+| input noise in 10 MHz, estimate (uV) | at most 250 | 548 | 603 | 470 | 533 | missed |
 | supply power (mW) | at most 2 | 1.92 | | | | met |
 | window thresholds, 3 sigma of 40 samples (mV) | 8 to 32, -32 to -8 | +16.2 to +23.0, -22.5 to -16.4 | | | | met |
-| ring amplifier lock, peak-to-peak (mV) | at most 1 | 6.29 | 5.68 | 4.82 | 3.65 | missed |
-| lock over 10 samples (mV) | at most 1 | | | 2.9 to 5.7 over both | | missed |
-| delay ratio, linear bound | at most 1 | 6.68 | 7.58 | 15.1 | 5.09 | missed |
-| delay ratio, dead-zone bound | at most 1 | 4.29 | 4.27 | 4.97 | 4.36 | missed |
+| ring amplifier lock, peak-to-peak (mV) | at most 1 | 3.96 | 4.95 | 1.85 | 2.78 | missed |
+| lock over 10 samples (mV) | at most 1 | | | 1.83 to 4.33 over both | | missed |
+| delay ratio, linear bound | at most 1 | 6.24 | 7.08 | 14.1 | 4.76 | missed |
+| delay ratio, dead-zone bound | at most 1 | 3.97 | 3.96 | 4.61 | 4.03 | missed |
 | start-up of the references (us) | at most 5 | 1.05 | 1.06 | 1.06 | 1.04 | met |
-| residue spread over swept kicks (mV) | at most 0.3 | 10.8 | 10.6 | 8.17 | 6.31 | missed |
-| common-mode decay per cycle | at most 0.9 | 0.942 | 0.939 | 0.753 | 0.938 | missed |
-| hold drift over a 20 ns reset (mV) | at most 0.3 | 1.99 | 2.78 | | 4.67 | missed |
+| residue spread over swept kicks (mV) | at most 0.3 | 7.18 | 10.4 | 9.61 | 7.60 | missed |
+| common-mode decay per cycle | at most 0.9 | 0.939 | 0.951 | 0.954 | 0.939 | missed |
+| hold drift over a 20 ns reset (mV) | at most 0.3 | 3.33 | 2.67 | | 5.96 | missed |
 | clock: non-overlap plus early lead (ns) | at most 0.5 | 0.32 | 0.45 | 0.43 | 0.24 | met |
 | clock: phase rise to early fall (ns) | at least 4.25 | 4.66 | 4.53 | 4.55 | 4.75 | met |
 | switch time constants, Cs branches (ns) | at most 0.25 | | | 0.235 | | met |
 | switch time constants, C12, reset, Cd (ns) | at most 0.25 | | | 0.47, 0.45, 1.67 | | missed |
 | self-test failures, healthy filter | 0 | 0 | 0 | 0 | 0 | met |
-| THD run, ngspice time (s) | at most 900 | 476 | | | | met |
+| THD run, ngspice time (s) | at most 900 | 518 | | | | met |
 
-The model row and the sequencer's three rows are not built yet and stand on the pending
-list. The drawn first integrator is described under Layout. The crossings of the ranges
-that the corners leave out are in doc/crossings.rst.
+The whole-filter benches simulate the first integrator's schematic. With its extraction in
+their place, the 1 MHz gain read -1.25 dB at ss_hot and -2.18 dB at ff_cold and the 10 MHz bin
+was not coherent at ss_cold, ss_hot and ff_cold, so that step stands on the pending list. The
+model row, the sequencer's three rows and the datasheet are not built yet and stand there
+too. The crossings of the ranges that the corners leave out are in doc/crossings.rst.
 
 ## Layout
 
@@ -169,7 +174,9 @@ make test     # the tests, then the sign-off of every configuration in signoff/
 ```
 
 `make` runs the gain, THD and settling benches side by side on three cores and takes about
-8 minutes, set by the THD run. `make crossings` runs each block's shortest bench at the
+9 minutes, set by the THD run. `make test` took 21.8 minutes of wall time on 8 cores in
+the CI run above, and `make layout` draws the first integrator into build/layout.
+`make crossings` runs each block's shortest bench at the
 crossings of the ranges, outside CI. `.ci/run` installs the Python packages of
 requirements.txt (numpy and pytest) into a virtual environment, calls `make test` and prints
 its wall time and CPU time.
