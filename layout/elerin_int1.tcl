@@ -556,56 +556,62 @@ proc clear {track left right} {
     return 1
 }
 
+# first free track for each span {net left right quiet}, in the order given; a quiet net
+# keeps the tracks on either side empty too
+proc assign {spans} {
+    set ::used {}
+    set found {}
+    foreach span $spans {
+        lassign $span net left right quiet
+        for {set track 0} {1} {incr track} {
+            while {[llength $::used] < $track + 2} { lappend ::used {} }
+            if {![clear $track $left $right]} continue
+            if {$quiet && !([clear [expr {$track - 1}] $left $right] && [clear [expr {$track + 1}] $left $right])} continue
+            break
+        }
+        set taken [list $track]
+        if {$quiet} { lappend taken [expr {$track - 1}] [expr {$track + 1}] }
+        foreach row $taken {
+            if {$row >= 0} { lset ::used $row [concat [lindex $::used $row] [list [list $left $right]]] }
+        }
+        lappend found [list $net $left $right $track]
+    }
+    while {[llength [lindex $::used end]] == 0} { set ::used [lrange $::used 0 end-1] }
+    return [list $found [llength $::used]]
+}
+
 # the ring amplifiers' inputs (a0) keep an empty track on either side, because a
 # neighbour that carries an output couples straight into the loop
-set used {}
+set ordered {}
 foreach span [lsort -integer -index 3 [lsort -real -index 1 $spans]] {
     lassign $span net left right rank
-    set quiet [expr {$rank == 0}]
-    for {set track 0} {1} {incr track} {
-        while {[llength $used] < $track + 2} { lappend used {} }
-        if {![clear $track $left $right]} continue
-        if {$quiet && !([clear [expr {$track - 1}] $left $right] && [clear [expr {$track + 1}] $left $right])} continue
-        break
-    }
-    lset used $track [concat [lindex $used $track] [list [list $left $right]]]
-    if {$quiet} {
-        foreach side [list [expr {$track - 1}] [expr {$track + 1}]] {
-            if {$side >= 0} { lset used $side [concat [lindex $used $side] [list [list $left $right]]] }
-        }
-    }
+    lappend ordered [list $net $left $right [expr {$rank == 0}]]
+}
+lassign [assign $ordered] found count
+foreach item $found {
+    lassign $item net left right track
     set tracky($net) [expr {$rowtop + 1.2 + 0.9 * $track}]
     rect m3 [expr {$left - 0.15}] [expr {$tracky($net) - 0.15}] [expr {$right + 0.15}] [expr {$tracky($net) + 0.15}]
     set trackleft($net) $left
 }
-while {[llength [lindex $used end]] == 0} { set used [lrange $used 0 end-1] }
-set channeltop [expr {$rowtop + 1.2 + 0.9 * [llength $used]}]
-puts "channel: [llength $used] tracks for [llength $spans] nets"
+set channeltop [expr {$rowtop + 1.2 + 0.9 * $count}]
+puts "channel: $count tracks for [llength $spans] nets"
 
 # the second stage's inputs keep an empty track on either side, against Miller
 # coupling from its outputs
-set used {}
+set ordered {}
 foreach span [lsort -real -index 1 $localspans] {
     lassign $span net left right
-    set quiet [regexp {in2[pn]$} $net]
-    for {set track 0} {1} {incr track} {
-        while {[llength $used] < $track + 2} { lappend used {} }
-        if {![clear $track $left $right]} continue
-        if {$quiet && !([clear [expr {$track - 1}] $left $right] && [clear [expr {$track + 1}] $left $right])} continue
-        break
-    }
-    lset used $track [concat [lindex $used $track] [list [list $left $right]]]
-    if {$quiet} {
-        foreach side [list [expr {$track - 1}] [expr {$track + 1}]] {
-            if {$side >= 0} { lset used $side [concat [lindex $used $side] [list [list $left $right]]] }
-        }
-    }
+    lappend ordered [list $net $left $right [regexp {in2[pn]$} $net]]
+}
+lassign [assign $ordered] found count
+foreach item $found {
+    lassign $item net left right track
     set tracky($net) [expr {$rowbottom - 0.9 - 0.9 * $track}]
     rect m3 [expr {$left - 0.15}] [expr {$tracky($net) - 0.15}] [expr {$right + 0.15}] [expr {$tracky($net) + 0.15}]
 }
-while {[llength [lindex $used end]] == 0} { set used [lrange $used 0 end-1] }
-set localbottom [expr {$rowbottom - 0.9 * [llength $used]}]
-puts "below the row: [llength $used] tracks for [llength $localspans] nets"
+set localbottom [expr {$rowbottom - 0.9 * $count}]
+puts "below the row: $count tracks for [llength $localspans] nets"
 
 foreach item $risers {
     lassign $item net x y
