@@ -16,12 +16,13 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, whole
+# every configuration in signoff/, whole, then the ngspice CPU time summed over its runs
 signoff: pending layout
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		signoff run $$config || exit 1; \
 	done
+	$(PYTHON) -m elerin.budget build/signoff signoff/pending
 
 pending:
 	@echo "open items (signoff/pending):"

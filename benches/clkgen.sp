@@ -147,5 +147,6 @@ if bad = 0
 else
   echo "error: $&bad measures failed, no figures"
 end
+shell sh $ROOT/benches/ngspice_cpu.sh
 .endc
 .end

@@ -27,4 +27,5 @@ set num_threads=1
 save v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.p1) v(xdut.p2)
 tran 0.1n 500n
 write cm_step.raw v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.p1) v(xdut.p2)
+shell sh $ROOT/benches/ngspice_cpu.sh
 .endc

@@ -35,4 +35,5 @@ save v(outp) v(outn) v(inp) v(inn) v(xdut.p1) v(xdut.v1p) v(xdut.v1n)
 tran 0.1n 1.21u
 write filter_gain.raw v(outp) v(outn) v(inp) v(inn) v(xdut.p1) v(xdut.v1p) v(xdut.v1n)
 rusage all
+shell sh $ROOT/benches/ngspice_cpu.sh
 .endc

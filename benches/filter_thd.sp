@@ -32,4 +32,5 @@ save v(outp) v(outn) v(xdut.p1) v(xdut.v1p) v(xdut.v1n) i(vdd)
 tran 0.1n 2.76u
 write filter_thd.raw v(outp) v(outn) v(xdut.p1) v(xdut.v1p) v(xdut.v1n) i(vdd)
 rusage all
+shell sh $ROOT/benches/ngspice_cpu.sh
 .endc

@@ -85,4 +85,5 @@ if preset_miss_mv < 20
 else
   echo "error: presets missed by $&preset_miss_mv mV, no drift figure"
 end
+shell sh $ROOT/benches/ngspice_cpu.sh
 .endc

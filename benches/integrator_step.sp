@@ -68,4 +68,5 @@ reset
 tran 0.05n 60n
 write integrator_step_150m.raw v(xdut.v1p) v(xdut.v1n) v(xdut.p2)
 rusage all
+shell sh $ROOT/benches/ngspice_cpu.sh
 .endc

@@ -1,4 +1,5 @@
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -175,6 +176,9 @@ def main():
     print(f"cc_ff = {cc * 1e15:.1f}")
     print(f"cg1_ff = {cg1 * 1e15:.2f}")
     print(f"trip_v = {trip:.4f}")
+    # the one child process is the ngspice run
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice_cpu_s = {usage.ru_utime + usage.ru_stime:.2f}")
     return 0
 
 

@@ -679,7 +679,7 @@ def main():
         figures["delay_ratio_deadzone"] = worst(deadzone)[1]
         figures["ring_pp_mv"] = worst(pp)[1] * 1e3
         figures["vg_residue_spread_mv"] = worst(spreads)[1] * 1e3
-        figures["cpu_s"] = runner.cpu
+        figures["ngspice_cpu_s"] = runner.cpu
     except (KeyError, ValueError) as error:
         print(f"ringamp: {error}", file=sys.stderr)
         return 1

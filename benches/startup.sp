@@ -11,6 +11,7 @@ cvbp vbp 0 50f
 cvbn vbn 0 50f
 
 .control
+set num_threads=1
 save v(vcm) v(vcmx) v(vbp) v(vbn) i(vsup)
 tran 1n 10u 0 2n
 
@@ -33,4 +34,5 @@ let vcmx = final_vcmx
 let vbp = final_vbp
 let vbn = final_vbn
 print vcm vcmx vbp vbn vos_mv bias_ua start_us
+shell sh $ROOT/benches/ngspice_cpu.sh
 .endc

@@ -84,5 +84,6 @@ let c12_ff = tran1.c_12*1e15
 let cd_ff = tran1.c_d*1e15
 let cvg_ff = tran1.c_vg*1e15
 print cs_ff c12_ff cd_ff cvg_ff
+shell sh $ROOT/benches/ngspice_cpu.sh
 .endc
 .end

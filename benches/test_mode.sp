@@ -35,4 +35,5 @@ set num_threads=1
 save v(xdut.strobe) v(tinj) v(win_hi) v(win_lo) v(xdut.vg1p) v(xdut.vg1n)
 tran 0.1n 205n
 write test_mode.raw v(xdut.strobe) v(tinj) v(win_hi) v(win_lo) v(xdut.vg1p) v(xdut.vg1n)
+shell sh $ROOT/benches/ngspice_cpu.sh
 .endc

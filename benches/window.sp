@@ -37,6 +37,7 @@ cwhi win_hi 0 5f
 cwlo win_lo 0 5f
 
 .control
+set num_threads=1
 save v(vgp) v(vgn) v(strobe) v(az) v(win_hi) v(win_lo) i(vsup)
 tran 0.5n $&tend
 let vin = v(vgp) - v(vgn)
@@ -52,4 +53,5 @@ tran 0.5n 60n
 meas tran isup_off avg i(vsup) from=20n to=60n
 let idd_off_ua = -isup_off * 1e6
 print idd_off_ua
+shell sh $ROOT/benches/ngspice_cpu.sh
 .endc
