@@ -538,7 +538,7 @@ def sweep_locks(record, since, count, kick_time, vdd, name):
     return found
 
 
-def stage_runs(runner, stage, parts, loading, kick_time, vdd):
+def stage_runs(runner, stage, parts, loading, kick_time, vdd, sweep_kicks=True):
     """Steps with long active phases, then the kick sweep at the sampling clock.
 
     The swept kick is the input charge referred to the virtual ground. The departure that
@@ -552,7 +552,10 @@ def stage_runs(runner, stage, parts, loading, kick_time, vdd):
     fine.append(("fine_0", 0.0))
 
     cycles = [("warm", 0.0, SETTLE)] + [(name, kick, SETTLE) for name, kick in steps]
-    cycles += [(name, kick, CLOCK) for name, kick in fine + steps]
+    if sweep_kicks:
+        cycles += [(name, kick, CLOCK) for name, kick in fine + steps]
+    else:
+        cycles.append(("rest", 0.0, CLOCK))
     record = stage_deck(runner, stage.name, stage, parts, loading, cycles, vdd / 2, vdd)
     t, vg, out, _, sample = record[:5]
     split = sum(sum(durations) for _, _, durations in cycles[:1 + len(STEPS)])
@@ -561,6 +564,8 @@ def stage_runs(runner, stage, parts, loading, kick_time, vdd):
     phases = trajectories(t[early], out[early], vg[early], sample[early], vdd=vdd)
     if len(phases) != 1 + len(STEPS):
         raise MeasurementError(f"{stage.name}: {len(phases)} long active phases, expected {1 + len(STEPS)}")
+    if not sweep_kicks:
+        return dict(zip([name for name, _ in steps], phases[1:])), [], full
     found = sweep_locks(record, split - 1e-9, len(fine) + len(steps), kick_time, vdd, stage.name)
     sweep = [(name, kick, lock) for (name, kick, _), lock in zip(cycles[1 + len(STEPS):], found)]
 
@@ -607,8 +612,11 @@ def main():
         passes = {name: crossings(t, v, stage, i, fit, a1_low, a1_high)
                   for name, (t, v, stage, i) in zip(loads, records)}
 
-        # trajectories and residues
-        runs = {stage.name: stage_runs(runner, stage, parts, loads[stage.name], max(delays[stage.name]), vdd)
+        # trajectories and residues; a mismatch sample skips the kick sweep, because only
+        # the lock rows run over mismatch
+        sweep_kicks = not os.environ.get("SIGNOFF_SEED")
+        runs = {stage.name: stage_runs(runner, stage, parts, loads[stage.name], max(delays[stage.name]), vdd,
+                                       sweep_kicks)
                 for stage, parts in ((INT1, int1), (INT2, int2))}
     except (KeyError, ValueError, OSError, SimulationError) as error:
         print(f"ringamp: {error}", file=sys.stderr)
@@ -656,12 +664,14 @@ def main():
             for step, phase in steps.items():
                 figures[f"ring_pp_{name}_{step}_mv"] = phase.pp * 1e3
             pp[name] = max(phase.pp for phase in steps.values())
+            figures[f"ring_pp_{name}_mv"] = pp[name] * 1e3
+            if not sweep:
+                continue
             residues = [lock.residue for _, _, lock in sweep]
             spreads[name] = spread(residues)
             low = min(sweep, key=lambda row: row[2].residue)
             high = max(sweep, key=lambda row: row[2].residue)
             figures |= {
-                f"ring_pp_{name}_mv": pp[name] * 1e3,
                 f"vg_residue_spread_{name}_mv": spreads[name] * 1e3,
                 f"vg_residue_min_{name}_mv": low[2].residue * 1e3,
                 f"vg_residue_min_kick_{name}_mv": low[1] * 1e3,
@@ -678,7 +688,8 @@ def main():
         figures["delay_ratio_linear"] = worst(linear)[1]
         figures["delay_ratio_deadzone"] = worst(deadzone)[1]
         figures["ring_pp_mv"] = worst(pp)[1] * 1e3
-        figures["vg_residue_spread_mv"] = worst(spreads)[1] * 1e3
+        if spreads:
+            figures["vg_residue_spread_mv"] = worst(spreads)[1] * 1e3
         figures["ngspice_cpu_s"] = runner.cpu
     except (KeyError, ValueError) as error:
         print(f"ringamp: {error}", file=sys.stderr)
