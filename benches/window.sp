@@ -1,9 +1,12 @@
-test window thresholds from an input staircase
+test window thresholds by a bisection search of the input level
 
-.param vcmin=0.3 step=0.5m first=-26m count=105
-.param pair=20n tend={pair*(count+2)}
-.csparam tend={tend}
+.param vcmin=0.3 step=0.5m pair=20n
 .param enable={vdd}
+.csparam half={vdd/2}
+
+* search grids of 128 steps, each centred on its nominal threshold
+.param upper_first=-12m lower_first=-52m upper_index=64 lower_index=64
+.param upper={upper_first + step*upper_index} lower={lower_first + step*lower_index}
 
 * supply ramp, so that the run starts from a plain operating point
 vsup vdd 0 pwl(0 0 2n {vdd})
@@ -16,9 +19,10 @@ rstrobe strobe0 strobe 50
 raz az0 az 50
 ren en0 en 50
 
-* one level per test cycle, applied just after each auto-zero instant
+* a warm-up pair at zero input, then the upper level, then the lower level,
+* each applied just after its auto-zero instant
 vgate gate 0 pulse(0 1 {pair+5.5n} 100p 100p 9.9n {pair})
-bdiff diff 0 v = v(gate) * ({first} + {step} * (floor((time - 4.5n) / {pair}) - 1))
+bdiff diff 0 v = v(gate) * (time < {2*pair} ? {upper} : {lower})
 bsrcp srcp 0 v = {vcmin} + v(diff) / 2
 bsrcn srcn 0 v = {vcmin} - v(diff) / 2
 
@@ -39,12 +43,47 @@ cwlo win_lo 0 5f
 .control
 set num_threads=1
 save v(vgp) v(vgn) v(strobe) v(az) v(win_hi) v(win_lo) i(vsup)
-tran 0.5n $&tend
-let vin = v(vgp) - v(vgn)
-write window.raw vin v(strobe) v(az) v(win_hi) v(win_lo)
-meas tran isup_on avg i(vsup) from=20n to=60n
-let idd_on_ua = -isup_on * 1e6
-print idd_on_ua
+
+* bisection, 7 trials
+* the bracket ends are grid indices kept in shell variables, because a vector
+* made by let lives in one plot only and each tran starts a new one
+set upper_below = 0
+set upper_above = 128
+set lower_below = 0
+set lower_above = 128
+set trial = 1
+repeat 7
+  let upper_index = floor(($upper_below + $upper_above) / 2)
+  let lower_index = floor(($lower_below + $lower_above) / 2)
+  alterparam upper_index = $&upper_index
+  alterparam lower_index = $&lower_index
+  reset
+  tran 0.5n 61n
+  let vin = v(vgp) - v(vgn)
+  write window_{$trial}.raw vin v(strobe) v(az) v(win_hi) v(win_lo)
+
+  * decisions 100 ps before the falling edges of the two test strobes
+  meas tran upper_read find v(win_hi) at=40.425n
+  meas tran lower_read find v(win_lo) at=60.425n
+  if upper_read > half
+    set upper_above = "$&upper_index"
+  else
+    set upper_below = "$&upper_index"
+  end
+  if lower_read > half
+    set lower_below = "$&lower_index"
+  else
+    set lower_above = "$&lower_index"
+  end
+
+  if $trial = 1
+    meas tran isup_on avg i(vsup) from=20n to=60n
+    let idd_on_ua = -isup_on * 1e6
+    print idd_on_ua
+  end
+  let next = $trial + 1
+  set trial = "$&next"
+end
 
 * window off
 alterparam enable=0
