@@ -32,7 +32,8 @@ ss_cold corner itself and runs in every sign-off.
 
 Each block's shortest bench is run once at these corners by ``make crossings``
 (configuration ``signoff/crossings/elerin_crossings.toml``), outside CI. The table holds the
-run of 2026-12-23 on the schematic, with the design of that day.
+run of 2026-12-23 on the schematic of commit 32f5e93, with the unit capacitor arrays of the
+drawn first integrator, Cd of 29.0 um and the window bench's bisection search.
 
 .. list-table::
    :header-rows: 1
@@ -44,39 +45,39 @@ run of 2026-12-23 on the schematic, with the design of that day.
      - ff_wcs_hot
    * - settling (mV)
      - at most 2.5
-     - 26.8 (missed)
-     - 1.06
-     - 6.14 (missed)
+     - 28.9 (missed)
+     - 3.03 (missed)
+     - 10.5 (missed)
    * - settling at 150 MS/s, stretch (mV)
      - at most 2.5
-     - 31.0
-     - 5.54
-     - 7.62
+     - 35.0
+     - 2.51
+     - 12.7
    * - ringamp_lock (mV)
      - at most 1
-     - 2.23 (missed)
-     - 5.36 (missed)
-     - 1.76 (missed)
+     - 2.34 (missed)
+     - 2.20 (missed)
+     - 1.88 (missed)
    * - delay ratio, linear bound
      - at most 1
-     - 3.76 (missed)
-     - 14.84 (missed)
-     - 3.74 (missed)
+     - 3.53 (missed)
+     - 13.7 (missed)
+     - 3.52 (missed)
    * - delay ratio, dead-zone bound
      - at most 1
-     - 5.33 (missed)
-     - 4.78 (missed)
-     - 6.78 (missed)
+     - 4.93 (missed)
+     - 4.38 (missed)
+     - 6.32 (missed)
    * - lock_residue_spread (mV)
      - at most 0.3
-     - 4.92 (missed)
-     - 10.83 (missed)
-     - 5.25 (missed)
+     - 4.77 (missed)
+     - 11.1 (missed)
+     - 6.00 (missed)
    * - hold_drift (mV)
      - at most 0.3
-     - 7.89 (missed)
-     - 5.06 (missed)
-     - 7.11 (missed)
+     - 8.00 (missed)
+     - 5.42 (missed)
+     - 7.15 (missed)
    * - switch_tau_in, _cm, _fb (ns)
      - at most 0.25
      - 0.021
@@ -87,16 +88,16 @@ run of 2026-12-23 on the schematic, with the design of that day.
      - 0.041 / 0.242 / 0.147
      - 0.384 / 0.371 / 1.370 (missed)
      - 0.037 / 0.220 / 0.129
-   * - clock overhead, worst of the three (ns)
+   * - clock_overhead (ns)
      - at most 0.5
-     - met
+     - 0.300
      - 0.432
-     - met
-   * - clock phase windows, worst of the three (ns)
+     - 0.253
+   * - clock_p1_window / clock_p2_window (ns)
      - at least 4.25
-     - met
-     - 4.547
-     - met
+     - 4.714 / 4.685
+     - 4.588 / 4.547
+     - 4.760 / 4.734
    * - startup (us)
      - at most 5
      - 1.037
@@ -108,9 +109,12 @@ run of 2026-12-23 on the schematic, with the design of that day.
      - +18.75 / -18.75
      - +20.75 / -20.75
 
-The two hot crossings add to what the sign-off corners show: the first integrator's settled
-error at 85 C is dominated by creep after lock (the output pair conducts in weak inversion
-at the dead-zone edge), which is worse with fast devices at the low supply (26.8 mV) than at
-ss_hot. Every block worked at every crossing, and no row was met at a corner and missed at a
-crossing other than settling, which is already open at ss_hot. The crossing corners are not
-kept as sign-off rows because their misses are the open rows of the pending list.
+Every block worked at every crossing. The two hot crossings add to what the sign-off corners
+show. The first integrator's settled error at 85 C is dominated by creep after lock, because
+the output pair conducts in weak inversion at the dead-zone edge, and it is worse with fast
+devices at the low supply (28.9 mV) than at ss_hot (20.3 mV). ss_bcs_cold settles to
+3.03 mV, against 1.68 mV at ss_cold with typical passives, so settling is missed there as
+well. No other row was met at a sign-off corner and missed at a crossing. The crossing
+corners are not kept as sign-off rows, because their misses fall under open rows of the
+pending list (settling, ringamp_lock, both delay rows, lock_residue_spread, hold_drift and
+switch_tau_v1, _top and _rst).

@@ -37,3 +37,27 @@ def count_failures(t, strobe, tinj, win_hi, win_lo, *, vdd):
         decisions.append(level > vdd / 2)
     failures = np.count_nonzero(decisions[0] | decisions[1])
     return int(inject.sum()), int(failures)
+
+
+READ_AFTER_DONE = 2e-9
+
+
+def sequencer_result(t, done, passed, count, *, vdd):
+    """Time of test_done, test_pass and fail_count, read just after test_done rises.
+
+    count holds the fail_count pins with bit 0 first.
+    """
+    t, done, passed, *count = check_record(t, done, passed, *count)
+    rising, falling = edges(t, done, vdd)
+    if len(rising) != 1 or len(falling):
+        raise MeasurementError(f"test_done rises {len(rising)} times and falls {len(falling)} times, expected one rise")
+    read = rising[0] + READ_AFTER_DONE
+    if read > t[-1]:
+        raise MeasurementError("the record ends before the result can be read")
+
+    levels = [value_at(t, pin, np.array([read]))[0] for pin in (passed, *count)]
+    if any(0.2 * vdd < level < 0.8 * vdd for level in levels):
+        raise MeasurementError("a result pin is not at a logic level when it is read")
+    bits = [level > vdd / 2 for level in levels]
+    failures = sum(1 << n for n, bit in enumerate(bits[1:]) if bit)
+    return rising[0], bits[0], failures

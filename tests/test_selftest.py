@@ -5,7 +5,7 @@ from conftest import truncate, write_raw
 
 from elerin import MeasurementError
 from elerin.rawfile import RawFileError, read
-from elerin.selftest import count_failures
+from elerin.selftest import count_failures, sequencer_result
 
 VDD = 1.2
 PERIOD = 10e-9
@@ -91,3 +91,48 @@ def test_truncated_raw_file_raises(tmp_path):
                           data["v(win_lo)"], vdd=VDD) == (6, 1)
     with pytest.raises(RawFileError):
         read(truncate(path, 0.5))
+
+
+def sequencer_record(count, passed, done_at=690e-9, stop=700e-9, vdd=1.2):
+    t = np.linspace(0, stop, 7001)
+    step = lambda level: np.where(t > done_at, level, 0.0)
+    done = step(vdd)
+    pins = [step(vdd * ((count >> bit) & 1)) for bit in range(6)]
+    return t, done, step(vdd * passed), pins
+
+
+def test_sequencer_result_reads_count_and_pass():
+    t, done, passed, pins = sequencer_record(5, 0)
+    at, ok, failures = sequencer_result(t, done, passed, pins, vdd=1.2)
+    assert abs(at - 690e-9) < 0.2e-9
+    assert (ok, failures) == (False, 5)
+
+
+def test_sequencer_result_bit_order():
+    t, done, passed, pins = sequencer_record(0b000110, 0)
+    assert sequencer_result(t, done, passed, pins, vdd=1.2)[2] == 6
+    assert sequencer_result(t, done, passed, pins[::-1], vdd=1.2)[2] == 24
+
+
+def test_sequencer_result_pass():
+    t, done, passed, pins = sequencer_record(0, 1)
+    assert sequencer_result(t, done, passed, pins, vdd=1.2)[1:] == (True, 0)
+
+
+def test_sequencer_result_needs_done():
+    t, done, passed, pins = sequencer_record(0, 1, done_at=800e-9)
+    with pytest.raises(MeasurementError, match="test_done"):
+        sequencer_result(t, done, passed, pins, vdd=1.2)
+
+
+def test_sequencer_result_done_too_late_to_read():
+    t, done, passed, pins = sequencer_record(0, 1, done_at=699e-9)
+    with pytest.raises(MeasurementError, match="ends before"):
+        sequencer_result(t, done, passed, pins, vdd=1.2)
+
+
+def test_sequencer_result_rejects_mid_level():
+    t, done, passed, pins = sequencer_record(0, 1)
+    pins[3] = np.full_like(t, 0.6)
+    with pytest.raises(MeasurementError, match="logic level"):
+        sequencer_result(t, done, passed, pins, vdd=1.2)
