@@ -5,7 +5,7 @@ TYPICAL := filter_gain filter_thd integrator_step
 SHORTEST := clkgen startup switch_ron ringamp integrator_step window hold
 JOBS ?= 3
 
-.PHONY: typical test pytest signoff pending crossings layout clean
+.PHONY: typical test pytest signoff pending crossings layout plots clean
 
 # whole filter at the typical corner, its benches side by side
 typical:
@@ -35,6 +35,12 @@ crossings:
 # drawn first integrator, written to build/layout
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/elerin_int1.tcl </dev/null
+
+# datasheet curves from the last sign-off run, with matplotlib installed
+RUN ?= the sign-off run in build/signoff
+plots:
+	$(PYTHON) doc/plots.py build/signoff/elerin/spec "$(RUN)"
+	$(PYTHON) layout/plot_layout.py
 
 clean:
 	rm -rf build
