@@ -1,0 +1,2 @@
+filler_placement $::env(ELERIN_FILL_CELLS)
+check_placement -verbose
