@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from elerin import MeasurementError
-from elerin.flow_reports import CORNERS, CHECKS, antenna_violations, corner_slack, route_violations, worst_slack
+from elerin.flow_reports import (CHECKS, CORNERS, antenna_violations, check_against_metrics,
+                                 corner_slack, metrics_slack, route_violations, worst_slack)
 
 DESIGN = "ihp-sg13g2/elerin_selftest/base"
 TIMEOUT = 1800
@@ -42,6 +43,7 @@ def main():
     logs = work / "logs" / DESIGN
     try:
         slack = corner_slack(reports / "6_corner_slack.rpt")
+        check_against_metrics(slack, metrics_slack(logs / "6_report.json"))
         worst, (worst_corner, worst_check) = worst_slack(slack)
         drc = route_violations(reports / "5_route_drc.rpt", logs / "5_2_route.log")
         antenna_nets, antenna_pins = antenna_violations(logs / "5_2_route.log")

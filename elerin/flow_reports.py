@@ -1,3 +1,4 @@
+import json
 import re
 from pathlib import Path
 
@@ -74,3 +75,23 @@ def worst_slack(slack):
         raise MeasurementError("no slack to judge")
     where = min(slack, key=slack.get)
     return slack[where], where
+
+
+def metrics_slack(path):
+    """Worst setup and hold slack over all corners (ns) from the flow's final metrics."""
+    try:
+        metrics = json.loads(_text(path))
+        setup = float(metrics["finish__timing__setup__ws"])
+        hold = float(metrics["finish__timing__hold__ws"])
+    except (ValueError, KeyError, TypeError) as error:
+        raise MeasurementError(f"{path}: no worst slack in the metrics: {error!r}") from None
+    return {"setup": setup, "hold": hold}
+
+
+def check_against_metrics(slack, metrics, tolerance=0.001):
+    """Fail unless each check's worst over the corners equals the flow's own figure."""
+    for check in CHECKS:
+        worst = min(value for (corner, kind), value in slack.items() if kind == check)
+        if abs(worst - metrics[check]) > tolerance:
+            raise MeasurementError(
+                f"worst {check} slack {worst:.4f} ns per corner, {metrics[check]:.4f} ns in the metrics")

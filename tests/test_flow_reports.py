@@ -3,7 +3,8 @@ from pathlib import Path
 import pytest
 
 from elerin import MeasurementError
-from elerin.flow_reports import antenna_violations, corner_slack, route_violations, worst_slack
+from elerin.flow_reports import (antenna_violations, check_against_metrics, corner_slack,
+                                 metrics_slack, route_violations, worst_slack)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -75,3 +76,31 @@ def test_route_log_without_an_antenna_check_fails(tmp_path):
         antenna_violations(log)
     with pytest.raises(MeasurementError):
         antenna_violations(tmp_path / "none.log")
+
+
+def test_metrics_slack_read():
+    assert metrics_slack(CASES / "flow_metrics.json") == {"setup": 2.62146, "hold": 0.0412}
+
+
+def test_slack_report_agrees_with_the_metrics():
+    check_against_metrics(corner_slack(CASES / "flow_slack_slow_worst.rpt"),
+                          metrics_slack(CASES / "flow_metrics.json"))
+
+
+def test_slack_report_that_disagrees_with_the_metrics_fails():
+    with pytest.raises(MeasurementError):
+        check_against_metrics(corner_slack(CASES / "flow_slack_fast_worst.rpt"),
+                              metrics_slack(CASES / "flow_metrics.json"))
+
+
+@pytest.mark.parametrize("garble", [
+    lambda t: "",
+    lambda t: t.replace('"finish__timing__hold__ws": 0.0412,', ""),
+    lambda t: t.replace("0.0412", '"none"'),
+    lambda t: t[: len(t) // 2],
+])
+def test_garbled_metrics_fail(tmp_path, garble):
+    metrics = tmp_path / "6_report.json"
+    metrics.write_text(garble((CASES / "flow_metrics.json").read_text()))
+    with pytest.raises(MeasurementError):
+        metrics_slack(metrics)
