@@ -182,8 +182,8 @@ def test_filter_thd_with_a_broken_record_fails(tmp_path):
 
 # test mode
 
-def write_test_mode(folder, inject_cycles, failing=()):
-    cycles = 21
+def write_test_mode(folder, inject_cycles, failing=(), count=None, done_at=690.1e-9):
+    cycles = 70
     t = np.arange(0, cycles * PERIOD, 20e-12)
     starts = PERIOD * np.arange(cycles)
     strobe = logic(t, starts + 0.2e-9, starts + 5.2e-9)
@@ -193,24 +193,47 @@ def write_test_mode(folder, inject_cycles, failing=()):
     for cycle in failing:
         rise = (cycle + 1) * PERIOD + 0.2e-9
         win_hi[(t > rise + 0.3e-9) & (t < rise + 4.98e-9)] = VDD
-    write_raw(folder / "test_mode.raw", {"time": t, "v(xdut.strobe)": strobe, "v(tinj)": tinj,
-                                         "v(win_hi)": win_hi, "v(win_lo)": np.zeros_like(t)})
+    count = len(failing) if count is None else count
+    after = lambda level: np.where(t > done_at, level, 0.0)
+    record = {"time": t, "v(xdut.strobe)": strobe, "v(tinj)": tinj, "v(win_hi)": win_hi,
+              "v(win_lo)": np.zeros_like(t), "v(test_done)": after(VDD), "v(test_pass)": after(VDD * (count == 0))}
+    for bit in range(6):
+        record[f"v(fail{bit})"] = after(VDD * ((count >> bit) & 1))
+    write_raw(folder / "test_mode.raw", record)
 
 
-EIGHT = list(range(4, 20, 2))
+SEQUENCE = list(range(5, 69, 2))
 
 
-@pytest.mark.parametrize("failing", [(), (6, 12)])
-def test_test_mode_counts_eight_injections(tmp_path, failing):
-    write_test_mode(tmp_path, EIGHT, failing)
+@pytest.mark.parametrize("failing", [(), (9, 21, 67)])
+def test_test_mode_reads_the_sequencer_and_the_window(tmp_path, failing):
+    write_test_mode(tmp_path, SEQUENCE, failing)
     code, figures = run("test_mode.py", tmp_path)
     assert code == 0
-    assert figures == {"injections": 8, "failures": len(failing)}
+    assert figures["injections"] == 32
+    assert figures["failures"] == figures["window_failures"] == len(failing)
+    assert figures["test_pass"] == (not failing)
+    assert figures["count_mismatch"] == 0
+    assert abs(figures["test_done_ns"] - 690.1) < 0.1
 
 
-@pytest.mark.parametrize("inject_cycles", [EIGHT[:-1], EIGHT + [20 - 1]])
-def test_test_mode_with_other_than_eight_injections_fails(tmp_path, inject_cycles):
+def test_test_mode_sequencer_count_against_the_window(tmp_path):
+    write_test_mode(tmp_path, SEQUENCE, (9, 21), count=3)
+    code, figures = run("test_mode.py", tmp_path)
+    assert code == 0
+    assert (figures["failures"], figures["window_failures"], figures["count_mismatch"]) == (3, 2, 1)
+
+
+@pytest.mark.parametrize("inject_cycles", [SEQUENCE[:-1], sorted(SEQUENCE + [66])])
+def test_test_mode_with_other_than_32_injections_fails(tmp_path, inject_cycles):
     write_test_mode(tmp_path, inject_cycles)
+    code, figures = run("test_mode.py", tmp_path)
+    assert code != 0
+    assert "failures" not in figures
+
+
+def test_test_mode_without_test_done_fails(tmp_path):
+    write_test_mode(tmp_path, SEQUENCE, done_at=800e-9)
     code, figures = run("test_mode.py", tmp_path)
     assert code != 0
     assert "failures" not in figures
