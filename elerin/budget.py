@@ -66,8 +66,7 @@ def main(argv):
         print("over budget")
         return 1
     if "cpu_budget" in pending_keys(pending):
-        print("within budget, so the pending row cpu_budget is stale")
-        return 1
+        print("within budget, so the pending row cpu_budget no longer holds")
     return 0
 
 

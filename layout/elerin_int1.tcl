@@ -1,9 +1,3 @@
-# Drawn first integrator, run from the project root by 'make layout'. Devices come from
-# the kit's generators and every wire is painted here. Each device terminal rises on
-# metal2 to one metal3 track of its net in the channel above the device row, and the
-# capacitor array drops metal4 lines into the same channel. The inner nets of the ring
-# amplifiers stay below the row instead.
-
 set out [file normalize build/layout]
 file delete -force $out
 file mkdir $out

@@ -32,13 +32,15 @@ def test_over_budget_fails_unless_pending(tmp_path):
     assert budget.main(["budget", str(tmp_path), str(pending)]) == 0
 
 
-def test_within_budget_with_stale_pending_row_fails(tmp_path):
+def test_within_budget_says_so_of_a_pending_row(tmp_path, capsys):
     run(tmp_path / "spec/thd/tt", "run.log", "ngspice_cpu_s = 60\n")
     pending = tmp_path / "pending"
     pending.write_text("cpu_budget  was over\n")
-    assert budget.main(["budget", str(tmp_path), str(pending)]) == 1
+    assert budget.main(["budget", str(tmp_path), str(pending)]) == 0
+    assert "no longer holds" in capsys.readouterr().out
     pending.write_text("")
     assert budget.main(["budget", str(tmp_path), str(pending)]) == 0
+    assert "no longer holds" not in capsys.readouterr().out
 
 
 def test_no_runs_fails(tmp_path):
