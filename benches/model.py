@@ -1,0 +1,170 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+import numpy as np
+
+from benches.ringamp import (INT1, INT2, RAMP, SAMPLER, SWEEP_TIME, RESET, EDGE, THRESHOLD, Runner, SimulationError, fast_ramps,
+                             half, loading, measure_capacitors, sampler, sampler_side, sampling_branch,
+                             stage_one_output, static_sweeps)
+from elerin import MeasurementError
+from elerin.model import Integrator, Ringamp, dead_zone, settled_error
+from elerin.noise import spice_number
+from elerin.rawfile import read
+from elerin.ringamp import loop_delay
+from elerin.settling import settle_error
+
+SETTLE_INSTANT = 4.0e-9
+GUARD = 50e-12
+EXPECTED_STEP = 0.4
+INPUT_STEP = 1.0
+STEP_DECK = ROOT / "benches/integrator_step.sp"
+CELLS_FROM_NETLIST = ("elerin_clkgen", "elerin_bias", "elerin_tgate", "elerin_ringamp")
+
+
+def step_deck():
+    """The first integrator step deck at 100 MS/s alone, on the corner's header and netlist.
+
+    The deck's own cell includes are replaced by the netlist, except the first integrator,
+    which the netlist does not hold, and its 150 MS/s rerun is left out.
+    """
+    lines = STEP_DECK.read_text().splitlines()
+    if not lines or lines[0].startswith((".", "*")):
+        raise MeasurementError(f"{STEP_DECK.name} has no title line")
+    body = [lines[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    found = set()
+    cut = False
+    for line in lines[1:]:
+        include = re.fullmatch(r"\.include\s+spice/(\w+)\.spice", line.strip(), re.IGNORECASE)
+        if include:
+            name = include.group(1).lower()
+            found.add(name)
+            if name not in CELLS_FROM_NETLIST:
+                body.append(f".include {ROOT / 'spice' / (name + '.spice')}")
+            continue
+        if line.strip().startswith("alterparam"):
+            cut = True
+        if line.strip().lower() == ".endc":
+            cut = False
+        if not cut:
+            body.append(line)
+    if "elerin_int1" not in found or not any(line.strip().startswith("write integrator_step.raw") for line in body):
+        raise MeasurementError(f"{STEP_DECK.name} no longer has the first integrator or its 100 MS/s record")
+    return "\n".join(body) + "\n"
+
+
+def transistor_step(runner, vdd):
+    runner.run("integrator_step", step_deck())
+    wave = read(runner.folder / "integrator_step.raw")
+    v1 = wave["v(xdut.v1p)"] - wave["v(xdut.v1n)"]
+    return settle_error(wave["time"], v1, wave["v(xdut.p2)"], vdd=vdd, t_settle=SETTLE_INSTANT,
+                        expected_step=EXPECTED_STEP)
+
+
+def sweeps(folder):
+    """The two slow sweeps of the V-I run, from its record."""
+    wave = read(folder / "vi.raw")
+    t, vg, current = wave["time"], wave["v(vg)"], wave["i(vout)"]
+    level = np.interp(RESET - EDGE, t, vg)
+    start = RESET + 7e-9
+    middle = start + SWEEP_TIME
+    return [(vg[span] - level, current[span])
+            for span in ((t >= start) & (t <= middle), (t >= middle) & (t <= middle + SWEEP_TIME))]
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        runner = Runner(folder)
+
+        # capacitors of the first integrator's side at the corner
+        parts = half(INT1, netlist) + sampling_branch()
+        second = half(INT2, netlist)
+        sizes = {part.size() for part in parts + second if part.model == "cap_cmim"}
+        values = measure_capacitors(runner, sizes | {(10e-6, 10e-6), (30e-6, 30e-6)})
+        second += sampler(sampler_side(values))
+
+        def capacitance(part):
+            if part.model == "c":
+                return spice_number(part.params["value"])
+            if part.name == "xsamplec":
+                return SAMPLER
+            return values[part.size()]
+
+        load = loading(parts, capacitance, INT1.active)
+        load2 = loading(second, capacitance, INT2.active)
+
+        # V-I fit, dead-zone current and loop delay
+        a1 = stage_one_output(netlist)
+        fit, a1_low, a1_high = static_sweeps(runner, a1)
+        tail, floor = dead_zone(sweeps(folder), fit, THRESHOLD)
+        rate = load.beta * load.psi * fit.i_ramp / load.load
+        # the ramp deck writes its stop time to six digits, so the travel is kept to whole picoseconds
+        rate = 2 * RAMP / (round(2 * RAMP / rate / 1e-12) * 1e-12)
+        (t, v, _, i), = fast_ramps(runner, a1, [rate])
+        td_source, td_sink = loop_delay(t, v, i, fit)
+
+        # transistors
+        measured = transistor_step(runner, vdd)
+    except (KeyError, ValueError, OSError, SimulationError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    try:
+        integrator = Integrator(load.vg, load.feedback, load.load)
+        ringamp = Ringamp(fit.low, fit.high, fit.k_source, fit.k_sink, fit.i_source, fit.i_sink,
+                          max(td_source, td_sink), THRESHOLD, tail, floor)
+        # each side's input branch takes half of the differential input step
+        step = load.inputs["in"] * INPUT_STEP / load.feedback
+        end = measured["t_fall"] - measured["t_rise"] - GUARD
+        model = abs(settled_error(integrator, ringamp, step, SETTLE_INSTANT, end))
+        transistors = measured["error_abs"]
+        agreement = abs(model - transistors) / max(0.3 * transistors, 0.5e-3)
+    except (KeyError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    print("the settled error of the model comes from the model, the other from the transistors of the schematic")
+    figures = {
+        "settle_agreement": agreement,
+        "settle_error_model_mv": model * 1e3,
+        "settle_error_transistors_mv": transistors * 1e3,
+        "step_model_v": step,
+        "step_transistors_v": measured["step"],
+        "phase_ns": end * 1e9,
+        "vdz_mv": fit.width * 1e3,
+        "vdz_low_mv": fit.low * 1e3,
+        "vdz_high_mv": fit.high * 1e3,
+        "a1_deadzone_mv": (a1_low - a1_high) * 1e3,
+        "k_source_ms": fit.k_source * 1e3,
+        "k_sink_ms": fit.k_sink * 1e3,
+        "isource_ua": fit.i_source * 1e6,
+        "isink_ua": fit.i_sink * 1e6,
+        "td_ps": ringamp.delay * 1e12,
+        "td_source_ps": td_source * 1e12,
+        "td_sink_ps": td_sink * 1e12,
+        "tail_mv": tail * 1e3,
+        "floor_na": floor * 1e9,
+        "cvg_ff": load.vg * 1e15,
+        "cfb_ff": load.feedback * 1e15,
+        "cload_ff": load.load * 1e15,
+        "cvg_int2_ff": load2.vg * 1e15,
+        "cfb_int2_ff": load2.feedback * 1e15,
+        "cload_int2_ff": load2.load * 1e15,
+        "psi": integrator.psi,
+        "beta": integrator.beta,
+        "ngspice_cpu_s": runner.cpu,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,203 @@
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from elerin import MeasurementError
+from elerin.model import (Integrator, Loop, PhaseMap, Ringamp, dead_zone, ktc_charges, record, ringing_period,
+                          settle, settled_error)
+from elerin.noise import BOLTZMANN, kelvin
+from elerin.ringamp import characteristic
+
+SIDE = Integrator(vg=1.5e-12, feedback=1.35e-12, load=0.95e-12)
+RINGAMP = Ringamp(low=-5.7e-3, high=7.9e-3, k_source=46e-3, k_sink=51e-3, i_source=490e-6, i_sink=810e-6,
+                  delay=120e-12, edge_current=1e-6, tail=0.6e-3, floor=1e-9)
+STEP = 0.33
+PHASE = 20e-9
+INSTANT = 4e-9
+
+
+def ideal_ringamp():
+    return Ringamp(low=0.0, high=0.0, k_source=1.0, k_sink=1.0, i_source=1.0, i_sink=1.0, delay=0.0)
+
+
+# ideal loop
+
+def tone_gain(loop, first, second, frequency, count=2000):
+    n = np.arange(count)
+    # coherent tones, the first quarter left for the start-up
+    cycles = round(frequency * count / 100e6)
+    u = 0.2 * np.sin(2 * np.pi * cycles * n / count)
+    y = record(loop, first, second, u)[0]
+    window = slice(count // 4, count)
+    basis = np.exp(-2j * np.pi * cycles * n[window] / count)
+    return abs(np.sum(y[window] * basis)) / abs(np.sum(u[window] * basis))
+
+
+def test_ideal_loop_is_the_exact_ldi_response():
+    loop = Loop(k_in=0.4, k1=0.4, rho=0.42, k2=0.605)
+    first = PhaseMap.build(SIDE, ideal_ringamp(), 0.6, 5e-9, points=201, time_step=5e-12)
+    second = PhaseMap.build(SIDE, ideal_ringamp(), 0.6, 5e-9, points=201, time_step=5e-12)
+    # count 2000 puts 1 MHz and 10 MHz on whole cycles
+    ratio = 20 * math.log10(tone_gain(loop, first, second, 10e6) / tone_gain(loop, first, second, 1e6))
+    assert ratio == pytest.approx(-3.01, abs=0.01)
+
+
+def test_settled_integrator_moves_by_its_step():
+    run = settle(SIDE, ideal_ringamp(), np.array([0.2, -0.1]), 5e-9, 5e-12)
+    assert run.out[-1] == pytest.approx([0.2, -0.1], abs=1e-9)
+    assert run.vg[-1] == pytest.approx([0.0, 0.0], abs=1e-9)
+
+
+def test_step_kicks_the_virtual_ground_against_its_sign():
+    run = settle(SIDE, RINGAMP, np.array([0.2]), 0.1e-9)
+    assert run.vg[0, 0] == pytest.approx(-0.2 * SIDE.feedback / SIDE.kick)
+    assert run.out[0, 0] == pytest.approx(run.vg[0, 0] * SIDE.follow)
+
+
+# ringing of the linear delayed loop
+
+def test_delay_and_slope_give_the_known_ringing_period():
+    # dvg/dt = -a vg(t - T_d) rings without decay at a T_d = pi/2, with a period of 4 T_d
+    delay = 200e-12
+    rate = math.pi / 2 / delay
+    k = rate * SIDE.load / (SIDE.psi * SIDE.beta)
+    linear = Ringamp(low=0.0, high=0.0, k_source=k, k_sink=k, i_source=1.0, i_sink=1.0, delay=delay)
+    run = settle(SIDE, linear, np.array([1e-3]), 8e-9, 0.5e-12)
+    assert ringing_period(run, since=1e-9) == pytest.approx(4 * delay, rel=0.01)
+    late = run.time > 6e-9
+    assert np.ptp(run.vg[late, 0]) == pytest.approx(np.ptp(run.vg[(run.time > 2e-9) & (run.time < 4e-9), 0]),
+                                                    rel=0.05)
+
+
+def test_shorter_delay_rings_faster_and_decays():
+    delay = 100e-12
+    k = math.pi / 4 / delay * SIDE.load / (SIDE.psi * SIDE.beta)
+    linear = Ringamp(low=0.0, high=0.0, k_source=k, k_sink=k, i_source=1.0, i_sink=1.0, delay=delay)
+    run = settle(SIDE, linear, np.array([1e-3]), 4e-9, 0.5e-12)
+    assert abs(run.vg[-1, 0]) < 1e-3 * abs(run.vg[0, 0])
+
+
+# kT/C
+
+def test_ktc_alone_gives_ktc():
+    capacitance = 450e-15
+    charges = ktc_charges(capacitance, 27.0, 200000, np.random.default_rng(1))
+    expected = BOLTZMANN * kelvin(27.0) / capacitance
+    assert np.var(charges / capacitance) == pytest.approx(expected, rel=0.02)
+
+
+def test_ktc_through_an_ideal_integrator_is_ktc():
+    # an input-referred charge error of kT/Cs on each sample, one integrator with k1 = 0
+    capacitance = 450e-15
+    count = 4000
+    rng = np.random.default_rng(2)
+    noise = ktc_charges(capacitance, 27.0, (2, 1, count), rng) / capacitance
+    loop = Loop(k_in=1.0, k1=0.0, rho=0.0, k2=1.0)
+    ideal = PhaseMap.ideal(1.0)
+    out = record(loop, ideal, ideal, np.zeros((1, count)), noise1=noise)[0]
+    steps = np.diff(out)
+    expected = 2 * BOLTZMANN * kelvin(27.0) / capacitance
+    assert np.var(steps) == pytest.approx(expected, rel=0.06)
+
+
+def test_ktc_rejects_a_negative_capacitance():
+    with pytest.raises(MeasurementError):
+        ktc_charges(-1e-15, 27.0, 10, np.random.default_rng(1))
+
+
+# settled error
+
+def nominal_error(ringamp=RINGAMP, side=SIDE):
+    return settled_error(side, ringamp, STEP, INSTANT, PHASE, time_step=2e-12)
+
+
+def test_nominal_settled_error_is_small_and_nonzero():
+    error = nominal_error()
+    assert 0.1e-3 < abs(error) < 20e-3
+
+
+@pytest.mark.parametrize("name", ["low", "high", "k_source", "k_sink", "i_source", "i_sink", "delay",
+                                  "edge_current", "tail"])
+def test_a_factor_of_two_moves_the_settled_error(name):
+    base = nominal_error()
+    changed = nominal_error(replace(RINGAMP, **{name: 2 * getattr(RINGAMP, name)}))
+    assert abs(changed - base) > 0.05 * abs(base)
+
+
+@pytest.mark.parametrize("name", ["vg", "feedback", "load"])
+def test_a_factor_of_two_in_a_capacitor_moves_the_settled_error(name):
+    base = nominal_error()
+    changed = nominal_error(side=replace(SIDE, **{name: 2 * getattr(SIDE, name)}))
+    assert abs(changed - base) > 0.05 * abs(base)
+
+
+def test_each_side_locks_at_its_own_edge():
+    # the characteristic is not symmetric, so a side that sources locks apart from one that sinks
+    run = settle(SIDE, RINGAMP, np.array([STEP / 2, -STEP / 2]), PHASE, 2e-12)
+    error = np.interp(INSTANT, run.time, run.out[:, 0]) - run.out[-1, 0], \
+        np.interp(INSTANT, run.time, run.out[:, 1]) - run.out[-1, 1]
+    assert abs(error[0] + error[1]) > 0.05 * max(abs(error[0]), abs(error[1]))
+    assert settled_error(SIDE, RINGAMP, -STEP, INSTANT, PHASE, time_step=2e-12) == pytest.approx(
+        -settled_error(SIDE, RINGAMP, STEP, INSTANT, PHASE, time_step=2e-12))
+
+
+def test_settling_instant_outside_the_phase_fails():
+    with pytest.raises(MeasurementError):
+        settled_error(SIDE, RINGAMP, STEP, 25e-9, PHASE)
+
+
+# parameters
+
+def test_backwards_dead_zone_fails():
+    with pytest.raises(MeasurementError):
+        replace(RINGAMP, low=8e-3, high=-5e-3)
+
+
+def test_zero_slope_fails():
+    with pytest.raises(MeasurementError):
+        replace(RINGAMP, k_sink=0.0)
+
+
+def test_current_is_the_piecewise_characteristic():
+    linear = Ringamp(low=-5e-3, high=5e-3, k_source=10e-3, k_sink=20e-3, i_source=100e-6, i_sink=200e-6,
+                     delay=0.0)
+    assert linear.current([-10e-3, 0.0, 10e-3]) == pytest.approx([50e-6, 0.0, -100e-6])
+    assert linear.current([-1.0, 1.0]) == pytest.approx([100e-6, -200e-6])
+
+
+def test_dead_zone_tail_of_a_known_curve():
+    v = np.linspace(-40e-3, 40e-3, 16001)
+    truth = Ringamp(low=-5e-3, high=8e-3, k_source=40e-3, k_sink=50e-3, i_source=400e-6, i_sink=600e-6,
+                    delay=0.0, edge_current=1e-6, tail=0.5e-3, floor=2e-9)
+    i = truth.current(v)
+    fit = characteristic([(v, i)], 1e-6)
+    tail, floor = dead_zone([(v, i), (v[::-1], i[::-1])], fit, 1e-6)
+    assert tail == pytest.approx(0.5e-3, rel=0.02)
+    assert floor == pytest.approx(2e-9, rel=0.05)
+
+
+def test_dead_zone_without_a_tail_fails():
+    v = np.linspace(-40e-3, 40e-3, 4001)
+    truth = Ringamp(low=-5e-3, high=8e-3, k_source=40e-3, k_sink=50e-3, i_source=400e-6, i_sink=600e-6,
+                    delay=0.0, edge_current=1e-6, tail=0.5e-3, floor=0.2e-6)
+    i = truth.current(v)
+    fit = characteristic([(v, i)], 1e-6)
+    with pytest.raises(MeasurementError):
+        dead_zone([(v, i)], fit, 1e-6)
+
+
+def test_phase_map_refuses_a_step_beyond_its_table():
+    table = PhaseMap.ideal(0.5)
+    with pytest.raises(MeasurementError):
+        table(np.zeros(2), np.zeros(2), np.array([0.6, 0.0]))
+
+
+def test_dead_zone_of_a_garbled_sweep_fails():
+    v = np.linspace(-40e-3, 40e-3, 4001)
+    i = RINGAMP.current(v)
+    fit = characteristic([(v, i)], 1e-6)
+    v[2000] = v[1990]
+    with pytest.raises(MeasurementError):
+        dead_zone([(v, i)], fit, 1e-6)
