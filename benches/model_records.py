@@ -42,10 +42,12 @@ def bench(corner, out):
     """Parameters of the model at one corner, from a fresh run of the model bench."""
     run = subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", corner, "--samples", "0", "-j", "1",
                           "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+    # signoff sim exits non-zero on a missed row too, so the bench's own figures decide
     folder = out / "spec" / "model" / corner
-    if run.returncode or not (folder / "command.log").exists():
-        raise MeasurementError(f"model bench at {corner} failed: {run.stdout[-500:]}{run.stderr[-500:]}")
-    return folder, figures(folder / "command.log")
+    found = figures(folder / "command.log") if (folder / "command.log").exists() else {}
+    if "ngspice_cpu_s" not in found:
+        raise MeasurementError(f"model bench at {corner} gave no figures: {run.stdout[-500:]}{run.stderr[-500:]}")
+    return folder, found
 
 
 def model_of(found):
@@ -121,6 +123,18 @@ def corner_records(corner, out, noisy):
     return rows, found
 
 
+def table(header, rows):
+    """An RST grid table."""
+    cells = [header] + [[str(cell) for cell in row] for row in rows]
+    widths = [max(len(row[n]) for row in cells) for n in range(len(header))]
+    rule = "+" + "+".join("-" * (width + 2) for width in widths) + "+"
+    line = lambda row: "| " + " | ".join(cell.ljust(width) for cell, width in zip(row, widths)) + " |"
+    lines = [rule, line(header), rule.replace("-", "=")]
+    for row in cells[1:]:
+        lines += [line(row), rule]
+    return lines
+
+
 def write(rows, params, run_name, path):
     lines = [
         "Model records",
@@ -136,26 +150,18 @@ def write(rows, params, run_name, path):
         f"Each record holds {COUNT} samples at 100 MS/s after {SETTLE_COUNT} samples of start-up, with a",
         f"coherent tone of {CYCLES} cycles ({CYCLES * 100e6 / COUNT / 1e6:.3f} MHz). THD counts harmonics 2 to 5",
         "and SNDR everything else from the first bin to 10 MHz. Amplitudes are differential peak to peak.",
-        "",
         f"The figures are from the run `{run_name}`.",
         "",
-        "+---------+----------------+-----------+------------+",
-        "| Corner  | Amplitude (Vpp)| THD (dBc) | SNDR (dB)  |",
-        "+=========+================+===========+============+",
     ]
-    for corner, amplitude, thd, sndr in rows:
-        lines.append(f"| {corner:<7} | {amplitude:<14.2f} | {thd:<9.1f} | {sndr:<10.1f} |")
-        lines.append("+---------+----------------+-----------+------------+")
-    lines += ["", "The model parameters of the same run:", "",
-              "+---------+-----------+------------+-----------+-------------------------+",
-              "| Corner  | T_d (ps)  | V_dz (mV)  | I_ramp (uA)| model / transistor (mV) |",
-              "+=========+===========+============+===========+=========================+"]
+    lines += table(["Corner", "Amplitude (Vpp)", "THD (dBc)", "SNDR (dB)"],
+                   [(corner, f"{amplitude:.2f}", f"{thd:.1f}", f"{sndr:.1f}") for corner, amplitude, thd, sndr in rows])
+    lines += ["", "The model bench of the same run gave these parameters and settled errors at 4.0 ns.", ""]
+    summary = []
     for corner, found in params.items():
-        width = found["vdz_high_mv"] - found["vdz_low_mv"]
-        ramp = min(found["isource_ua"], found["isink_ua"])
-        errors = f"{found['settle_error_model_mv']:.2f} / {found['settle_error_transistors_mv']:.2f}"
-        lines.append(f"| {corner:<7} | {found['td_ps']:<9.0f} | {width:<10.2f} | {ramp:<10.0f}| {errors:<23} |")
-        lines.append("+---------+-----------+------------+-----------+-------------------------+")
+        summary.append((corner, f"{found['td_ps']:.0f}", f"{found['vdz_mv']:.2f}",
+                        f"{min(found['isource_ua'], found['isink_ua']):.0f}",
+                        f"{found['settle_error_model_mv']:.2f}", f"{found['settle_error_transistors_mv']:.2f}"))
+    lines += table(["Corner", "T_d (ps)", "V_dz (mV)", "I_ramp (uA)", "Model (mV)", "Transistors (mV)"], summary)
     path.write_text("\n".join(lines) + "\n")
 
 
