@@ -162,6 +162,10 @@ def write(rows, params, run_name, path):
                         f"{min(found['isource_ua'], found['isink_ua']):.0f}",
                         f"{found['settle_error_model_mv']:.2f}", f"{found['settle_error_transistors_mv']:.2f}"))
     lines += table(["Corner", "T_d (ps)", "V_dz (mV)", "I_ramp (uA)", "Model (mV)", "Transistors (mV)"], summary)
+    missed = [corner for corner, found in params.items() if not found["settle_agreement"] <= 1.0]
+    if missed:
+        lines += ["", f"The model misses the transistors' settled error by more than the specification allows at "
+                  f"{', '.join(missed)}, so the records at those corners do not stand for the filter."]
     path.write_text("\n".join(lines) + "\n")
 
 
