@@ -150,7 +150,7 @@ def write(rows, params, run_name, path):
         f"Each record holds {COUNT} samples at 100 MS/s after {SETTLE_COUNT} samples of start-up, with a",
         f"coherent tone of {CYCLES} cycles ({CYCLES * 100e6 / COUNT / 1e6:.3f} MHz). THD counts harmonics 2 to 5",
         "and SNDR everything else from the first bin to 10 MHz. Amplitudes are differential peak to peak.",
-        f"The figures are from the run `{run_name}`.",
+        f"The figures are from the run `{run_name}`, and benches/model_records.py writes this page.",
         "",
     ]
     lines += table(["Corner", "Amplitude (Vpp)", "THD (dBc)", "SNDR (dB)"],
