@@ -409,7 +409,7 @@ def static_sweeps(runner, a1):
             (middle, SWEEP), (stop, -SWEEP)]
     saves = ["v(vg)", "i(vout)", f"v(x1.{a1})"]
     wave = runner.wave("vi", deck("ring amplifier, V-I sweep with the output held", vi_fixture(ramp),
-                                  saves, f"tran 50p {stop * 1e9:g}n", "vi.raw"), saves, stop)
+                                  saves, f"tran 50p {stop * 1e9:.6f}n", "vi.raw"), saves, stop)
 
     t, vg, current, stage = wave["time"], wave["v(vg)"], wave["i(vout)"], wave[f"v(x1.{a1})"]
     level = np.interp(RESET - EDGE, t, vg)
@@ -436,7 +436,7 @@ def fast_ramps(runner, a1, rates):
         spans.append((begin - 1e-9, time))
     saves = ["v(vg)", "i(vout)", f"v(x1.{a1})"]
     wave = runner.wave("td", deck("ring amplifier, fast ramps through the dead zone with the output held",
-                                  vi_fixture(ramp), saves, f"tran 2p {time * 1e9:g}n", "td.raw"), saves, time)
+                                  vi_fixture(ramp), saves, f"tran 2p {time * 1e9:.6f}n", "td.raw"), saves, time)
 
     t, vg = wave["time"], wave["v(vg)"]
     level = np.interp(RESET - EDGE, t, vg)
