@@ -174,6 +174,20 @@ Drawn first integrator, attempt 2
     ff_cold comes from the extracted devices, most likely the diffusion areas that the
     terminal swap moved between nets. That cause has not been isolated. Row open.
 
+Model agreement (row model_agreement), attempt 1
+    The model takes the ring amplifier as its piecewise V-I characteristic with the loop
+    delay of the fast-ramp fixture as a pure transport delay, integrated as the delay
+    differential equation inside the charge balance of each virtual ground. With the
+    measured delays (369 ps at tt, 590 ps at ss_cold, 553 ps at ss_hot, 251 ps at ff_cold)
+    it rings in a limit cycle where the transistors lock by about 2 ns. The model bench gave
+    settle_agreement of 219 at tt (model 265.6 mV, transistors 3.98 mV), 407 at ss_cold
+    (206.4 against 1.68 mV), 35 at ss_hot (235.5 against 20.3 mV) and 309 at ff_cold
+    (418.9 against 4.46 mV). With the tt fit held and the delay alone changed, the model
+    locks up to 200 ps and gives -3.3 mV at 30 ps. The fast-ramp record shows why: the
+    source current falls 0.1 to 0.2 ns after the input crosses the low edge, while the sink
+    current reaches half of its slew value only 0.37 ns after the high edge, so most of the
+    measured delay is a lag that smooths the drive rather than a dead time. Row open.
+
 Restructured ring amplifier
 ---------------------------
 
@@ -321,3 +335,17 @@ and 4.7 to 4.6 and 3.3, but raised the settled error at 4 ns at ss_hot from 20 t
 the ring amplifier's current at tt from 70 to 109 uA. Cause of the floor: stage one lags
 the input by about 0.45 ns and stage two by about 0.3 ns at tt, and stage one's current
 falls four times from tt to ss_cold. Not kept; sizing alone does not meet the bounds.
+
+Sequencer saw the clock a nanosecond late
+    In the first test-mode run with the sequencer in d_cosim, tinj rose 1.06 ns after the
+    rising clk edge instead of just after it. Cause: the adc_bridge and d_cosim models each
+    default to a 1 ns delay, and with a 1 ns time unit Icarus rounded every event up to the
+    next nanosecond. Fix: 1 ps delays on both models and a 1 ps time unit in the wrapper,
+    which is compiled ahead of the sequencer. tinj then rises 60 ps after the edge.
+
+Test-mode run twice as slow with the sequencer
+    The first test-mode run with the sequencer took 269 s of ngspice CPU at tt for 700 ns,
+    about twice the time per nanosecond of the whole-filter decks. Cause: ngspice lowers
+    trtol from 7 to 1 once XSPICE devices are present. Fix: ``.option xtrtol=7`` keeps the
+    analog default, and the same run took 187 s with the same figures (32 injections, no
+    failure, test_pass high).
