@@ -242,9 +242,9 @@ Second review, cases
        (inverted tinj) is high and p2e is high, and it compares at the fall of p2e. The
        latches hold their decision while strobe (p2eb) is high, which covers phase 1 of the
        next cycle, so the sequencer reads win_hi and win_lo at the falling clk edge one cycle
-       after the inject cycle. The sequencer is not built.
-     - ``test_mode.failures`` drives the real timing from bench sources; the sequencer's
-       own bench is pending
+       after the inject cycle. rtl/elerin_selftest.sv follows this timing.
+     - ``test_mode.failures`` with the sequencer driving the whole circuit in d_cosim,
+       ``sequencer_bench.failures``, and the planted fault selftest_reads_inject_cycle
    * - 3
      - With Ct of one 25 fF unit a stuck first integrator moves each virtual ground by 7 mV
        only, inside the window, while a larger Ct kicks healthy parts across the dead zone.
