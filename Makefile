@@ -5,7 +5,7 @@ TYPICAL := filter_gain filter_thd integrator_step
 SHORTEST := clkgen startup switch_ron ringamp integrator_step window hold
 JOBS ?= 3
 
-.PHONY: typical test pytest signoff pending crossings layout plots clean
+.PHONY: typical test pytest signoff pending crossings layout plots sequencer model-records clean
 
 # whole filter at the typical corner, its benches side by side
 typical:
@@ -35,6 +35,14 @@ crossings:
 # drawn first integrator, written to build/layout
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/elerin_int1.tcl </dev/null
+
+# self-test sequencer: Icarus benches, then the stock OpenROAD flow
+sequencer:
+	signoff sim $(CONFIG) sequencer_bench sequencer_flow --samples 0 -j 1 --out build/sequencer
+
+# long model records at every corner, outside CI, written to doc/model_records.rst
+model-records:
+	$(PYTHON) benches/model_records.py --run "make model-records at commit $$(git rev-parse --short HEAD)"
 
 # datasheet curves from the last sign-off run, with matplotlib installed
 RUN ?= the sign-off run in build/signoff

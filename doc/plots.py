@@ -35,6 +35,37 @@ def save(figure, name):
     plt.close(figure)
 
 
+# coefficients of the drawn capacitor ratios
+K_IN, K1, K2, RHO = 0.4, 0.4, 0.617, 0.43
+
+
+def gain(spec):
+    frequency = np.logspace(5, np.log10(45e6), 400)
+    z = np.exp(2j * np.pi * frequency / 100e6)
+    ideal = K2 * K_IN * z / ((z - 1) * (z - RHO) + K1 * K2 * z)
+    figures = {}
+    for line in (spec / "values.csv").read_text().splitlines()[1:]:
+        row, where, value = line.split(",")[:3]
+        if row in ("function", "gain_10mhz") and where in CORNERS:
+            figures[row, where] = float(value)
+
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    axes.semilogx(frequency / 1e6, 20 * np.log10(np.abs(ideal)), color="black", linewidth=0.9,
+                  label="ideal damped LDI loop (model)")
+    for corner in CORNERS:
+        passband = figures[("function", corner)]
+        axes.plot([1, 10], [passband, passband + figures[("gain_10mhz", corner)]], "o", markersize=4,
+                  label=f"transistors, {corner}")
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("gain (dB)")
+    axes.set_ylim(-25, 3)
+    axes.set_title("filter gain, ideal loop and whole filter on transistors")
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3, which="both")
+    footer(figure, spec / "values.csv")
+    save(figure, "gain.png")
+
+
 def thd_spectrum(spec):
     data = read(spec / "filter_thd/tt/filter_thd.raw")
     out = sample_phase_ends(data["time"], data["v(outp)"] - data["v(outn)"], data["v(xdut.p1)"], vdd=VDD["tt"])
@@ -107,6 +138,7 @@ def main(argv):
         RUN = argv[2]
     if not spec.is_dir():
         sys.exit(f"{spec} holds no sign-off runs; run 'make test' first")
+    gain(spec)
     thd_spectrum(spec)
     settling(spec)
     characteristic(spec)
