@@ -1,6 +1,7 @@
 import os
 import re
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -12,7 +13,7 @@ from benches.ringamp import (INT1, INT2, RAMP, SAMPLER, SWEEP_TIME, RESET, EDGE,
                              half, loading, measure_capacitors, sampler, sampler_side, sampling_branch,
                              stage_one_output, static_sweeps)
 from elerin import MeasurementError
-from elerin.model import Integrator, Ringamp, dead_zone, settled_error
+from elerin.model import Integrator, Ringamp, dead_zone, fit_timing, settled_error
 from elerin.noise import spice_number
 from elerin.rawfile import read
 from elerin.ringamp import loop_delay
@@ -118,8 +119,9 @@ def main():
 
     try:
         integrator = Integrator(load.vg, load.feedback, load.load)
-        ringamp = Ringamp(fit.low, fit.high, fit.k_source, fit.k_sink, fit.i_source, fit.i_sink,
-                          max(td_source, td_sink), THRESHOLD, tail, floor)
+        static = Ringamp(fit.low, fit.high, fit.k_source, fit.k_sink, fit.i_source, fit.i_sink, THRESHOLD, tail, floor)
+        source, sink, misfit = fit_timing(t, v, i, static)
+        ringamp = replace(static, source=source, sink=sink)
         # each side's input branch takes half of the differential input step
         step = load.inputs["in"] * INPUT_STEP / load.feedback
         end = measured["t_fall"] - measured["t_rise"] - GUARD
@@ -146,9 +148,16 @@ def main():
         "k_sink_ms": fit.k_sink * 1e3,
         "isource_ua": fit.i_source * 1e6,
         "isink_ua": fit.i_sink * 1e6,
-        "td_ps": ringamp.delay * 1e12,
         "td_source_ps": td_source * 1e12,
         "td_sink_ps": td_sink * 1e12,
+        "source_on_ps": source.on * 1e12,
+        "source_off_ps": source.off * 1e12,
+        "source_lag_ps": source.lag * 1e12,
+        "sink_on_ps": sink.on * 1e12,
+        "sink_off_ps": sink.off * 1e12,
+        "sink_lag_ps": sink.lag * 1e12,
+        "source_misfit_ua": misfit[0] * 1e6,
+        "sink_misfit_ua": misfit[1] * 1e6,
         "tail_mv": tail * 1e3,
         "floor_na": floor * 1e9,
         "cvg_ff": load.vg * 1e15,

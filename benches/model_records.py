@@ -11,7 +11,7 @@ import numpy as np
 
 from elerin import MeasurementError
 from elerin import noise
-from elerin.model import Integrator, PhaseMap, Ringamp, Loop, ktc_charges, record
+from elerin.model import Integrator, PhaseMap, Ringamp, Loop, Timing, ktc_charges, record
 
 CONFIG = "signoff/elerin.toml"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
@@ -52,9 +52,11 @@ def bench(corner, out):
 
 def model_of(found):
     try:
+        source, sink = (Timing(*(found[f"{half}_{name}_ps"] * 1e-12 for name in ("on", "off", "lag")))
+                        for half in ("source", "sink"))
         ringamp = Ringamp(found["vdz_low_mv"] * 1e-3, found["vdz_high_mv"] * 1e-3, found["k_source_ms"] * 1e-3,
                           found["k_sink_ms"] * 1e-3, found["isource_ua"] * 1e-6, found["isink_ua"] * 1e-6,
-                          found["td_ps"] * 1e-12, EDGE_CURRENT, found["tail_mv"] * 1e-3, found["floor_na"] * 1e-9)
+                          EDGE_CURRENT, found["tail_mv"] * 1e-3, found["floor_na"] * 1e-9, source, sink)
         first = Integrator(found["cvg_ff"] * 1e-15, found["cfb_ff"] * 1e-15, found["cload_ff"] * 1e-15)
         second = Integrator(found["cvg_int2_ff"] * 1e-15, found["cfb_int2_ff"] * 1e-15,
                             found["cload_int2_ff"] * 1e-15)
@@ -141,11 +143,13 @@ def write(rows, params, run_name, path):
         "=============",
         "",
         "These figures come from the Python model of errors and noise, not from transistors. The",
-        "model takes the ring amplifier's V-I fit, dead-zone current and loop delay, and the",
-        "capacitors of both integrators, from the model bench at each corner, and integrates each",
-        "active phase as the delay differential equation of the ring amplifier in the charge balance",
-        "of its virtual ground. kT/C of every switched capacitor is added to each sample with a",
-        f"fixed seed ({SEED}).",
+        "model takes the ring amplifier's V-I fit and dead-zone current, the timing of its output",
+        "stage and the capacitors of both integrators from the model bench at each corner. It",
+        "integrates each active phase in the charge balance of its virtual ground, with each half",
+        "of the output stage following its share of the V-I characteristic after a turn-on or",
+        "turn-off delay and through a first-order lag, all three fitted to a fast ramp of the",
+        "ring amplifier at the corner. kT/C of every switched capacitor is added to each sample",
+        f"with a fixed seed ({SEED}).",
         "",
         f"Each record holds {COUNT} samples at 100 MS/s after {SETTLE_COUNT} samples of start-up, with a",
         f"coherent tone of {CYCLES} cycles ({CYCLES * 100e6 / COUNT / 1e6:.3f} MHz). THD counts harmonics 2 to 5",
@@ -158,10 +162,12 @@ def write(rows, params, run_name, path):
     lines += ["", "The model bench of the same run gave these parameters and settled errors at 4.0 ns.", ""]
     summary = []
     for corner, found in params.items():
-        summary.append((corner, f"{found['td_ps']:.0f}", f"{found['vdz_mv']:.2f}",
+        timing = lambda half: "/".join(f"{found[f'{half}_{name}_ps']:.0f}" for name in ("on", "off", "lag"))
+        summary.append((corner, timing("source"), timing("sink"), f"{found['vdz_mv']:.2f}",
                         f"{min(found['isource_ua'], found['isink_ua']):.0f}",
                         f"{found['settle_error_model_mv']:.2f}", f"{found['settle_error_transistors_mv']:.2f}"))
-    lines += table(["Corner", "T_d (ps)", "V_dz (mV)", "I_ramp (uA)", "Model (mV)", "Transistors (mV)"], summary)
+    lines += table(["Corner", "Source on/off/lag (ps)", "Sink on/off/lag (ps)", "V_dz (mV)", "I_ramp (uA)",
+                    "Model (mV)", "Transistors (mV)"], summary)
     missed = [corner for corner, found in params.items() if not found["settle_agreement"] <= 1.0]
     if missed:
         lines += ["", f"The model misses the transistors' settled error by more than the specification allows at "

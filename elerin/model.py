@@ -1,9 +1,10 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
+from numpy.lib.stride_tricks import sliding_window_view
 
-from elerin import MeasurementError
+from elerin import MeasurementError, check_record
 from elerin.noise import BOLTZMANN, kelvin
 
 SAMPLE_RATE = 100e6
@@ -11,14 +12,33 @@ TIME_STEP = 1e-12
 
 
 @dataclass(frozen=True)
+class Timing:
+    """Delays and lag of one half of the output stage (source or sink).
+
+    The half's current follows its share of the V-I characteristic through a first-order
+    lag of time constant `lag`. A rise of that share reaches the lag `on` after the input
+    called for it, and a fall reaches it `off` after.
+    """
+
+    on: float = 0.0
+    off: float = 0.0
+    lag: float = 0.0
+
+    def __post_init__(self):
+        if not (self.on >= 0 and self.off >= 0 and self.lag >= 0):
+            raise MeasurementError(f"delays and lag must not be negative, got {self!r}")
+
+
+@dataclass(frozen=True)
 class Ringamp:
-    """Ring amplifier as a delayed voltage-controlled current source.
+    """Ring amplifier as two delayed, lagging voltage-controlled current sources.
 
     Voltages are at the input, from its auto-zero level, and the current is sourced into
     the output. Outside the dead zone (low to high) the current leaves edge_current with
     slope k_source or k_sink and clips at i_source or i_sink. Inside it the output pair is
     in weak inversion, so each side's current falls from edge_current by e every `tail`
-    volts, and a constant `floor` flows as well.
+    volts, and a constant `floor` flows as well. source and sink hold the timing of each
+    half of the output stage.
     """
 
     low: float
@@ -27,10 +47,11 @@ class Ringamp:
     k_sink: float
     i_source: float
     i_sink: float
-    delay: float
     edge_current: float = 0.0
     tail: float = 1e-3
     floor: float = 0.0
+    source: Timing = Timing()
+    sink: Timing = Timing()
 
     def __post_init__(self):
         for name in ("k_source", "k_sink", "i_source", "i_sink", "tail"):
@@ -38,22 +59,29 @@ class Ringamp:
                 raise MeasurementError(f"ring amplifier {name} must be positive, got {getattr(self, name)!r}")
         if not self.high >= self.low:
             raise MeasurementError(f"dead zone runs backwards: {self.low * 1e3:.3f} to {self.high * 1e3:.3f} mV")
-        if not (self.delay >= 0 and self.edge_current >= 0):
-            raise MeasurementError("loop delay and edge current must not be negative")
+        if not self.edge_current >= 0:
+            raise MeasurementError("edge current must not be negative")
 
     @property
     def width(self):
         return self.high - self.low
 
-    def current(self, v):
-        v = np.asarray(v, dtype=float)
-        below = self.low - v
-        above = v - self.high
-        source = np.where(below > 0, np.minimum(self.edge_current + self.k_source * below, self.i_source),
-                          self.edge_current * np.exp(np.minimum(below, 0) / self.tail))
-        sink = np.where(above > 0, np.minimum(self.edge_current + self.k_sink * above, self.i_sink),
+    def source_current(self, v):
+        below = self.low - np.asarray(v, dtype=float)
+        return np.where(below > 0, np.minimum(self.edge_current + self.k_source * below, self.i_source),
+                        self.edge_current * np.exp(np.minimum(below, 0) / self.tail))
+
+    def sink_current(self, v):
+        above = np.asarray(v, dtype=float) - self.high
+        return np.where(above > 0, np.minimum(self.edge_current + self.k_sink * above, self.i_sink),
                         self.edge_current * np.exp(np.minimum(above, 0) / self.tail))
-        return source - sink + self.floor
+
+    def current(self, v):
+        return self.source_current(v) - self.sink_current(v) + self.floor
+
+    def halves(self):
+        """(static current, rises with v, timing) of the source and the sink half."""
+        return (self.source_current, False, self.source), (self.sink_current, True, self.sink)
 
 
 @dataclass(frozen=True)
@@ -100,36 +128,81 @@ class Trajectory:
     out: np.ndarray
 
 
+def _at(history, place):
+    whole = int(math.floor(place))
+    part = place - whole
+    if part:
+        return (1 - part) * history[whole] + part * history[whole + 1]
+    return history[whole]
+
+
+def called(curve, rising, history, n, timing, time_step):
+    """Static current of one half that its delays present to the lag at sample n.
+
+    Before its on-delay has run from t = 0 the half drives nothing, because the amplifier
+    leaves reset then. Later the current looks back over the input from t - on to t - off.
+    When on exceeds off it takes the least current over that span, so a rise shows after
+    the on-delay and a fall after the off-delay, and the greatest when off exceeds on.
+    """
+    if n < timing.on / time_step:
+        return np.zeros(history.shape[1:])
+    first = max(round(n - max(timing.on, timing.off) / time_step, 6), 0.0)
+    last = round(n - min(timing.on, timing.off) / time_step, 6)
+    span = np.concatenate([np.stack([_at(history, first), _at(history, last)]),
+                           history[int(math.ceil(first)):int(math.floor(last)) + 1]])
+    least = (timing.on >= timing.off) == rising
+    return curve(span.min(axis=0) if least else span.max(axis=0))
+
+
+def _keep(lag, time_step):
+    """Share of the lagging current kept over one step; the call is held over the step."""
+    return math.exp(-time_step / lag) if lag > 0 else 0.0
+
+
+def response(ringamp, half, v, time_step):
+    """Current of one half ("source" or "sink") for an input record v on a uniform grid,
+    settled to the record's first sample beforehand."""
+    curve, rising, timing = dict(zip(("source", "sink"), ringamp.halves()))[half]
+    v = np.asarray(v, dtype=float)
+    history = np.concatenate([np.full(int(math.ceil(max(timing.on, timing.off) / time_step)) + 1, v[0]), v])
+    offset = len(history) - len(v)
+    keep = _keep(timing.lag, time_step)
+    current = float(curve(v[0]))
+    out = np.empty(len(v))
+    for n in range(len(v)):
+        current += (1 - keep) * (called(curve, rising, history, n + offset, timing, time_step) - current)
+        out[n] = current
+    return out
+
+
 def settle(integrator, ringamp, step, duration, time_step=TIME_STEP):
     """Active phase of one side for an ideal output step `step` (V, scalar or array).
 
     The input charge step*feedback reaches the virtual ground at t = 0 and the output
     follows it through the feedback capacitor. From then on the charge balance of the
     virtual ground holds vg - beta out constant, and the output moves as
-    dout/dt = psi I(vg(t - T_d)) / C_load, the delay differential equation of the ring
-    amplifier. The amplifier leaves reset at t = 0, so it drives no current before T_d.
-    The output is returned from its level before the phase.
+    dout/dt = psi (i_source - i_sink + floor) / C_load. Each half's current i obeys
+    lag di/dt = I(vg) - i, with I(vg) the half's share of the V-I characteristic as its
+    turn-on and turn-off delays present it (see `called`). The output is returned from its
+    level before the phase.
     """
     if not (duration > 0 and time_step > 0):
         raise MeasurementError("phase duration and time step must be positive")
     step = np.asarray(step, dtype=float)
     count = int(round(duration / time_step))
-    lag = ringamp.delay / time_step
-    whole = int(math.floor(lag))
-    part = lag - whole
     rate = integrator.psi * time_step / integrator.load
+    halves = ringamp.halves()
+    keeps = [_keep(timing.lag, time_step) for _, _, timing in halves]
 
     vg = np.empty((count + 1,) + step.shape)
     out = np.empty_like(vg)
     vg[0] = -step * integrator.feedback / integrator.kick
     out[0] = vg[0] * integrator.follow
+    currents = [np.zeros(step.shape), np.zeros(step.shape)]
     for n in range(count):
-        if n < lag:
-            drive = 0.0
-        elif part:
-            drive = rate * ringamp.current((1 - part) * vg[n - whole] + part * vg[n - whole - 1])
-        else:
-            drive = rate * ringamp.current(vg[n - whole])
+        for k, ((curve, rising, timing), keep) in enumerate(zip(halves, keeps)):
+            currents[k] = currents[k] + (1 - keep) * (called(curve, rising, vg, n, timing, time_step) - currents[k])
+        drive = rate * (currents[0] - currents[1] + ringamp.floor)
         out[n + 1] = out[n] + drive
         vg[n + 1] = vg[n] + integrator.beta * drive
     return Trajectory(np.arange(count + 1) * time_step, vg, out)
@@ -274,3 +347,104 @@ def dead_zone(sweeps, fit, edge_current):
     if not all(tail > 0 for tail in tails):
         raise MeasurementError("dead-zone tail does not fall inward from the edges")
     return float(np.mean(tails)), float(np.mean(floors))
+
+
+# output-stage timing from the fast ramp
+
+FIT_STEP = 1e-12
+FIT_BEFORE = 1e-9
+FIT_AFTER = 2e-9
+DELAY_SPAN = 800e-12
+LAG_SPAN = 300e-12
+COARSE = 20e-12
+FINE = 5e-12
+MISFIT_LIMIT = 0.1
+PASSES = 3
+
+
+def fit_timing(t, v, i, ringamp):
+    """Timing of both halves of the output stage from a fast ramp with the output held.
+
+    ringamp holds the static characteristic. Every crossing of the middle of the dead zone
+    by the input opens a window from 1 ns before to 2 ns after it, and both directions must
+    be there. Each half is fitted by least squares to the recorded current less the floor,
+    with the other half's fitted current added back (three passes, the first against the
+    record's own sign alone), on a grid of on-delays and off-delays up to 800 ps and lags up to
+    300 ps, in 20 ps steps and then in 5 ps steps around the best point. A half whose rms
+    misfit exceeds a tenth of the smaller peak current fails. Returns the timings (source,
+    sink) and the rms misfit of the recorded current (A).
+    """
+    t, v, i = check_record(t, v, i)
+    middle = (ringamp.low + ringamp.high) / 2
+    above = v > middle
+    crossings = np.flatnonzero(above[1:] != above[:-1])
+    if not (np.any(above[crossings + 1]) and np.any(~above[crossings + 1])):
+        raise MeasurementError("the ramp does not cross the dead zone both ways")
+    windows = []
+    for j in crossings:
+        instant = t[j] + (middle - v[j]) * (t[j + 1] - t[j]) / (v[j + 1] - v[j])
+        if instant - FIT_BEFORE < t[0] or instant + FIT_AFTER > t[-1]:
+            raise MeasurementError(f"the ramp record ends within the fit window at {instant * 1e9:.3f} ns")
+        grid = np.arange(instant - FIT_BEFORE, instant + FIT_AFTER, FIT_STEP)
+        windows.append((np.interp(grid, t, v), np.interp(grid, t, i) - ringamp.floor))
+
+    delays = np.arange(0, DELAY_SPAN + COARSE / 2, COARSE)
+    lags = np.arange(0, LAG_SPAN + COARSE / 2, COARSE)
+    around = np.arange(-COARSE, COARSE + FINE / 2, FINE)
+    near = lambda centre, span: np.unique(np.clip(centre + around, 0, span))
+    # while one half turns off the other already turns on, so each half is refitted
+    # against the record with the other half's fitted current added back
+    names = ("source", "sink")
+    signs = (1, -1)
+    modelled = [[np.maximum(-sign * i_window, 0) for _, i_window in windows] for sign in (-1, 1)]
+    found = [None, None]
+    misfits = [None, None]
+    for sweep in range(PASSES):
+        for k, (curve, rising, _) in enumerate(ringamp.halves()):
+            records = [(v_window, signs[k] * i_window + other)
+                       for (v_window, i_window), other in zip(windows, modelled[1 - k])]
+            if found[k] is None:
+                (on, off, lag), _ = _search(records, curve, rising, delays, delays, lags)
+            else:
+                on, off, lag = found[k].on, found[k].off, found[k].lag
+            best, misfits[k] = _search(records, curve, rising, near(on, DELAY_SPAN), near(off, DELAY_SPAN),
+                                       near(lag, LAG_SPAN))
+            found[k] = Timing(*(round(value, 15) for value in best))
+            fitted = replace(ringamp, **{names[k]: found[k]})
+            modelled[k] = [response(fitted, names[k], v_window, FIT_STEP) for v_window, _ in windows]
+
+    # the last pass fits the sink against the record with the source taken out, so its misfit is the whole record's
+    peak = min(max(np.max(sign * i_window) for _, i_window in windows) for sign in signs)
+    if not misfits[1] <= MISFIT_LIMIT * peak:
+        raise MeasurementError(f"the fit misses the recorded current by {misfits[1] * 1e6:.1f} uA rms against a "
+                               f"peak of {peak * 1e6:.1f} uA: swapped sign or a record off the characteristic?")
+    return found[0], found[1], misfits[1]
+
+
+def _search(records, curve, rising, ons, offs, lags):
+    """Best (on, off, lag) on a grid, and its rms misfit, by the same equations as `called`."""
+    pairs = [(on, off) for on in ons for off in offs]
+    shifts = [(int(round(max(pair) / FIT_STEP)), int(round(min(pair) / FIT_STEP))) for pair in pairs]
+    keep = np.array([_keep(lag, FIT_STEP) for lag in lags])
+    error = np.zeros((len(pairs), len(lags)))
+    count = 0
+    for v, measured in records:
+        pad = max(early for early, _ in shifts)
+        history = np.concatenate([np.full(pad, v[0]), v])
+        extremes = {}
+        calls = np.empty((len(pairs), len(v)))
+        for row, ((on, off), (early, late)) in enumerate(zip(pairs, shifts)):
+            width = early - late
+            if width not in extremes:
+                view = sliding_window_view(history, width + 1)
+                extremes[width] = view.min(axis=1), view.max(axis=1)
+            least = (on >= off) == rising
+            seen = extremes[width][0 if least else 1][pad - early:pad - early + len(v)]
+            calls[row] = curve(seen)
+        state = np.repeat(calls[:, :1], len(lags), axis=1)
+        for n in range(len(v)):
+            state += (1 - keep) * (calls[:, n:n + 1] - state)
+            error += (state - measured[n]) ** 2
+        count += len(v)
+    row, column = np.unravel_index(np.argmin(error), error.shape)
+    return (float(pairs[row][0]), float(pairs[row][1]), float(lags[column])), float(np.sqrt(error[row, column] / count))

@@ -5,21 +5,22 @@ import numpy as np
 import pytest
 
 from elerin import MeasurementError
-from elerin.model import (Integrator, Loop, PhaseMap, Ringamp, dead_zone, ktc_charges, record, ringing_period,
-                          settle, settled_error)
+from elerin.model import (Integrator, Loop, PhaseMap, Ringamp, Timing, dead_zone, fit_timing, ktc_charges, record,
+                          response, ringing_period, settle, settled_error)
 from elerin.noise import BOLTZMANN, kelvin
 from elerin.ringamp import characteristic
 
 SIDE = Integrator(vg=1.5e-12, feedback=1.35e-12, load=0.95e-12)
 RINGAMP = Ringamp(low=-5.7e-3, high=7.9e-3, k_source=46e-3, k_sink=51e-3, i_source=490e-6, i_sink=810e-6,
-                  delay=120e-12, edge_current=1e-6, tail=0.6e-3, floor=1e-9)
+                  edge_current=1e-6, tail=0.6e-3, floor=1e-9, source=Timing(on=200e-12, off=170e-12, lag=50e-12),
+                  sink=Timing(on=180e-12, off=170e-12, lag=40e-12))
 STEP = 0.33
 PHASE = 20e-9
 INSTANT = 4e-9
 
 
 def ideal_ringamp():
-    return Ringamp(low=0.0, high=0.0, k_source=1.0, k_sink=1.0, i_source=1.0, i_sink=1.0, delay=0.0)
+    return Ringamp(low=0.0, high=0.0, k_source=1.0, k_sink=1.0, i_source=1.0, i_sink=1.0)
 
 
 # ideal loop
@@ -63,7 +64,8 @@ def test_delay_and_slope_give_the_known_ringing_period():
     delay = 200e-12
     rate = math.pi / 2 / delay
     k = rate * SIDE.load / (SIDE.psi * SIDE.beta)
-    linear = Ringamp(low=0.0, high=0.0, k_source=k, k_sink=k, i_source=1.0, i_sink=1.0, delay=delay)
+    linear = Ringamp(low=0.0, high=0.0, k_source=k, k_sink=k, i_source=1.0, i_sink=1.0,
+                     source=Timing(delay, delay), sink=Timing(delay, delay))
     run = settle(SIDE, linear, np.array([1e-3]), 8e-9, 0.5e-12)
     assert ringing_period(run, since=1e-9) == pytest.approx(4 * delay, rel=0.01)
     late = run.time > 6e-9
@@ -74,9 +76,115 @@ def test_delay_and_slope_give_the_known_ringing_period():
 def test_shorter_delay_rings_faster_and_decays():
     delay = 100e-12
     k = math.pi / 4 / delay * SIDE.load / (SIDE.psi * SIDE.beta)
-    linear = Ringamp(low=0.0, high=0.0, k_source=k, k_sink=k, i_source=1.0, i_sink=1.0, delay=delay)
+    linear = Ringamp(low=0.0, high=0.0, k_source=k, k_sink=k, i_source=1.0, i_sink=1.0,
+                     source=Timing(delay, delay), sink=Timing(delay, delay))
     run = settle(SIDE, linear, np.array([1e-3]), 4e-9, 0.5e-12)
     assert abs(run.vg[-1, 0]) < 1e-3 * abs(run.vg[0, 0])
+
+
+# output-stage timing
+
+STATIC = Ringamp(low=-5e-3, high=8e-3, k_source=40e-3, k_sink=50e-3, i_source=400e-6, i_sink=600e-6)
+
+
+def pulse(start, stop, level, count=1500, step=1e-12):
+    v = np.zeros(count)
+    v[int(start / step):int(stop / step)] = level
+    return v
+
+
+def test_lag_alone_gives_the_first_order_response():
+    lag = 80e-12
+    ringamp = replace(STATIC, source=Timing(lag=lag))
+    v = pulse(100e-12, 1.5e-9, -0.1)
+    current = response(ringamp, "source", v, 1e-12)
+    t = np.arange(len(v)) * 1e-12
+    late = t >= 100e-12
+    # the call is held over each step, so sample n already holds one step of the rise
+    expected = 400e-6 * (1 - np.exp(-(t[late] - 100e-12 + 1e-12) / lag))
+    assert current[late] == pytest.approx(expected, rel=1e-9)
+    assert current[~late] == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("on, off", [(300e-12, 100e-12), (100e-12, 300e-12)])
+def test_source_turns_on_and_off_after_its_own_delays(on, off):
+    ringamp = replace(STATIC, source=Timing(on=on, off=off))
+    v = pulse(200e-12, 700e-12, -0.1)
+    current = response(ringamp, "source", v, 1e-12)
+    driven = np.flatnonzero(current > 200e-6)
+    assert driven[0] == pytest.approx((200e-12 + on) / 1e-12, abs=1)
+    assert driven[-1] + 1 == pytest.approx((700e-12 + off) / 1e-12, abs=1)
+
+
+@pytest.mark.parametrize("on, off", [(250e-12, 50e-12), (50e-12, 250e-12)])
+def test_sink_turns_on_and_off_after_its_own_delays(on, off):
+    ringamp = replace(STATIC, sink=Timing(on=on, off=off))
+    v = pulse(200e-12, 700e-12, 0.1)
+    current = response(ringamp, "sink", v, 1e-12)
+    driven = np.flatnonzero(current > 300e-6)
+    assert driven[0] == pytest.approx((200e-12 + on) / 1e-12, abs=1)
+    assert driven[-1] + 1 == pytest.approx((700e-12 + off) / 1e-12, abs=1)
+
+
+def test_slewing_output_follows_the_delayed_lag():
+    # the input stays far below the dead zone, so the source clips and out = a (t' - lag (1 - exp(-t'/lag)))
+    on, lag = 150e-12, 100e-12
+    ringamp = replace(STATIC, source=Timing(on=on, off=20e-12, lag=lag))
+    run = settle(SIDE, ringamp, np.array([3.0]), 1e-9, 0.5e-12)
+    slope = SIDE.psi * 400e-6 / SIDE.load
+    for t in (100e-12, 300e-12, 600e-12, 1e-9):
+        rise = max(t - on, 0.0)
+        expected = slope * (rise - lag * (1 - math.exp(-rise / lag)))
+        assert np.interp(t, run.time, run.out[:, 0]) - run.out[0, 0] == pytest.approx(expected, rel=0.01, abs=1e-6)
+    assert run.vg[-1, 0] < STATIC.low
+
+
+def test_negative_timing_fails():
+    with pytest.raises(MeasurementError):
+        Timing(on=100e-12, off=-1e-12)
+
+
+def ramp_record(ringamp, rate=140e-3 / 1e-9, hold=2e-9, step=1e-12):
+    travel = 0.24 / rate
+    corners = [(0.0, -0.12), (hold, -0.12), (hold + travel, 0.12), (2 * hold + travel, 0.12),
+               (2 * hold + 2 * travel, -0.12), (3 * hold + 2 * travel, -0.12)]
+    t = np.arange(0, corners[-1][0], step)
+    v = np.interp(t, *zip(*corners))
+    i = response(ringamp, "source", v, step) - response(ringamp, "sink", v, step) + ringamp.floor
+    return t, v, i
+
+
+FITTED = replace(STATIC, edge_current=1e-6, tail=0.5e-3, floor=2e-9,
+                 source=Timing(on=285e-12, off=150e-12, lag=55e-12), sink=Timing(on=120e-12, off=260e-12, lag=90e-12))
+
+
+def test_timing_fit_of_a_known_ramp():
+    source, sink, misfit = fit_timing(*ramp_record(FITTED), replace(FITTED, source=Timing(), sink=Timing()))
+    for found, truth in ((source, FITTED.source), (sink, FITTED.sink)):
+        assert found.on == pytest.approx(truth.on, abs=1e-15)
+        assert found.off == pytest.approx(truth.off, abs=1e-15)
+        assert found.lag == pytest.approx(truth.lag, abs=1e-15)
+    assert misfit < 10e-9
+
+
+def test_timing_fit_of_a_one_way_ramp_fails():
+    t, v, i = ramp_record(FITTED)
+    half = len(t) // 2
+    with pytest.raises(MeasurementError):
+        fit_timing(t[:half], v[:half], i[:half], FITTED)
+
+
+def test_timing_fit_of_a_reversed_current_fails():
+    t, v, i = ramp_record(FITTED)
+    with pytest.raises(MeasurementError):
+        fit_timing(t, v, -i, FITTED)
+
+
+def test_timing_fit_of_a_garbled_record_fails():
+    t, v, i = ramp_record(FITTED)
+    t[100] = t[99]
+    with pytest.raises(MeasurementError):
+        fit_timing(t, v, i, FITTED)
 
 
 # kT/C
@@ -118,11 +226,19 @@ def test_nominal_settled_error_is_small_and_nonzero():
     assert 0.1e-3 < abs(error) < 20e-3
 
 
-@pytest.mark.parametrize("name", ["low", "high", "k_source", "k_sink", "i_source", "i_sink", "delay",
-                                  "edge_current", "tail"])
+@pytest.mark.parametrize("name", ["low", "high", "k_source", "k_sink", "i_source", "i_sink", "edge_current", "tail"])
 def test_a_factor_of_two_moves_the_settled_error(name):
     base = nominal_error()
     changed = nominal_error(replace(RINGAMP, **{name: 2 * getattr(RINGAMP, name)}))
+    assert abs(changed - base) > 0.05 * abs(base)
+
+
+@pytest.mark.parametrize("half", ["source", "sink"])
+@pytest.mark.parametrize("name", ["on", "off", "lag"])
+def test_a_factor_of_two_in_the_timing_moves_the_settled_error(half, name):
+    timing = getattr(RINGAMP, half)
+    base = nominal_error()
+    changed = nominal_error(replace(RINGAMP, **{half: replace(timing, **{name: 2 * getattr(timing, name)})}))
     assert abs(changed - base) > 0.05 * abs(base)
 
 
@@ -161,8 +277,7 @@ def test_zero_slope_fails():
 
 
 def test_current_is_the_piecewise_characteristic():
-    linear = Ringamp(low=-5e-3, high=5e-3, k_source=10e-3, k_sink=20e-3, i_source=100e-6, i_sink=200e-6,
-                     delay=0.0)
+    linear = Ringamp(low=-5e-3, high=5e-3, k_source=10e-3, k_sink=20e-3, i_source=100e-6, i_sink=200e-6)
     assert linear.current([-10e-3, 0.0, 10e-3]) == pytest.approx([50e-6, 0.0, -100e-6])
     assert linear.current([-1.0, 1.0]) == pytest.approx([100e-6, -200e-6])
 
@@ -170,7 +285,7 @@ def test_current_is_the_piecewise_characteristic():
 def test_dead_zone_tail_of_a_known_curve():
     v = np.linspace(-40e-3, 40e-3, 16001)
     truth = Ringamp(low=-5e-3, high=8e-3, k_source=40e-3, k_sink=50e-3, i_source=400e-6, i_sink=600e-6,
-                    delay=0.0, edge_current=1e-6, tail=0.5e-3, floor=2e-9)
+                    edge_current=1e-6, tail=0.5e-3, floor=2e-9)
     i = truth.current(v)
     fit = characteristic([(v, i)], 1e-6)
     tail, floor = dead_zone([(v, i), (v[::-1], i[::-1])], fit, 1e-6)
@@ -181,7 +296,7 @@ def test_dead_zone_tail_of_a_known_curve():
 def test_dead_zone_without_a_tail_fails():
     v = np.linspace(-40e-3, 40e-3, 4001)
     truth = Ringamp(low=-5e-3, high=8e-3, k_source=40e-3, k_sink=50e-3, i_source=400e-6, i_sink=600e-6,
-                    delay=0.0, edge_current=1e-6, tail=0.5e-3, floor=0.2e-6)
+                    edge_current=1e-6, tail=0.5e-3, floor=0.2e-6)
     i = truth.current(v)
     fit = characteristic([(v, i)], 1e-6)
     with pytest.raises(MeasurementError):
