@@ -188,6 +188,26 @@ Model agreement (row model_agreement), attempt 1
     current reaches half of its slew value only 0.37 ns after the high edge, so most of the
     measured delay is a lag that smooths the drive rather than a dead time. Row open.
 
+Model agreement, attempt 2
+    The pure loop delay was replaced by two halves of the output stage, source and sink.
+    Each half follows its share of the V-I characteristic after its own turn-on or turn-off
+    delay and through a first-order lag, and the six values are fitted by least squares to
+    the fast-ramp record at the corner, without reading the transistor step. At tt the fit
+    gives a turn-on delay of 285 ps (source) and 280 ps (sink), a turn-off delay of 150 and
+    125 ps and a lag of 55 and 60 ps. The model then locks at tt, ss_hot and ff_cold, and
+    settle_agreement fell to 3.32 at tt, 2.29 at ss_hot and 3.28 at ff_cold, and to 226 at
+    ss_cold, where the fitted turn-off delays of 305 and 275 ps still carry the virtual
+    ground past the far edge of the dead zone and the model keeps a limit cycle of 72 mV
+    peak to peak. Where it locks, the model settles inside the dead zone, where the tail
+    current barely moves it (0.02 mV at tt and 0.07 mV at ff_cold against 3.98 and
+    4.46 mV from the transistors, 6.33 against 20.3 mV at ss_hot). The transistor step at
+    tt, read only after the fit, locks by about 2.5 ns and then drifts at a nearly constant
+    0.2 mV/ns, which takes about 0.2 uA per side against the 1.2 nA dead-zone floor of the
+    V-I sweep. Two causes remain. The ramp comes from a saturated first stage, so its delays
+    are large-signal values that overstate the loop's delays near lock (this breaks
+    ss_cold), and a steady current after lock that the V-I sweep with its output held at
+    mid-rail does not show sets the transistors' error at 4.0 ns. Kept, row open.
+
 Restructured ring amplifier
 ---------------------------
 
