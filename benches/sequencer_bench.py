@@ -66,6 +66,8 @@ def main():
     for name in failed:
         print(f"sequencer_bench: case {name} failed", file=sys.stderr)
     print(f"failures = {reset + len(failed)}")
+    # the sign-off sums ngspice time over every run, and this one starts none
+    print("ngspice_cpu_s = 0.00")
     return 0
 
 

@@ -62,6 +62,8 @@ def main():
     print(f"violations = {drc + antenna_nets}")
     print(f"flow_wall_s = {wall:.1f}")
     print(f"flow_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    # the sign-off sums ngspice time over every run, and this one starts none
+    print("ngspice_cpu_s = 0.00")
     return 0
 
 

@@ -208,6 +208,19 @@ Model agreement, attempt 2
     ss_cold), and a steady current after lock that the V-I sweep with its output held at
     mid-rail does not show sets the transistors' error at 4.0 ns. Kept, row open.
 
+Self-test of a healthy filter at ff_cold (rows selftest_healthy and selftest_pass)
+    With the sequencer driving the whole filter through its 64 cycles, a healthy filter gave
+    22 failures in 32 injections at ff_cold and none at tt, ss_hot and ss_cold (CI run of
+    commit 8c6ad0a). The earlier test-mode bench, with eight injections from bench sources,
+    gave none at every corner. The first eight injections leave residues of 4 to 10 mV, as
+    before. The alternating steps repeat every four cycles, where the loop raises the first
+    integrator's swing to about 1.7 times that of a single step, and from the tenth
+    injection on the end-of-phase virtual-ground difference follows the output level, up to
+    +-29 mV, while the virtual-ground common mode falls from 0.276 V to 0.216 V. The window
+    auto-zeroes on one level and judges the other, so it sees about 57 mV. The lock error at
+    ff_cold is the same creep that sets settling there (4.46 mV, 10.7 mV extracted). No fix
+    has been tried. Row open.
+
 Restructured ring amplifier
 ---------------------------
 

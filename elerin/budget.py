@@ -14,8 +14,14 @@ LOGS = ("run.log", "command.log")
 
 
 def run_folders(root):
-    """Each folder under root in which signoff started a deck or a command."""
-    return sorted({log.parent for name in LOGS for log in Path(root).rglob(f"{name}.cmd")})
+    """Each folder under root in which signoff started a deck in ngspice or a command.
+
+    A planted fault's folder also holds a run.log, of the sign-off run on the patched copy,
+    whose own bench folders lie below it.
+    """
+    decks = {log.parent for log in Path(root).rglob("run.log.cmd") if "ngspice" in log.read_text()}
+    commands = {log.parent for log in Path(root).rglob("command.log.cmd")}
+    return sorted(decks | commands)
 
 
 def run_seconds(folder):

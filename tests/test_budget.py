@@ -3,7 +3,8 @@ from elerin import budget
 
 def run(folder, log, text):
     folder.mkdir(parents=True)
-    (folder / f"{log}.cmd").write_text("ngspice -b run.sp\n")
+    command = "stdbuf -oL ngspice -b run.sp" if log == "run.log" else "bash -c 'python3 benches/noise.py'"
+    (folder / f"{log}.cmd").write_text(f"cd {folder} && {command}\n")
     (folder / log).write_text(text)
 
 
@@ -45,3 +46,12 @@ def test_within_budget_says_so_of_a_pending_row(tmp_path, capsys):
 
 def test_no_runs_fails(tmp_path):
     assert budget.main(["budget", str(tmp_path), str(tmp_path / "pending")]) == 1
+
+
+def test_fault_folder_counts_its_bench_runs_only(tmp_path):
+    fault = tmp_path / "faults/dead_ringamp"
+    fault.mkdir(parents=True)
+    (fault / "run.log.cmd").write_text("cd copy && signoff run signoff/elerin.toml --only =spec\n")
+    (fault / "run.log").write_text("SIGNOFF FAIL\n")
+    run(fault / "run/spec/test_mode/tt", "run.log", "ngspice_cpu_s = 40\n")
+    assert budget.summary(tmp_path) == (1, 40.0, [])
