@@ -1,5 +1,7 @@
 """Writes doc/characteristics.rst from the tables that a sign-off run leaves in build/signoff."""
 
+import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -21,24 +23,33 @@ def rows(config):
     return found
 
 
+def cells(line):
+    """Cells of a Markdown table line, whose escaped pipes belong to the text."""
+    return [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
+
+
 def table(path):
     lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
-    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    header = cells(lines[0])
     if header[:3] != ["Row", "Limit", "Worst"] or "Status" not in header:
         raise ValueError(f"{path}: unexpected header {header}")
     for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
-        yield dict(zip(header, cells))
+        yield dict(zip(header, cells(line)))
 
 
-def source(row, status):
+NETLISTS = {"schematic": "schematic", "layout": "extracted layout", "configured": "logic, Icarus and OpenROAD"}
+
+
+def netlists(path):
+    """The netlist that each row was judged on, from the run's values."""
+    with path.open() as values:
+        return {line["row"]: line["netlist"] for line in csv.DictReader(values)}
+
+
+def source(row, netlist):
     if row["figure"].startswith("model."):
         return "model against the schematic"
-    if "extracted" in status:
-        return "extracted layout"
-    if "schematic" in status:
-        return "schematic"
-    return status
+    return NETLISTS.get(netlist, netlist)
 
 
 def main(argv):
@@ -49,16 +60,17 @@ def main(argv):
            "     - Status"]
     for config in CONFIGS:
         known = rows(config)
+        judged = netlists(ROOT / f"build/signoff/{config}/spec/values.csv")
         for entry in table(ROOT / f"build/signoff/{config}/spec/table.md"):
             row = known.get(entry["Row"])
             if row is None:
                 raise ValueError(f"{config}: no row has the description {entry['Row']!r}")
             status = entry["Status"]
             name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-            cells = [name, entry["Limit"], entry["Worst"], entry.get("Unit", ""), entry.get("Where", ""),
-                     source(row, status), status.replace(" on the schematic", "").replace(" after extraction", "")]
-            out.append(f"   * - {cells[0]}")
-            out += [f"     - {cell}" if cell else "     -" for cell in cells[1:]]
+            shown = [name, entry["Limit"], entry["Worst"], entry.get("Unit", ""), entry.get("Where", ""),
+                     source(row, judged.get(row["name"], "not run")), status.replace(" on the schematic", "").replace(" after extraction", "")]
+            out.append(f"   * - {shown[0]}")
+            out += [f"     - {cell}" if cell else "     -" for cell in shown[1:]]
     (ROOT / "doc/characteristics.rst").write_text("\n".join(out) + "\n")
 
 

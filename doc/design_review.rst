@@ -147,10 +147,12 @@ Review of the measured first cut
      - serious
      - Gain record of 100 samples after 20 cycles, THD record of 256 after 20, reltol 1e-3
        in the whole-filter decks, no fine phases, window and strobe idle in normal mode,
-       integrator_step as the first integrator with its next stage. The CI run of
-       2026-12-23 took 21.8 minutes and 161 CPU-minutes for all of make test, which bounds
-       the ngspice share from above but does not show it under 150 minutes (pending).
-     - the wall time and CPU time printed by the CI log
+       integrator_step as the first integrator with its next stage, the window bench as a
+       bisection of seven trials, no kick sweep in the ring amplifier bench's mismatch
+       samples. Every ngspice run prints its own CPU time and make signoff sums them. The
+       CI run of commit 7b70b2c took 21.1 minutes for make test and 121.4 minutes of
+       ngspice CPU time over 139 runs.
+     - the wall time and the summed ngspice CPU time printed by the CI log
    * - S6
      - The common-mode extractor takes its final value too early, so 0.92 reads 0.895.
      - serious

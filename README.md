@@ -51,16 +51,18 @@ sg13g2_stdcell at the slow and fast corners with a 5% derate.
 
 ## Results
 
-The table gives the figures of the CI run of commit 61635d7 on a clean clone on 2026-12-23
-(`.ci/run`, signoff 1.6c). Both configurations ended in SIGNOFF OPEN: `signoff/elerin.toml`
-passed 15 of its 33 spec items and its planted fault, and `signoff/elerin_int1.toml` passed
-DRC, LVS, extraction and its planted fault with its settling row open. The whole-filter and
-block figures come from schematic netlists of the blocks on transistors, with the kit's
-capacitors and resistors and estimated wire loads. The first integrator's schematic is the
-drawn one's, so its inner nets carry no wire-load estimate there. The noise figure is an
-estimate from .noise plus sampled kT/C, since ngspice has no periodic noise analysis. Rows
-that are not met stand with their reasons in `signoff/pending`, and the attempts at each are
-numbered in doc/failures.rst.
+The table gives the figures of the CI run of commit 7b70b2c on a clean clone on 2026-12-23
+(`.ci/run`, signoff 1.6c). Both configurations ended in SIGNOFF OPEN. `signoff/elerin.toml`
+passed 19 of its 36 spec items and two of its three planted faults, and
+`signoff/elerin_int1.toml` passed DRC, LVS, extraction and its planted fault with its
+settling row open. The whole-filter and block figures come from schematic netlists of the
+blocks on transistors, with the kit's capacitors and resistors and estimated wire loads. The
+first integrator's schematic is the drawn one's, so its inner nets carry no wire-load
+estimate there. The noise figure is an estimate from .noise plus sampled kT/C, since ngspice
+has no periodic noise analysis. The model row compares the Python model with the
+transistors. Rows that are not met stand with their reasons in `signoff/pending`, and the
+attempts at each are numbered in doc/failures.rst. The datasheet (doc/datasheet.rst) holds
+every row of the same run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -68,15 +70,17 @@ numbered in doc/failures.rst.
 | gain at 10 MHz relative to 1 MHz (dB) | -3.8 to -2.2 | -3.15 | -3.52 | -2.41 | -3.27 | met |
 | settled error at 4.0 ns (mV) | at most 2.5 | 3.98 | 20.3 | 1.68 | 4.46 | missed |
 | settled error at 4.0 ns, extracted first integrator (mV) | at most 2.5 | 2.11 | 15.6 | 0.31 | 10.7 | missed |
-| settled error over 10 samples (mV) | at most 2.5 | | | 5.13 worst | 6.64 worst | missed |
+| settled error over 10 samples (mV) | at most 2.5 | | | 0.32 to 6.64 over both | | missed |
 | THD, 1 Vpp at 1.953 MHz (dBc) | at most -50 | -32.1 | -30.8 | -28.2 | -29.0 | missed |
 | input noise in 10 MHz, estimate (uV) | at most 250 | 548 | 603 | 470 | 533 | missed |
 | supply power (mW) | at most 2 | 1.92 | | | | met |
 | window thresholds, 3 sigma of 40 samples (mV) | 8 to 32, -32 to -8 | +16.2 to +23.0, -22.5 to -16.4 | | | | met |
+| model against transistors, settle_agreement | at most 1 | 3.32 | 2.29 | 226 | 3.28 | missed |
+| model's dead zone (mV) | at least 11 | 13.6 | 12.8 | 12.8 | 14.8 | met |
 | ring amplifier lock, peak-to-peak (mV) | at most 1 | 3.96 | 4.95 | 1.85 | 2.78 | missed |
 | lock over 10 samples (mV) | at most 1 | | | 1.83 to 4.33 over both | | missed |
 | delay ratio, linear bound | at most 1 | 6.24 | 7.08 | 14.1 | 4.76 | missed |
-| delay ratio, dead-zone bound | at most 1 | 3.97 | 3.96 | 4.61 | 4.03 | missed |
+| delay ratio, dead-zone bound | at most 1 | 3.97 | 3.96 | 4.61 | 4.04 | missed |
 | start-up of the references (us) | at most 5 | 1.05 | 1.06 | 1.06 | 1.04 | met |
 | residue spread over swept kicks (mV) | at most 0.3 | 7.18 | 10.4 | 9.61 | 7.60 | missed |
 | common-mode decay per cycle | at most 0.9 | 0.939 | 0.951 | 0.954 | 0.939 | missed |
@@ -85,14 +89,29 @@ numbered in doc/failures.rst.
 | clock: phase rise to early fall (ns) | at least 4.25 | 4.66 | 4.53 | 4.55 | 4.75 | met |
 | switch time constants, Cs branches (ns) | at most 0.25 | | | 0.235 | | met |
 | switch time constants, C12, reset, Cd (ns) | at most 0.25 | | | 0.47, 0.45, 1.67 | | missed |
-| self-test failures, healthy filter | 0 | 0 | 0 | 0 | 0 | met |
-| THD run, ngspice time (s) | at most 900 | 518 | | | | met |
+| self-test failures of a healthy filter, 32 injections | 0 | 0 | 0 | 0 | 22 | missed at ff_cold |
+| test_pass of a healthy filter | 1 | 1 | 1 | 1 | 0 | missed at ff_cold |
+| sequencer count against the window's waveforms | 0 | 0 | 0 | 0 | 0 | met |
+| sequencer testbench and reset test, failures | 0 | 0 | | | | met |
+| sequencer slack, slow and fast Liberty corners (ns) | at least 0 | 0.085 | | | | met |
+| sequencer routing and antenna violations | 0 | 0 | | | | met |
+| THD run, ngspice time (s) | at most 900 | 509 | | | | met |
 
-The whole-filter benches simulate the first integrator's schematic. With its extraction in
-their place, the 1 MHz gain read -1.25 dB at ss_hot and -2.18 dB at ff_cold and the 10 MHz bin
-was not coherent at ss_cold, ss_hot and ff_cold, so that step stands on the pending list. The
-model row, the sequencer's three rows and the datasheet are not built yet and stand there
-too. The crossings of the ranges that the corners leave out are in doc/crossings.rst.
+The planted faults are a bias resistor drawn at a tenth of its length (caught on the model's
+dead zone), a sequencer that reads the window in the inject cycle itself (caught by its
+testbench), a missing via in the drawn first integrator (caught by LVS) and a ring amplifier
+held in reset. The last gives 32 failures in 32 injections at tt, but its row fails at
+ff_cold without the fault too, so it stands on the pending list. The whole-filter benches
+simulate the first integrator's schematic. With its extraction in their place, the 1 MHz
+gain read -1.25 dB at ss_hot and -2.18 dB at ff_cold and the 10 MHz bin was not coherent at
+ss_cold, ss_hot and ff_cold, so that step stands on the pending list too. The crossings of
+the ranges that the corners leave out are in doc/crossings.rst.
+
+The CI log of that run prints `make test: wall time 1263.092 s, CPU time 7471.372 s user +
+52.009 s system` and `ngspice CPU time of the sign-off: 7285 s = 121.4 min summed over 139
+runs (budget 150 min)`. Every deck prints the CPU time of its own ngspice process, every
+command bench that of the ngspice runs it starts, and `make signoff` sums them over the run
+folders of both configurations, planted faults included.
 
 ## Layout
 
@@ -186,7 +205,7 @@ make test     # the tests, then the sign-off of every configuration in signoff/
 ```
 
 `make` runs the gain, THD and settling benches side by side on three cores and takes about
-9 minutes, set by the THD run. `make test` took 21.8 minutes of wall time on 8 cores in
+9 minutes, set by the THD run. `make test` took 21.1 minutes of wall time on 8 cores in
 the CI run above, and `make layout` draws the first integrator into build/layout.
 `make crossings` runs each block's shortest bench at the
 crossings of the ranges, outside CI. `make sequencer` runs the sequencer's Icarus benches and
