@@ -217,9 +217,15 @@ Self-test of a healthy filter at ff_cold (rows selftest_healthy and selftest_pas
     integrator's swing to about 1.7 times that of a single step, and from the tenth
     injection on the end-of-phase virtual-ground difference follows the output level, up to
     +-29 mV, while the virtual-ground common mode falls from 0.276 V to 0.216 V. The window
-    auto-zeroes on one level and judges the other, so it sees about 57 mV. The lock error at
-    ff_cold is the same creep that sets settling there (4.46 mV, 10.7 mV extracted). No fix
-    has been tried. Row open.
+    auto-zeroes on one level and judges the other, so it sees about 57 mV. A rerun of the
+    same bench at ff_cold with the integrator outputs saved (``signoff sim`` on a copy of
+    commit fa0078f) shows the cause: the common mode of both integrators climbs through the
+    test until the outputs reach the supply. v1p and v1n end at 1.03 V and 1.25 V and outp
+    and outn at 1.26 V and 1.17 V, against 1.26 V of supply, so the ring amplifiers of the
+    first integrator drive into the rail and leave the residue. The injections are not
+    neutral in common mode, and at ff_cold their charge outruns the common-mode feedback
+    (0.939 per cycle). No fix has been tried. The likely one is a common-mode-neutral
+    injection, with each Ct returned to the midpoint of the two rails it samples. Row open.
 
 Restructured ring amplifier
 ---------------------------
