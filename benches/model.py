@@ -7,14 +7,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-import numpy as np
-
-from benches.ringamp import (INT1, INT2, RAMP, SAMPLER, SWEEP_TIME, RESET, EDGE, THRESHOLD, Runner, SimulationError, fast_ramps,
-                             half, loading, measure_capacitors, sampler, sampler_side, sampling_branch,
+from benches.ringamp import (INT1, INT2, THRESHOLD, Runner, SimulationError, corner_loads, fast_ramps,
                              stage_one_output, static_sweeps)
 from elerin import MeasurementError
-from elerin.model import Integrator, Ringamp, dead_zone, fit_timing, settled_error
-from elerin.noise import spice_number
+from elerin.model import Ringamp, dead_zone, fit_timing, settled_error
 from elerin.rawfile import read
 from elerin.ringamp import loop_delay
 from elerin.settling import settle_error
@@ -66,17 +62,6 @@ def transistor_step(runner, vdd):
                         expected_step=EXPECTED_STEP)
 
 
-def sweeps(folder):
-    """The two slow sweeps of the V-I run, from its record."""
-    wave = read(folder / "vi.raw")
-    t, vg, current = wave["time"], wave["v(vg)"], wave["i(vout)"]
-    level = np.interp(RESET - EDGE, t, vg)
-    start = RESET + 7e-9
-    middle = start + SWEEP_TIME
-    return [(vg[span] - level, current[span])
-            for span in ((t >= start) & (t <= middle), (t >= middle) & (t <= middle + SWEEP_TIME))]
-
-
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -84,30 +69,15 @@ def main():
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
         runner = Runner(folder)
 
-        # capacitors of the first integrator's side at the corner
-        parts = half(INT1, netlist) + sampling_branch()
-        second = half(INT2, netlist)
-        sizes = {part.size() for part in parts + second if part.model == "cap_cmim"}
-        values = measure_capacitors(runner, sizes | {(10e-6, 10e-6), (30e-6, 30e-6)})
-        second += sampler(sampler_side(values))
-
-        def capacitance(part):
-            if part.model == "c":
-                return spice_number(part.params["value"])
-            if part.name == "xsamplec":
-                return SAMPLER
-            return values[part.size()]
-
-        load = loading(parts, capacitance, INT1.active)
-        load2 = loading(second, capacitance, INT2.active)
+        # capacitors of both integrators' sides at the corner
+        _, loads = corner_loads(runner, netlist)
+        load, load2 = loads[INT1.name], loads[INT2.name]
 
         # V-I fit, dead-zone current and loop delay
         a1 = stage_one_output(netlist)
-        fit, a1_low, a1_high = static_sweeps(runner, a1)
-        tail, floor = dead_zone(sweeps(folder), fit, THRESHOLD)
+        fit, a1_low, a1_high, sweeps = static_sweeps(runner, a1)
+        tail, floor = dead_zone(sweeps, fit, THRESHOLD)
         rate = load.beta * load.psi * fit.i_ramp / load.load
-        # the ramp deck writes its stop time to six digits, so the travel is kept to whole picoseconds
-        rate = 2 * RAMP / (round(2 * RAMP / rate / 1e-12) * 1e-12)
         (t, v, _, i), = fast_ramps(runner, a1, [rate])
         td_source, td_sink = loop_delay(t, v, i, fit)
 
@@ -118,14 +88,13 @@ def main():
         return 1
 
     try:
-        integrator = Integrator(load.vg, load.feedback, load.load)
         static = Ringamp(fit.low, fit.high, fit.k_source, fit.k_sink, fit.i_source, fit.i_sink, THRESHOLD, tail, floor)
         source, sink, misfit = fit_timing(t, v, i, static)
         ringamp = replace(static, source=source, sink=sink)
         # each side's input branch takes half of the differential input step
         step = load.inputs["in"] * INPUT_STEP / load.feedback
         end = measured["t_fall"] - measured["t_rise"] - GUARD
-        model = abs(settled_error(integrator, ringamp, step, SETTLE_INSTANT, end))
+        model = abs(settled_error(load, ringamp, step, SETTLE_INSTANT, end))
         transistors = measured["error_abs"]
         agreement = abs(model - transistors) / max(0.3 * transistors, 0.5e-3)
     except (KeyError, ValueError) as error:
@@ -165,8 +134,8 @@ def main():
         "cvg_int2_ff": load2.vg * 1e15,
         "cfb_int2_ff": load2.feedback * 1e15,
         "cload_int2_ff": load2.load * 1e15,
-        "psi": integrator.psi,
-        "beta": integrator.beta,
+        "psi": load.psi,
+        "beta": load.beta,
         "ngspice_cpu_s": runner.cpu,
     }
     for name, value in figures.items():

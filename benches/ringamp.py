@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np
 
 from elerin import MeasurementError
+from elerin.model import Integrator
 from elerin.noise import read_subckt, spice_number
 from elerin.rawfile import read
 from elerin.residue import crossings, delay_ratios, level_at, locks, slowest, spread, worst
@@ -20,6 +21,7 @@ from elerin.ringamp import characteristic, loop_delay, trajectories
 RESET = 5e-9
 SWEEP = 80e-3
 SWEEP_TIME = 300e-9
+SWEEP_START = RESET + 7e-9
 RAMP = 120e-3
 THRESHOLD = 1e-6
 
@@ -93,25 +95,8 @@ class Part:
 
 
 @dataclass(frozen=True)
-class Loading:
-    vg: float
-    feedback: float
-    load: float
+class Loading(Integrator):
     inputs: dict
-
-    @property
-    def beta(self):
-        return self.feedback / (self.feedback + self.vg)
-
-    @property
-    def psi(self):
-        series = self.feedback * self.vg / (self.feedback + self.vg)
-        return self.load / (self.load + series)
-
-    @property
-    def kick(self):
-        # the output floats on its load until the ring amplifier responds
-        return self.vg + self.feedback * self.load / (self.feedback + self.load)
 
 
 # netlist to fixture
@@ -402,10 +387,10 @@ def vi_fixture(ramp):
 
 
 def static_sweeps(runner, a1):
-    start = RESET + 7e-9
-    middle = start + SWEEP_TIME
+    """V-I fit, stage-one output at both dead-zone edges, and the two slow sweeps it was fitted on."""
+    middle = SWEEP_START + SWEEP_TIME
     stop = middle + SWEEP_TIME
-    ramp = [(0, 0), (RESET + 1e-9, 0), (RESET + 3e-9, -SWEEP), (start, -SWEEP),
+    ramp = [(0, 0), (RESET + 1e-9, 0), (RESET + 3e-9, -SWEEP), (SWEEP_START, -SWEEP),
             (middle, SWEEP), (stop, -SWEEP)]
     saves = ["v(vg)", "i(vout)", f"v(x1.{a1})"]
     wave = runner.wave("vi", deck("ring amplifier, V-I sweep with the output held", vi_fixture(ramp),
@@ -413,12 +398,13 @@ def static_sweeps(runner, a1):
 
     t, vg, current, stage = wave["time"], wave["v(vg)"], wave["i(vout)"], wave[f"v(x1.{a1})"]
     level = np.interp(RESET - EDGE, t, vg)
-    sweeps = [(t >= start) & (t <= middle), (t >= middle) & (t <= stop)]
+    spans = [(t >= SWEEP_START) & (t <= middle), (t >= middle) & (t <= stop)]
     # i(vout) flows into the held node's source, so it is the current the amplifier sources
-    fit = characteristic([(vg[s] - level, current[s]) for s in sweeps], THRESHOLD)
-    a1_low = np.mean([level_at(vg[s] - level, stage[s], fit.low) for s in sweeps])
-    a1_high = np.mean([level_at(vg[s] - level, stage[s], fit.high) for s in sweeps])
-    return fit, a1_low, a1_high
+    sweeps = [(vg[s] - level, current[s]) for s in spans]
+    fit = characteristic(sweeps, THRESHOLD)
+    a1_low = np.mean([level_at(vg[s] - level, stage[s], fit.low) for s in spans])
+    a1_high = np.mean([level_at(vg[s] - level, stage[s], fit.high) for s in spans])
+    return fit, a1_low, a1_high, sweeps
 
 
 def fast_ramps(runner, a1, rates):
@@ -577,34 +563,37 @@ def stage_runs(runner, stage, parts, loading, kick_time, vdd, sweep_kicks=True):
     return dict(zip([name for name, _ in steps], phases[1:])), sweep, full
 
 
+def corner_loads(runner, netlist):
+    """Each integrator's half fixture and its loading, with capacitance at the corner."""
+    int1 = half(INT1, netlist) + sampling_branch()
+    int2 = half(INT2, netlist)
+    sizes = {part.size() for part in int1 + int2 if part.model == "cap_cmim"}
+    values = measure_capacitors(runner, sizes | {(10e-6, 10e-6), (30e-6, 30e-6)})
+    int2 += sampler(sampler_side(values))
+
+    def capacitance(part):
+        if part.model == "c":
+            return spice_number(part.params["value"])
+        if part.name == "xsamplec":
+            return SAMPLER
+        return values[part.size()]
+
+    fixtures = {INT1.name: int1, INT2.name: int2}
+    loads = {stage.name: loading(fixtures[stage.name], capacitance, stage.active) for stage in (INT1, INT2)}
+    return fixtures, loads
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
         runner = Runner(folder)
-
-        # fixtures and their capacitance at the corner
-        int1 = half(INT1, netlist) + sampling_branch()
-        int2 = half(INT2, netlist)
-        sizes = {part.size() for part in int1 + int2 if part.model == "cap_cmim"}
-        values = measure_capacitors(runner, sizes | {(10e-6, 10e-6), (30e-6, 30e-6)})
-        side = sampler_side(values)
-        int2 += sampler(side)
-
-        def capacitance(part):
-            if part.model == "c":
-                return spice_number(part.params["value"])
-            if part.name == "xsamplec":
-                return SAMPLER
-            return values[part.size()]
-
-        loads = {INT1.name: loading(int1, capacitance, INT1.active),
-                 INT2.name: loading(int2, capacitance, INT2.active)}
+        fixtures, loads = corner_loads(runner, netlist)
 
         # V-I fit and loop delay
         a1 = stage_one_output(netlist)
-        fit, a1_low, a1_high = static_sweeps(runner, a1)
+        fit, a1_low, a1_high, _ = static_sweeps(runner, a1)
         # fast ramps run at the rate a slewing integrator drives its virtual ground
         rates = [load.beta * load.psi * fit.i_ramp / load.load for load in loads.values()]
         records = fast_ramps(runner, a1, rates)
@@ -615,9 +604,9 @@ def main():
         # trajectories and residues; a mismatch sample skips the kick sweep, because only
         # the lock rows run over mismatch
         sweep_kicks = not os.environ.get("SIGNOFF_SEED")
-        runs = {stage.name: stage_runs(runner, stage, parts, loads[stage.name], max(delays[stage.name]), vdd,
-                                       sweep_kicks)
-                for stage, parts in ((INT1, int1), (INT2, int2))}
+        runs = {stage.name: stage_runs(runner, stage, fixtures[stage.name], loads[stage.name],
+                                       max(delays[stage.name]), vdd, sweep_kicks)
+                for stage in (INT1, INT2)}
     except (KeyError, ValueError, OSError, SimulationError) as error:
         print(f"ringamp: {error}", file=sys.stderr)
         return 1

@@ -12,6 +12,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.ringamp import EDGE, RESET, SWEEP_START
+from elerin import edges, pulses
 from elerin.rawfile import read
 from elerin.spectrum import sample_phase_ends
 
@@ -92,12 +94,9 @@ def settling(spec):
         data = read(spec / f"integrator_step/{corner}/integrator_step.raw")
         t = data["time"]
         v = data["v(xdut.v1p)"] - data["v(xdut.v1n)"]
-        high = data["v(xdut.p2)"] > VDD[corner] / 2
-        rises = t[1:][~high[:-1] & high[1:]]
-        falls = t[1:][high[:-1] & ~high[1:]]
         # the stretched phase 2 is the longest pulse
-        pulses = [(fall - rise, rise) for rise in rises for fall in falls[falls > rise][:1]]
-        start = max(pulses)[1]
+        starts, ends = pulses(*edges(t, data["v(xdut.p2)"], VDD[corner]))
+        start = starts[np.argmax(ends - starts)]
         shown = (t >= start) & (t <= start + 20e-9)
         final = v[shown][-1]
         axes.plot((t[shown] - start) * 1e9, (v[shown] - final) * 1e3, label=corner, linewidth=0.9)
@@ -118,8 +117,8 @@ def characteristic(spec):
     for corner in CORNERS:
         data = read(spec / f"ringamp/{corner}/vi.raw")
         t, vg, current = data["time"], data["v(vg)"], data["i(vout)"]
-        level = np.interp(4.95e-9, t, vg)
-        swept = t >= 12e-9
+        level = np.interp(RESET - EDGE, t, vg)
+        swept = t >= SWEEP_START
         axes.plot((vg[swept] - level) * 1e3, current[swept] * 1e6, label=corner, linewidth=0.8)
     axes.set_xlim(-80, 80)
     axes.set_xlabel("virtual ground from its reset level (mV)")

@@ -6,6 +6,7 @@ from numpy.lib.stride_tricks import sliding_window_view
 
 from elerin import MeasurementError, check_record
 from elerin.noise import BOLTZMANN, kelvin
+from elerin.ringamp import Characteristic
 
 SAMPLE_RATE = 100e6
 TIME_STEP = 1e-12
@@ -30,7 +31,7 @@ class Timing:
 
 
 @dataclass(frozen=True)
-class Ringamp:
+class Ringamp(Characteristic):
     """Ring amplifier as two delayed, lagging voltage-controlled current sources.
 
     Voltages are at the input, from its auto-zero level, and the current is sourced into
@@ -41,12 +42,6 @@ class Ringamp:
     half of the output stage.
     """
 
-    low: float
-    high: float
-    k_source: float
-    k_sink: float
-    i_source: float
-    i_sink: float
     edge_current: float = 0.0
     tail: float = 1e-3
     floor: float = 0.0
@@ -61,10 +56,6 @@ class Ringamp:
             raise MeasurementError(f"dead zone runs backwards: {self.low * 1e3:.3f} to {self.high * 1e3:.3f} mV")
         if not self.edge_current >= 0:
             raise MeasurementError("edge current must not be negative")
-
-    @property
-    def width(self):
-        return self.high - self.low
 
     def source_current(self, v):
         below = self.low - np.asarray(v, dtype=float)
