@@ -376,15 +376,22 @@ the input by about 0.45 ns and stage two by about 0.3 ns at tt, and stage one's 
 falls four times from tt to ss_cold. Not kept; sizing alone does not meet the bounds.
 
 Sequencer saw the clock a nanosecond late
-    In the first test-mode run with the sequencer in d_cosim, tinj rose 1.06 ns after the
-    rising clk edge instead of just after it. Cause: the adc_bridge and d_cosim models each
-    default to a 1 ns delay, and with a 1 ns time unit Icarus rounded every event up to the
-    next nanosecond. Fix: 1 ps delays on both models and a 1 ps time unit in the wrapper,
-    which is compiled ahead of the sequencer. tinj then rises 60 ps after the edge.
+    In a trial deck of the sequencer alone in d_cosim, driven from ideal sources and not
+    kept, tinj rose about a nanosecond after the rising clk edge instead of just after it.
+    Cause: the adc_bridge and d_cosim models each default to a 1 ns delay, and with a 1 ns
+    time unit Icarus rounded every event up to the next nanosecond. Fix: 1 ps delays on both
+    models and a 1 ps time unit in the wrapper, which is compiled ahead of the sequencer.
+    In the test-mode bench tinj now moves just after the edge.
+
+Fast-ramp record cut short
+    At ff_cold the model bench's single fast ramp ended 1.3e-6 of its length short of the
+    stop time it asked for, past the 1e-6 that the record check allows (``signoff sim`` of
+    the model bench). Cause: the ramp deck wrote its stop time with six significant digits.
+    Fix: the V-I and ramp decks write stop times in ns with six decimals.
 
 Test-mode run twice as slow with the sequencer
-    The first test-mode run with the sequencer took 269 s of ngspice CPU at tt for 700 ns,
-    about twice the time per nanosecond of the whole-filter decks. Cause: ngspice lowers
-    trtol from 7 to 1 once XSPICE devices are present. Fix: ``.option xtrtol=7`` keeps the
+    The first test-mode run with the sequencer (``signoff sim`` at tt) took 269 s of ngspice
+    CPU for 700 ns, about twice the time per nanosecond of the whole-filter decks. Cause:
+    ngspice lowers trtol from 7 to 1 once XSPICE devices are present. Fix: ``.option xtrtol=7`` keeps the
     analog default, and the same run took 187 s with the same figures (32 injections, no
     failure, test_pass high).
