@@ -109,7 +109,10 @@ the ranges that the corners leave out are in doc/crossings.rst.
 
 The CI log of that run prints `make test: wall time 1263.092 s, CPU time 7471.372 s user +
 52.009 s system` and `ngspice CPU time of the sign-off: 7285 s = 121.4 min summed over 139
-runs (budget 150 min)`. Every deck prints the CPU time of its own ngspice process, every
+runs (budget 150 min)`. A second clean-clone CI run, of commit 171efd3 after the ring
+amplifier and model benches came to share their fixture code, gave the same figures in every
+row except the THD run's ngspice time (502 s). Its log prints `make test: wall time 1273.808 s`
+and `ngspice CPU time of the sign-off: 7262 s = 121.0 min summed over 139 runs`. Every deck prints the CPU time of its own ngspice process, every
 command bench that of the ngspice runs it starts, and `make signoff` sums them over the run
 folders of both configurations, planted faults included.
 
