@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.ringamp import (INT1, INT2, THRESHOLD, Runner, SimulationError, corner_loads, fast_ramps,
-                             stage_one_output, static_sweeps)
+                             pair_netlist, stage_one_output, static_sweeps)
 from elerin import MeasurementError
 from elerin.model import Ringamp, dead_zone, fit_timing, settled_error
 from elerin.rawfile import read
@@ -73,12 +73,13 @@ def main():
         _, loads = corner_loads(runner, netlist)
         load, load2 = loads[INT1.name], loads[INT2.name]
 
-        # V-I fit, dead-zone current and loop delay
+        # V-I fit, dead-zone current and loop delay of the dead-zone pair
         a1 = stage_one_output(netlist)
-        fit, a1_low, a1_high, sweeps = static_sweeps(runner, a1)
+        pair = pair_netlist(folder, netlist)
+        fit, a1_low, a1_high, sweeps = static_sweeps(runner, a1, pair)
         tail, floor = dead_zone(sweeps, fit, THRESHOLD)
         rate = load.beta * load.psi * fit.i_ramp / load.load
-        (t, v, _, i), = fast_ramps(runner, a1, [rate])
+        (t, v, _, i), = fast_ramps(runner, a1, [rate], pair)
         td_source, td_sink = loop_delay(t, v, i, fit)
 
         # transistors

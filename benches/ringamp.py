@@ -15,7 +15,7 @@ from elerin.model import Integrator
 from elerin.noise import read_subckt, spice_number
 from elerin.rawfile import read
 from elerin.residue import crossings, delay_ratios, level_at, locks, slowest, spread, worst
-from elerin.ringamp import characteristic, loop_delay, trajectories
+from elerin.ringamp import characteristic, fine_slope, loop_delay, trajectories
 
 # V-I sweep and fast ramps, output held
 RESET = 5e-9
@@ -49,6 +49,8 @@ MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SIGNAL = {"elerin_tgate": (0, 1), "sg13_lv_nmos": (0, 2), "sg13_lv_pmos": (0, 2), "cap_cmim": (0, 1), "c": (0, 1)}
 GATES = {"elerin_tgate": (2, 3), "sg13_lv_nmos": (1,), "sg13_lv_pmos": (1,), "cap_cmim": (), "c": ()}
 RINGAMP = "elerin_ringamp"
+FINE = "xf"
+FINE_SPAN = 1e-3
 
 
 class SimulationError(Exception):
@@ -264,11 +266,11 @@ def loading(parts, capacitance, active):
 
 # simulation
 
-def deck(title, body, saves, tran, raw):
+def deck(title, body, saves, tran, raw, netlist=None):
     lines = [
         title,
         f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {netlist or os.environ['SIGNOFF_NETLIST']}",
         "vdd vdd 0 {vdd}",
         *body,
         ".control",
@@ -369,6 +371,31 @@ def stage_one_output(netlist):
     return outputs.pop()
 
 
+def pair_netlist(folder, netlist):
+    """The netlist with the ring amplifier's fine path left out, so that a sweep sees the
+    dead-zone pair alone. The fine path's elements are named xf."""
+    kept, dropped, inside, skipping = [], 0, False, False
+    for line in Path(netlist).read_text().splitlines():
+        tokens = line.split()
+        lower = tokens[0].lower() if tokens else ""
+        if lower == ".subckt" and len(tokens) > 1 and tokens[1].lower() == RINGAMP:
+            inside = True
+        elif lower == ".ends":
+            inside = False
+        if inside and lower.startswith("+") and skipping:
+            continue
+        skipping = inside and lower.startswith(FINE)
+        if skipping:
+            dropped += 1
+            continue
+        kept.append(line)
+    if not dropped:
+        raise MeasurementError(f"{RINGAMP}: no fine-path element (named {FINE}...) in {netlist}")
+    path = Path(folder) / "pair.spice"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
 def pwl(points):
     return "pwl(" + " ".join(f"{t * 1e9:.4f}n {v:.6g}" for t, v in points) + ")"
 
@@ -386,28 +413,40 @@ def vi_fixture(ramp):
     ]
 
 
-def static_sweeps(runner, a1):
-    """V-I fit, stage-one output at both dead-zone edges, and the two slow sweeps it was fitted on."""
+def vi_sweeps(runner, name, a1, netlist):
+    """The two slow V-I sweeps with the output held, and the stage-one output along them."""
     middle = SWEEP_START + SWEEP_TIME
     stop = middle + SWEEP_TIME
     ramp = [(0, 0), (RESET + 1e-9, 0), (RESET + 3e-9, -SWEEP), (SWEEP_START, -SWEEP),
             (middle, SWEEP), (stop, -SWEEP)]
     saves = ["v(vg)", "i(vout)", f"v(x1.{a1})"]
-    wave = runner.wave("vi", deck("ring amplifier, V-I sweep with the output held", vi_fixture(ramp),
-                                  saves, f"tran 50p {stop * 1e9:.6f}n", "vi.raw"), saves, stop)
+    wave = runner.wave(name, deck("ring amplifier, V-I sweep with the output held", vi_fixture(ramp),
+                                  saves, f"tran 50p {stop * 1e9:.6f}n", f"{name}.raw", netlist), saves, stop)
 
     t, vg, current, stage = wave["time"], wave["v(vg)"], wave["i(vout)"], wave[f"v(x1.{a1})"]
     level = np.interp(RESET - EDGE, t, vg)
     spans = [(t >= SWEEP_START) & (t <= middle), (t >= middle) & (t <= stop)]
     # i(vout) flows into the held node's source, so it is the current the amplifier sources
-    sweeps = [(vg[s] - level, current[s]) for s in spans]
+    return [(vg[s] - level, current[s]) for s in spans], [stage[s] for s in spans]
+
+
+def static_sweeps(runner, a1, pair):
+    """V-I fit of the dead-zone pair, stage-one output at both edges, and the two sweeps."""
+    sweeps, stages = vi_sweeps(runner, "vi", a1, pair)
     fit = characteristic(sweeps, THRESHOLD)
-    a1_low = np.mean([level_at(vg[s] - level, stage[s], fit.low) for s in spans])
-    a1_high = np.mean([level_at(vg[s] - level, stage[s], fit.high) for s in spans])
+    a1_low = np.mean([level_at(v, stage, fit.low) for (v, _), stage in zip(sweeps, stages)])
+    a1_high = np.mean([level_at(v, stage, fit.high) for (v, _), stage in zip(sweeps, stages)])
     return fit, a1_low, a1_high, sweeps
 
 
-def fast_ramps(runner, a1, rates):
+def fine_path(runner, a1, netlist):
+    """Slope k_f and zero of the whole amplifier's current inside the dead zone, where the
+    fine path alone conducts."""
+    sweeps, _ = vi_sweeps(runner, "vi_fine", a1, netlist)
+    return fine_slope(sweeps, FINE_SPAN)
+
+
+def fast_ramps(runner, a1, rates, pair):
     """One up and down ramp through the dead zone at each rate; returns a record per rate."""
     hold = 8e-9
     time = RESET + 8e-9
@@ -422,7 +461,7 @@ def fast_ramps(runner, a1, rates):
         spans.append((begin - 1e-9, time))
     saves = ["v(vg)", "i(vout)", f"v(x1.{a1})"]
     wave = runner.wave("td", deck("ring amplifier, fast ramps through the dead zone with the output held",
-                                  vi_fixture(ramp), saves, f"tran 2p {time * 1e9:.6f}n", "td.raw"), saves, time)
+                                  vi_fixture(ramp), saves, f"tran 2p {time * 1e9:.6f}n", "td.raw", pair), saves, time)
 
     t, vg = wave["time"], wave["v(vg)"]
     level = np.interp(RESET - EDGE, t, vg)
@@ -591,12 +630,14 @@ def main():
         runner = Runner(folder)
         fixtures, loads = corner_loads(runner, netlist)
 
-        # V-I fit and loop delay
+        # V-I fit and loop delay of the pair, then the fine path's slope
         a1 = stage_one_output(netlist)
-        fit, a1_low, a1_high, _ = static_sweeps(runner, a1)
+        pair = pair_netlist(folder, netlist)
+        fit, a1_low, a1_high, _ = static_sweeps(runner, a1, pair)
+        k_fine, zero_fine = fine_path(runner, a1, netlist)
         # fast ramps run at the rate a slewing integrator drives its virtual ground
         rates = [load.beta * load.psi * fit.i_ramp / load.load for load in loads.values()]
-        records = fast_ramps(runner, a1, rates)
+        records = fast_ramps(runner, a1, rates, pair)
         delays = {name: loop_delay(t, v, i, fit) for name, (t, v, _, i) in zip(loads, records)}
         passes = {name: crossings(t, v, stage, i, fit, a1_low, a1_high)
                   for name, (t, v, stage, i) in zip(loads, records)}
@@ -622,7 +663,10 @@ def main():
             "iramp_ua": fit.i_ramp * 1e6,
             "isource_ua": fit.i_source * 1e6,
             "isink_ua": fit.i_sink * 1e6,
+            "k_fine_ms": k_fine * 1e3,
+            "fine_zero_mv": zero_fine * 1e3,
         }
+        product = {}
         linear, deadzone, pp, spreads = {}, {}, {}, {}
         worst_pass = None
         for (name, load), rate in zip(loads.items(), rates):
@@ -630,6 +674,9 @@ def main():
             td = max(td_source, td_sink)
             linear[name], deadzone[name] = delay_ratios(td, fit, load.load, load.psi)
             longest = slowest(passes[name])
+            # the fine loop's delay is stage one's alone
+            t_fine = longest.lag_one
+            product[name] = load.psi * load.beta * k_fine * t_fine / load.load
             if abs(longest.total - td) > 1e-12:
                 raise MeasurementError(f"{name}: stage lags add up to {longest.total * 1e12:.1f} ps, "
                                        f"not the loop delay of {td * 1e12:.1f} ps")
@@ -646,6 +693,10 @@ def main():
                 f"beta_{name}": load.beta,
                 f"delay_ratio_linear_{name}": linear[name],
                 f"delay_ratio_deadzone_{name}": deadzone[name],
+                f"delay_ratio_deadzone_larger_{name}": deadzone[name] * max(fit.i_source, fit.i_sink) / fit.i_ramp,
+                f"t_fine_{name}_ps": t_fine * 1e12,
+                f"fine_loop_product_{name}": product[name],
+                f"fine_tau_{name}_ns": t_fine / product[name] * 1e9,
             }
 
             steps, sweep, full = runs[name]
@@ -676,6 +727,7 @@ def main():
         figures["td_stage2_ps"] = worst_pass.lag_two * 1e12
         figures["delay_ratio_linear"] = worst(linear)[1]
         figures["delay_ratio_deadzone"] = worst(deadzone)[1]
+        figures["fine_loop_product"] = worst(product)[1]
         figures["ring_pp_mv"] = worst(pp)[1] * 1e3
         if spreads:
             figures["vg_residue_spread_mv"] = worst(spreads)[1] * 1e3

@@ -131,6 +131,39 @@ def _plateau(v, i, k, name, first):
         )
 
 
+def fine_slope(sweeps, span=1e-3):
+    """Small-signal slope of the output current about its zero inside the dead zone.
+
+    Each sweep is a pair (v, i) running one way in v. The zero is where the current
+    changes sign; the slope is fitted over `span` on either side of it, and the sweeps'
+    slopes and zeros are averaged. The current must fall as v rises.
+    """
+    if not span > 0:
+        raise MeasurementError(f"span must be positive, got {span}")
+    slopes, zeros = [], []
+    try:
+        pairs = [_sweep(sweep) for sweep in sweeps]
+    except TypeError:
+        raise MeasurementError("sweeps must be a list of (v, i) pairs") from None
+    if not pairs:
+        raise MeasurementError("no sweep given")
+    for v, i in pairs:
+        below = np.flatnonzero((i[:-1] > 0) & (i[1:] <= 0))
+        if len(below) != 1:
+            raise MeasurementError(f"current changes sign {len(below)} times, expected once: swapped sign?")
+        j = below[0]
+        zero = np.interp(0.0, [i[j + 1], i[j]], [v[j + 1], v[j]])
+        band = np.abs(v - zero) <= span
+        if np.count_nonzero(band) < 5:
+            raise MeasurementError("fewer than five points about the zero of the current")
+        slope = np.polyfit(v[band], i[band], 1)[0]
+        if not slope < 0:
+            raise MeasurementError("current rises with the input voltage about its zero: swapped sign?")
+        slopes.append(-slope)
+        zeros.append(zero)
+    return float(np.mean(slopes)), float(np.mean(zeros))
+
+
 @dataclass(frozen=True)
 class EdgePass:
     side: str

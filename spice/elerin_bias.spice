@@ -1,13 +1,13 @@
 .subckt elerin_bias vcm vcmx vbp vbn vdd vss
 
-* mid-rail divider
-xrcmt vdd vcm vss rppd w=1u l=23u b=1
-xrcmb vcm vss vss rppd w=1u l=23u b=1
+* mid-rail divider, three times the first cut's resistance to pay for the fine paths
+xrcmt vdd vcm vss rppd w=1u l=69u b=1
+xrcmb vcm vss vss rppd w=1u l=69u b=1
 xccm vcm vss cap_cmim w=36.5u l=36.5u
 
 * virtual-ground level, a quarter of the supply, where an nmos reset switch still conducts at ss_cold
-xrcxt vdd vcmx vss rppd w=1u l=34.5u b=2
-xrcxb vcmx vss vss rppd w=1u l=11.5u b=1
+xrcxt vdd vcmx vss rppd w=1u l=103.5u b=2
+xrcxb vcmx vss vss rppd w=1u l=34.5u b=1
 xccmx vcmx vss cap_cmim w=36.5u l=36.5u
 
 * stage-two replica, two copies for a stiffer centre node

@@ -30,7 +30,7 @@ xctp4 vgp tbp cap_cmim w=7.02u l=7.02u
 xctp5 vgp tbp cap_cmim w=7.02u l=7.02u
 xtvp tbp hib vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtgp tbp lo vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtmp vcm tbp idle idleb vdd vss elerin_tgate wn=4u wp=8u
+xtmp vcm tbp tinjb tinj vdd vss elerin_tgate wn=4u wp=8u
 * Ca, 3 units (225 fF), common-mode leak with Cb
 xcap1 vgp abp cap_cmim w=7.02u l=7.02u
 xcap2 vgp abp cap_cmim w=7.02u l=7.02u
@@ -69,7 +69,11 @@ xctn4 vgn tbn cap_cmim w=7.02u l=7.02u
 xctn5 vgn tbn cap_cmim w=7.02u l=7.02u
 xtvn tbn lob vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtgn tbn hi vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtmn vcm tbn idle idleb vdd vss elerin_tgate wn=4u wp=8u
+xtmn vcm tbn tinjb tinj vdd vss elerin_tgate wn=4u wp=8u
+
+* on an inject cycle the two Ct meet at the midpoint of the rails they sampled, so the
+* step is differential whatever vcm is
+xtsh tbp tbn share shareb vdd vss elerin_tgate wn=4u wp=8u
 xcan1 vgn abn cap_cmim w=7.02u l=7.02u
 xcan2 vgn abn cap_cmim w=7.02u l=7.02u
 xcan3 vgn abn cap_cmim w=7.02u l=7.02u
@@ -141,8 +145,14 @@ xid1 idle p1 id1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 xid2 id1 tinj vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xid3 idle p1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xid4 idle tinj vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xidb1 idleb idle vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xidb2 idleb idle vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtib1 tinjb tinj vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtib2 tinjb tinj vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsh1 shareb tinj sh1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsh2 sh1 idle vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsh3 shareb tinj vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsh4 shareb idle vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xshb1 share shareb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xshb2 share shareb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtp1 tpb tpol vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xtp2 tpb tpol vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xhi1 hi idle vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

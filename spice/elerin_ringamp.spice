@@ -48,6 +48,29 @@ xm2np gn in2n vdd vdd sg13_lv_pmos w=2.4u l=0.3u as=0.816p ad=0.816p ps=5.48u pd
 xmop out gp vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmon out gn vss vss sg13_lv_nmos w=2.4u l=0.13u as=0.82p ad=0.82p ps=5.48u pd=5.48u
 
+* fine path, beside the pair, so the phase ends at the loop's linear equilibrium and not
+* anywhere inside the dead zone; its elements are named xf, which the ringamp bench relies on
+* to sweep the pair alone. a1 reaches the output non-inverted through a mirror, since one
+* inverter from a1 would close a positive loop
+* local replica: about 5 uA at every corner from the resistor, weak inversion for gm
+xfr vdd vfn vss rppd w=0.5u l=160u b=1
+xfb vfn vfn vss vss sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xfbc vfn vss cap_cmim w=10u l=10u
+* input set to the replica in reset, so it carries the sinks' current at the auto-zero point
+xfc a1 fin cap_cmim w=5u l=5u   ; three times the input's gate
+xfsn fin rst vfn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xfsp fin rstb vfn vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xfi fd fin vss vss sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xfd fd fd vdd vdd sg13_lv_pmos w=2u l=0.18u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* mirror of two against two replica sinks
+xfm1 fo fd vdd vdd sg13_lv_pmos w=2u l=0.18u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xfm2 fo fd vdd vdd sg13_lv_pmos w=2u l=0.18u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xfk1 fo vfn vss vss sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xfk2 fo vfn vss vss sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* output cut off in reset, so the hold is unchanged
+xfon fo rstb out vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xfop fo rst out vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * output gates clamped off in reset, so the held output floats on its capacitor
 xclp gp rstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcln gn rst vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
