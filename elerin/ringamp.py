@@ -8,6 +8,7 @@ SLOPE_BAND = (0.2, 0.8)
 END_SPAN = 0.1
 END_SLOPE_LIMIT = 0.25
 RISE_TOLERANCE = 0.02
+FINE_MISFIT = 0.05
 
 
 @dataclass(frozen=True)
@@ -156,7 +157,11 @@ def fine_slope(sweeps, span=1e-3):
         band = np.abs(v - zero) <= span
         if np.count_nonzero(band) < 5:
             raise MeasurementError("fewer than five points about the zero of the current")
-        slope = np.polyfit(v[band], i[band], 1)[0]
+        slope, offset = np.polyfit(v[band], i[band], 1)
+        misfit = np.max(np.abs(i[band] - (slope * v[band] + offset)))
+        if misfit > FINE_MISFIT * np.ptp(i[band]):
+            raise MeasurementError(f"current is not linear about its zero (misfit {misfit * 1e9:.3g} nA): "
+                                   "no fine path, or a dead-zone edge inside the span")
         if not slope < 0:
             raise MeasurementError("current rises with the input voltage about its zero: swapped sign?")
         slopes.append(-slope)

@@ -10,11 +10,9 @@ xrcxt vdd vcmx vss rppd w=1u l=103.5u b=2
 xrcxb vcmx vss vss rppd w=1u l=34.5u b=1
 xccmx vcmx vss cap_cmim w=36.5u l=36.5u
 
-* stage-two replica, two copies for a stiffer centre node
+* stage-two replica
 xr2n1 vt2 vt2 vss vss sg13_lv_nmos w=1.2u l=0.3u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xr2p1 vt2 vt2 vdd vdd sg13_lv_pmos w=2.4u l=0.3u as=0.816p ad=0.816p ps=5.48u pd=5.48u
-xr2n2 vt2 vt2 vss vss sg13_lv_nmos w=1.2u l=0.3u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xr2p2 vt2 vt2 vdd vdd sg13_lv_pmos w=2.4u l=0.3u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 xcvt2 vt2 vss cap_cmim w=10u l=10u
 
 * dead-zone levels, about 5 uA through 8 kohm each side of the replica node

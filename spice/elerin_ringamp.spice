@@ -24,9 +24,10 @@ xcc19 vg a0 cap_cmim w=7.02u l=7.02u
 xcc20 vg a0 cap_cmim w=7.02u l=7.02u
 
 * stage one, full supply, auto-zeroed in reset
-* 6/12 um sets the loop delay at ss_cold, where the trip-point overdrive is under 0.1 V
-xm1n a1 a0 vss vss sg13_lv_nmos w=6u l=0.18u ng=2 as=1.26p ad=1.26p ps=7.36u pd=7.36u
-xm1p a1 a0 vdd vdd sg13_lv_pmos w=12u l=0.18u ng=3 as=2.4p ad=2.4p ps=13.4u pd=13.4u
+* 5/10 um, the most that the power line leaves once the fine paths are in; its current sets
+* the loop delay at ss_cold, where the trip-point overdrive is under 0.1 V
+xm1n a1 a0 vss vss sg13_lv_nmos w=5u l=0.18u ng=2 as=1.05p ad=1.05p ps=6.2u pd=6.2u
+xm1p a1 a0 vdd vdd sg13_lv_pmos w=10u l=0.18u ng=3 as=2.0p ad=2.0p ps=11.2u pd=11.2u
 xaz1n a0 rst a1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xaz1p a0 rstb a1 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 

@@ -3,7 +3,7 @@ import pytest
 
 from conftest import VDD, logic
 from elerin import MeasurementError
-from elerin.ringamp import characteristic, loop_delay, trajectories
+from elerin.ringamp import characteristic, fine_slope, loop_delay, trajectories
 
 THRESHOLD = 1e-6
 LOW, HIGH = 2e-3, 12e-3
@@ -253,3 +253,47 @@ def test_trajectories_with_garbled_record():
         trajectories(t, out, vg, active, vdd=VDD)
     with pytest.raises(MeasurementError):
         trajectories(t, out[:-1], vg, active, vdd=VDD)
+
+
+# fine path: a linear slope through a zero inside the dead zone, on top of the pair
+K_FINE, ZERO_FINE = 5e-3, 4e-3
+
+
+def fine_curve(v, k_fine=K_FINE, zero=ZERO_FINE):
+    return curve(v) - k_fine * (np.asarray(v) - zero)
+
+
+def test_fine_slope_known_answer():
+    k_fine, zero = fine_slope([(V, fine_curve(V))], 1e-3)
+    assert k_fine == pytest.approx(K_FINE, rel=1e-6)
+    assert zero == pytest.approx(ZERO_FINE, abs=1e-9)
+
+
+@pytest.mark.parametrize("k_fine", [2.5e-3, 10e-3])
+def test_fine_slope_follows_a_factor_of_two(k_fine):
+    assert fine_slope([(V, fine_curve(V, k_fine))], 1e-3)[0] == pytest.approx(k_fine, rel=1e-6)
+
+
+def test_fine_slope_averages_both_sweep_directions():
+    up = (V, fine_curve(V, zero=ZERO_FINE + 0.2e-3))
+    down = (V[::-1], fine_curve(V[::-1], zero=ZERO_FINE - 0.2e-3))
+    k_fine, zero = fine_slope([up, down], 1e-3)
+    assert k_fine == pytest.approx(K_FINE, rel=1e-6)
+    assert zero == pytest.approx(ZERO_FINE, abs=1e-9)
+
+
+def test_fine_slope_with_swapped_sign_fails():
+    with pytest.raises(MeasurementError):
+        fine_slope([(V, -fine_curve(V))], 1e-3)
+
+
+def test_fine_slope_of_a_pair_alone_fails():
+    # inside the dead zone the pair gives no current, so there is no single zero
+    with pytest.raises(MeasurementError):
+        fine_slope([(V, curve(V))], 1e-3)
+
+
+def test_fine_slope_of_a_truncated_sweep_fails():
+    short = V < 0
+    with pytest.raises(MeasurementError):
+        fine_slope([(V[short], fine_curve(V[short]))], 1e-3)
