@@ -50,7 +50,7 @@ SIGNAL = {"elerin_tgate": (0, 1), "sg13_lv_nmos": (0, 2), "sg13_lv_pmos": (0, 2)
 GATES = {"elerin_tgate": (2, 3), "sg13_lv_nmos": (1,), "sg13_lv_pmos": (1,), "cap_cmim": (), "c": ()}
 RINGAMP = "elerin_ringamp"
 FINE = "xf"
-FINE_SPAN = 1e-3
+FINE_SPAN = 0.5e-3
 
 
 class SimulationError(Exception):

@@ -8,7 +8,7 @@ SLOPE_BAND = (0.2, 0.8)
 END_SPAN = 0.1
 END_SLOPE_LIMIT = 0.25
 RISE_TOLERANCE = 0.02
-FINE_MISFIT = 0.05
+FINE_MISFIT = 0.1
 
 
 @dataclass(frozen=True)
