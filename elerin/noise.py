@@ -1,5 +1,5 @@
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -406,10 +406,11 @@ def inband(f, density, referral, co=None):
 class RingampNoise:
     """Lock error of one ring amplifier, referred to its virtual ground.
 
-    density is the continuous density of stage one as stage two sees it, band-limited by
-    stage one. coupling is the variance (V^2) that the auto-zero switch leaves on Cc and the
-    stage-one input, and offset the one stored on the offset capacitors. gain and bandwidth
-    (Hz) are those of stage one.
+    density is the continuous density of stage one's noise at the lock, band-limited by
+    stage one itself (ringamp_noise) or by the fine loop that ends the phase (fine_loop,
+    closed_loop). coupling is the variance (V^2) that the auto-zero switch leaves on Cc and
+    the stage-one input, and offset the one stored on the offset capacitors. gain and
+    bandwidth (Hz) are those of stage one.
     """
     frequency: np.ndarray
     density: np.ndarray
@@ -486,22 +487,69 @@ def ringamp_noise(frequency, inoise, onoise, cc, cg1, offset_capacitance, temp):
                         offset, gain, bandwidth)
 
 
+def fine_loop_bandwidth(psi, beta, k_fine, load):
+    """Noise bandwidth (Hz) of the locked fine loop, psi beta k_f / (4 C_load)."""
+    if not (0 < psi <= 1 and 0 < beta <= 1 and k_fine > 0 and load > 0):
+        raise MeasurementError(f"fine loop not plausible: psi {psi}, beta {beta}, k_f {k_fine} S, C_load {load} F")
+    return psi * beta * k_fine / (4 * load)
+
+
+def fine_loop(ringamp, frequency, inoise, cc, cg1, bandwidth):
+    """The ring amplifier's lock noise once its fine loop ends the phase.
+
+    Stage one's input-referred density (inoise at its gate, referred to the virtual ground
+    through Cc) passes the closed fine loop, a single pole of the given noise bandwidth (Hz),
+    in place of stage one's own bandwidth. The Cc and offset terms stay as they are.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    inoise = np.asarray(inoise, dtype=float)
+    if inoise.shape != frequency.shape or not np.all(inoise > 0):
+        raise MeasurementError("stage-one input noise is not positive or differs in length")
+    if not bandwidth > 0:
+        raise MeasurementError(f"fine loop noise bandwidth of {bandwidth} Hz")
+    pole = 2 * bandwidth / np.pi
+    density = inoise**2 * ((cc + cg1) / cc) ** 2 / (1 + (frequency / pole) ** 2)
+    return replace(ringamp, frequency=frequency, density=density)
+
+
+def closed_loop(ringamp, frequency, density):
+    """The ring amplifier's lock noise from the output density (V/sqrt(Hz)) at the virtual
+    ground of the closed loop, with the Cc and offset terms kept."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if density.shape != frequency.shape or not np.all(density > 0):
+        raise MeasurementError("closed-loop noise is not positive or differs in length")
+    return replace(ringamp, frequency=frequency, density=density**2)
+
+
 TERMS = ("ktc_int1", "ktc_cmfb_int1", "ktc_int2", "ktc_cmfb_int2",
          "ringamp_int1", "ringamp_int2", "ktc_cc_int1", "ktc_cc_int2")
+
+GROUPS = {"capacitors": ("ktc", "ktc_cmfb"), "cc": ("ktc_cc",), "stage_one": ("ringamp",)}
+
+
+def grouped(parts):
+    """Variances of the capacitor, Cc and stage-one terms of each integrator."""
+    return {f"{group}_{integrator}": sum(parts[f"{name}_{integrator}"] for name in names)
+            for integrator in ("int1", "int2") for group, names in GROUPS.items()}
 
 
 def estimate(first, second, ringamp, temp, shaped=True, phase2_share=PHASE2_SHARE):
     """Input-referred variances (V^2) in the band, each summed over both sides.
 
-    first and second map "p" and "n" to the Side of each integrator. Every switched capacitor
-    takes kT C at the end of phase 1 and phase2_share times that at the end of phase 2, and
-    the virtual-ground wiring kT C at its reset only.
+    first and second map "p" and "n" to the Side of each integrator. ringamp is the
+    RingampNoise of every ring amplifier, or a pair of them, one for each integrator. Every
+    switched capacitor takes kT C at the end of phase 1 and phase2_share times that at the
+    end of phase 2, and the virtual-ground wiring kT C at its reset only.
     """
     f = band_grid()
     co = Coefficients.from_sides(first["p"], second["p"]) if shaped else None
     twice = 1 + phase2_share
-    lock = ringamp.sampled(f)
-    coupled = white(ringamp.coupling)
+    rings = ringamp if isinstance(ringamp, tuple) else (ringamp, ringamp)
+    if len(rings) != 2:
+        raise MeasurementError(f"{len(rings)} ring amplifier spectra, expected one for each integrator")
+    locks = [ring.sampled(f) for ring in rings]
+    coupled = [white(ring.coupling) for ring in rings]
     parts = dict.fromkeys(TERMS, 0.0)
     for name in ("p", "n"):
         one, two = first[name], second[name]
@@ -518,8 +566,8 @@ def estimate(first, second, ringamp, temp, shaped=True, phase2_share=PHASE2_SHAR
 
         lock1 = ringamp_charge(f, one) * to_input1
         lock2 = ringamp_charge(f, two) * to_input2
-        parts["ringamp_int1"] += inband(f, lock, lock1, co)
-        parts["ringamp_int2"] += inband(f, lock, lock2, co)
-        parts["ktc_cc_int1"] += inband(f, coupled, lock1, co)
-        parts["ktc_cc_int2"] += inband(f, coupled, lock2, co)
+        parts["ringamp_int1"] += inband(f, locks[0], lock1, co)
+        parts["ringamp_int2"] += inband(f, locks[1], lock2, co)
+        parts["ktc_cc_int1"] += inband(f, coupled[0], lock1, co)
+        parts["ktc_cc_int2"] += inband(f, coupled[1], lock2, co)
     return parts

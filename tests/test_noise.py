@@ -1,3 +1,5 @@
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
@@ -373,6 +375,48 @@ def test_coupling_ktc_share_of_each_integrator():
     assert parts["ringamp_int1"] < 1e-6 * parts["ktc_cc_int1"]
 
 
+def test_each_integrator_takes_its_own_ring_amplifier():
+    parts = estimate((ring(offset=LOCK, coupling=COUPLED), ring(offset=3 * LOCK, coupling=5 * COUPLED)))
+    assert parts["ringamp_int1"] == approx(2 * lock_at_vg1(LOCK, ONE), rel=1e-4)
+    assert parts["ringamp_int2"] == approx(2 * lock_at_vg2(3 * LOCK, TWO, K_IN), rel=1e-3)
+    assert parts["ktc_cc_int1"] == approx(2 * lock_at_vg1(COUPLED, ONE), rel=1e-4)
+    assert parts["ktc_cc_int2"] == approx(2 * lock_at_vg2(5 * COUPLED, TWO, K_IN), rel=1e-3)
+
+
+def test_estimate_needs_one_ring_amplifier_for_each_integrator():
+    with pytest.raises(MeasurementError):
+        estimate((ring(), ring(), ring()))
+
+
+# the three terms of each integrator
+
+def test_capacitor_term_of_each_integrator():
+    groups = noise.grouped(estimate(ring(offset=LOCK, coupling=COUPLED)))
+    first = 2 * (2 * KT * (ONE.branch + ONE.cmfb) + KT * ONE.parasitic) / ONE.sample**2 * FLAT
+    second = 2 * (2 * KT * (TWO.branch + TWO.cmfb) + KT * TWO.parasitic) / (TWO.sample * K_IN) ** 2 * DIFFERENCED
+    assert groups["capacitors_int1"] == approx(first, rel=1e-6)
+    assert groups["capacitors_int2"] == approx(second, rel=1e-4)
+
+
+def test_cc_term_of_each_integrator():
+    groups = noise.grouped(estimate(ring(offset=LOCK, coupling=COUPLED)))
+    assert groups["cc_int1"] == approx(2 * lock_at_vg1(COUPLED, ONE), rel=1e-4)
+    assert groups["cc_int2"] == approx(2 * lock_at_vg2(COUPLED, TWO, K_IN), rel=1e-3)
+
+
+def test_stage_one_term_of_each_integrator():
+    groups = noise.grouped(estimate(ring(offset=LOCK, coupling=COUPLED)))
+    assert groups["stage_one_int1"] == approx(2 * lock_at_vg1(LOCK, ONE), rel=1e-4)
+    assert groups["stage_one_int2"] == approx(2 * lock_at_vg2(LOCK, TWO, K_IN), rel=1e-3)
+
+
+def test_terms_add_up_to_the_estimate():
+    parts = estimate(ring(offset=LOCK, coupling=COUPLED))
+    groups = noise.grouped(parts)
+    assert len(groups) == 6
+    assert sum(groups.values()) == approx(sum(parts.values()), rel=1e-12)
+
+
 def test_capacitor_terms_do_not_depend_on_the_ring_amplifier():
     quiet, loud = estimate(), estimate(ring(offset=LOCK, coupling=COUPLED))
     for name in ("ktc_int1", "ktc_cmfb_int1", "ktc_int2", "ktc_cmfb_int2"):
@@ -515,3 +559,62 @@ def test_ringamp_noise_rejects_no_coupling_capacitor():
     frequency = np.geomspace(100, 1e11, 200)
     with pytest.raises(MeasurementError):
         noise.ringamp_noise(frequency, np.full(200, 5e-9), np.full(200, 1e-7), 0.0, 0.05e-12, 12e-15, ROOM)
+
+
+# fine loop
+
+def test_fine_loop_noise_bandwidth():
+    assert noise.fine_loop_bandwidth(0.5, 0.5, 4e-3, 1e-12) == approx(250e6, rel=1e-12)
+    with pytest.raises(MeasurementError):
+        noise.fine_loop_bandwidth(0.5, 0.5, 0.0, 1e-12)
+    with pytest.raises(MeasurementError):
+        noise.fine_loop_bandwidth(1.5, 0.5, 4e-3, 1e-12)
+
+
+def white_stage_one(density=2e-9, cc=1.5e-12, cg1=0.5e-12):
+    frequency = np.geomspace(100, 1e12, 400)
+    inoise = np.full(400, density)
+    onoise = 20 * inoise / np.sqrt(1 + (frequency / 300e6) ** 2)
+    return frequency, inoise, noise.ringamp_noise(frequency, inoise, onoise, cc, cg1, 12e-15, ROOM)
+
+
+def double_sampled_pole(density, bandwidth):
+    # a single pole of noise bandwidth B has correlation exp(-4 B tau)
+    return 2 * density * bandwidth * (1 - np.exp(-4 * bandwidth * noise.CDS_INTERVAL))
+
+
+def test_fine_loop_double_samples_stage_one_over_its_bandwidth():
+    frequency, inoise, own = white_stage_one()
+    fine = noise.fine_loop(own, frequency, inoise, 1.5e-12, 0.5e-12, 250e6)
+    at_vg = 4e-18 * (4 / 3) ** 2
+    assert sampled_variance(fine.frequency, fine.density, noise.CDS_INTERVAL) == approx(
+        double_sampled_pole(at_vg, 250e6), rel=0.02)
+    assert (fine.coupling, fine.offset) == (own.coupling, own.offset)
+
+
+def test_fine_loop_term_at_the_first_integrator():
+    frequency, inoise, own = white_stage_one()
+    quiet = replace(own, coupling=0.0, offset=0.0)
+    fine = noise.fine_loop(quiet, frequency, inoise, 1.5e-12, 0.5e-12, 250e6)
+    variance = double_sampled_pole(4e-18 * (4 / 3) ** 2, 250e6)
+    parts = estimate((fine, ring()))
+    assert parts["ringamp_int1"] == approx(2 * lock_at_vg1(variance, ONE), rel=0.02)
+
+
+def test_fine_loop_needs_a_bandwidth_and_a_spectrum():
+    frequency, inoise, own = white_stage_one()
+    with pytest.raises(MeasurementError):
+        noise.fine_loop(own, frequency, inoise, 1.5e-12, 0.5e-12, 0.0)
+    with pytest.raises(MeasurementError):
+        noise.fine_loop(own, frequency, inoise[:-1], 1.5e-12, 0.5e-12, 250e6)
+
+
+def test_closed_loop_takes_the_density_at_the_virtual_ground():
+    frequency, _, own = white_stage_one()
+    pole = 2 * 250e6 / np.pi
+    closed = noise.closed_loop(own, frequency, np.sqrt(1e-17 / (1 + (frequency / pole) ** 2)))
+    assert sampled_variance(closed.frequency, closed.density, noise.CDS_INTERVAL) == approx(
+        double_sampled_pole(1e-17, 250e6), rel=0.02)
+    with pytest.raises(MeasurementError):
+        noise.closed_loop(own, frequency, np.zeros(len(frequency)))
+
