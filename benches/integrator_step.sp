@@ -63,10 +63,18 @@ set num_threads=1
 save v(xdut.v1p) v(xdut.v1n) v(xdut.p2)
 tran 0.05n 80n
 write integrator_step.raw v(xdut.v1p) v(xdut.v1n) v(xdut.p2)
-alterparam per=6.667n
-reset
-tran 0.05n 60n
-write integrator_step_150m.raw v(xdut.v1p) v(xdut.v1n) v(xdut.p2)
+
+* the 150 MS/s record serves a stretch row at the corners alone, so mismatch samples leave
+* it out, and the shell script that tells them apart writes the script sourced here
+shell sh $ROOT/benches/stretch_record.sh
+source stretch_record.ngc
+if $?stretch_record
+  alterparam per=6.667n
+  reset
+  tran 0.05n 60n
+  write integrator_step_150m.raw v(xdut.v1p) v(xdut.v1n) v(xdut.p2)
+end
+
 rusage all
 shell sh $ROOT/benches/ngspice_cpu.sh
 .endc

@@ -27,7 +27,7 @@ def step_deck():
     """The first integrator step deck at 100 MS/s alone, on the corner's header and netlist.
 
     The deck's own cell includes are replaced by the netlist, except the first integrator,
-    which the netlist does not hold, and its 150 MS/s rerun is left out.
+    which the netlist does not hold, and its control lines end with the 100 MS/s record.
     """
     lines = STEP_DECK.read_text().splitlines()
     if not lines or lines[0].startswith((".", "*")):
@@ -43,12 +43,12 @@ def step_deck():
             if name not in CELLS_FROM_NETLIST:
                 body.append(f".include {ROOT / 'spice' / (name + '.spice')}")
             continue
-        if line.strip().startswith("alterparam"):
-            cut = True
         if line.strip().lower() == ".endc":
             cut = False
         if not cut:
             body.append(line)
+        if line.strip().startswith("write integrator_step.raw"):
+            cut = True
     if "elerin_int1" not in found or not any(line.strip().startswith("write integrator_step.raw") for line in body):
         raise MeasurementError(f"{STEP_DECK.name} no longer has the first integrator or its 100 MS/s record")
     return "\n".join(body) + "\n"

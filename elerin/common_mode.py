@@ -1,12 +1,13 @@
 import numpy as np
 
-from elerin import MeasurementError
+from elerin import MeasurementError, check_record
 
 SEARCH = (0.005, 1.3)
 SEARCH_POINTS = 120
 REFINE_ROUNDS = 20
 LEAST_FITTED = 8
 LEAST_DEVIATION = 0.01
+LEAST_WINDOW_POINTS = 100
 
 
 def decay_factor(samples, start, *, skip=2, smallest_step=1e-3, misfit=0.05):
@@ -102,3 +103,34 @@ def _best_pair(x):
                 return _fit(x, trial)[1]
             pair[which] = _golden(error, pair[which] - spacing, pair[which] + spacing, steps=25)
     return tuple(sorted(pair, reverse=True))
+
+
+def pair_levels(t, positive, negative, *, vdd, start):
+    """Common mode and extremes of a pseudo-differential pair from start to the record's end.
+
+    Returns the time average of (positive + negative) / 2 less vdd / 2 as offset, its
+    magnitude, and the highest and lowest value of each side. The average is taken over
+    time because the timestep is far shorter around the clock edges than elsewhere.
+    """
+    t, positive, negative = check_record(t, positive, negative)
+    if not vdd > 0:
+        raise MeasurementError(f"vdd must be positive, got {vdd}")
+    if not t[0] <= start < t[-1]:
+        raise MeasurementError(
+            f"window from {start * 1e9:.3f} ns lies outside the record "
+            f"({t[0] * 1e9:.3f} to {t[-1] * 1e9:.3f} ns): truncated record?")
+    inside = t >= start
+    if np.count_nonzero(inside) < LEAST_WINDOW_POINTS:
+        raise MeasurementError(f"only {np.count_nonzero(inside)} points in the window")
+
+    t, positive, negative = t[inside], positive[inside], negative[inside]
+    common = 0.5 * (positive + negative)
+    offset = float(np.trapezoid(common, t) / (t[-1] - t[0]) - 0.5 * vdd)
+    return {
+        "offset": offset,
+        "offset_magnitude": abs(offset),
+        "positive_max": float(positive.max()),
+        "positive_min": float(positive.min()),
+        "negative_max": float(negative.max()),
+        "negative_min": float(negative.min()),
+    }

@@ -74,3 +74,18 @@ def settle_error(t, v, phase, *, vdd, t_settle, expected_step, step_tolerance=0.
         "t_rise": t_rise,
         "t_fall": t_fall,
     }
+
+
+def step_gain(step, expected_step):
+    """Measured over expected step, its deviation from one in percent and that deviation's magnitude."""
+    try:
+        step, expected_step = float(step), float(expected_step)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"step {step!r} or expected step {expected_step!r} is no number") from None
+    if not (np.isfinite(step) and np.isfinite(expected_step)):
+        raise MeasurementError(f"step {step} or expected step {expected_step} is not finite")
+    if expected_step == 0:
+        raise MeasurementError("expected step must not be zero")
+    gain = step / expected_step
+    deviation = 100 * (gain - 1)
+    return {"gain": gain, "deviation_pct": deviation, "error_pct": abs(deviation)}

@@ -13,9 +13,9 @@ PERIOD = 10e-9
 MID = VDD / 2
 
 
-def run(script, folder):
+def run(script, folder, seed=""):
     """Run a post script on the records in folder; return its exit code and figures."""
-    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD), SIGNOFF_SEED=seed)
     done = subprocess.run([sys.executable, str(BENCHES / script)], env=env, cwd=folder,
                           capture_output=True, text=True, timeout=120)
     figures = {}
@@ -69,6 +69,54 @@ def test_cm_step_without_a_step_fails(tmp_path):
     code, figures = run("cm_step.py", tmp_path)
     assert code != 0
     assert "cm_decay" not in figures
+
+
+# integrator step
+
+def write_integrator_step(folder, name, step=0.4, period=10e-9, width=4.5e-9, stretched=25e-9):
+    """First integrator output that holds through three phases and takes `step` in a stretched fourth."""
+    rises = 1e-9 + period * np.arange(5)
+    rises[4] += stretched - width
+    falls = rises + np.array([width] * 3 + [stretched, width])
+    t = np.arange(0, falls[-1] + 2e-9, 10e-12)
+    v = integrator(t, rises, falls, [-0.2] * 3 + [step - 0.2] * 2, -0.2, 0.3e-9)
+    write_raw(folder / name, {"time": t, "v(xdut.v1p)": MID + v / 2, "v(xdut.v1n)": MID - v / 2,
+                              "v(xdut.p2)": logic(t, rises, falls)})
+
+
+@pytest.mark.parametrize("step, deviation", [(0.4, 0.0), (0.402, 0.5), (0.396, -1.0)])
+def test_integrator_step_gain_against_k_in(tmp_path, step, deviation):
+    write_integrator_step(tmp_path, "integrator_step.raw", step=step)
+    write_integrator_step(tmp_path, "integrator_step_150m.raw", period=6.667e-9, width=2.9e-9)
+    code, figures = run("integrator_step.py", tmp_path)
+    assert code == 0
+    assert figures["step_gain_deviation_pct"] == pytest.approx(deviation, abs=0.01)
+    assert figures["step_gain_error_pct"] == pytest.approx(abs(deviation), abs=0.01)
+    assert figures["settle_error_mv"] < 0.01
+    assert figures["settle_error_150m_mv"] < 0.1
+
+
+def test_integrator_step_sample_leaves_the_stretch_figure_out(tmp_path):
+    write_integrator_step(tmp_path, "integrator_step.raw")
+    code, figures = run("integrator_step.py", tmp_path, seed="3")
+    assert code == 0
+    assert "settle_error_mv" in figures
+    assert "settle_error_150m_mv" not in figures
+
+
+def test_integrator_step_sample_with_a_stretch_record_fails(tmp_path):
+    write_integrator_step(tmp_path, "integrator_step.raw")
+    write_integrator_step(tmp_path, "integrator_step_150m.raw", period=6.667e-9, width=2.9e-9)
+    code, _ = run("integrator_step.py", tmp_path, seed="3")
+    assert code != 0
+
+
+def test_integrator_step_nominal_run_without_a_stretch_record(tmp_path):
+    write_integrator_step(tmp_path, "integrator_step.raw")
+    code, figures = run("integrator_step.py", tmp_path)
+    assert code == 0
+    assert "settle_error_mv" in figures
+    assert "settle_error_150m_mv" not in figures
 
 
 # gain
@@ -126,15 +174,15 @@ def test_filter_gain_with_a_short_record_fails(tmp_path):
 
 # distortion, power and swing
 
-def write_filter_thd(folder, v1_sides, v2_sides):
+def write_filter_thd(folder, v1_sides, v2_sides, out_shift=0.0):
     cycles = 260
     t, starts, p1, p2 = phases(cycles, step=25e-12)
     angle = 2 * np.pi * 5 * np.arange(cycles) / 256
     out = integrator(t, starts + 0.25e-9, starts + 4.75e-9, 0.5 * np.cos(angle), 0.0, 0.3e-9)
     swing = np.sin(2 * np.pi * t / (7 * PERIOD))
     write_raw(folder / "filter_thd.raw", {
-        "time": t, "v(outp)": MID + out / 2 + v2_sides[0] * swing,
-        "v(outn)": MID - out / 2 - v2_sides[1] * swing, "v(xdut.p1)": p1,
+        "time": t, "v(outp)": MID + out_shift + out / 2 + v2_sides[0] * swing,
+        "v(outn)": MID + out_shift - out / 2 - v2_sides[1] * swing, "v(xdut.p1)": p1,
         "v(xdut.v1p)": MID + v1_sides[0] * swing, "v(xdut.v1n)": MID - v1_sides[1] * swing,
         "i(vdd)": np.full_like(t, -1e-3)})
     (folder / "run.log").write_text("Total analysis time (seconds) = 12.5\n")
@@ -148,6 +196,20 @@ def test_filter_thd_swing_is_the_larger_side(tmp_path, v1_sides, v2_sides):
     assert figures["v1_swing_v"] == pytest.approx(0.25, abs=1e-3)
     assert figures["power_mw"] == pytest.approx(1.2, rel=1e-6)
     assert figures["cpu_s"] == 12.5
+
+
+@pytest.mark.parametrize("shift", [0.04, -0.04])
+def test_filter_thd_output_common_mode(tmp_path, shift):
+    write_filter_thd(tmp_path, (0.2, 0.25), (0.0, 0.0), out_shift=shift)
+    code, figures = run("filter_thd.py", tmp_path)
+    assert code == 0
+    assert figures["output_cm_offset_mv"] == pytest.approx(shift * 1e3, abs=0.5)
+    assert figures["output_cm_error_mv"] == pytest.approx(abs(shift) * 1e3, abs=0.5)
+    assert figures["v1_cm_offset_mv"] == pytest.approx(0.0, abs=0.5)
+    assert figures["v1p_max_v"] == pytest.approx(MID + 0.2, abs=1e-3)
+    assert figures["v1n_min_v"] == pytest.approx(MID - 0.25, abs=1e-3)
+    assert figures["outp_max_v"] == pytest.approx(MID + shift + 0.25, abs=2e-3)
+    assert figures["outn_min_v"] == pytest.approx(MID + shift - 0.25, abs=2e-3)
 
 
 def test_filter_thd_without_rusage_leaves_only_the_cpu_time_unmeasured(tmp_path):

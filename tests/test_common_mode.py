@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from elerin import MeasurementError
-from elerin.common_mode import decay_factor
+from elerin.common_mode import decay_factor, pair_levels
 
 
 def step_response(factor, cycles=60, start=10, size=0.05, fast=0.2):
@@ -104,3 +104,68 @@ def test_truncated_record_raises():
 def test_start_outside_record_raises():
     with pytest.raises(MeasurementError):
         decay_factor(step_response(0.8), 0)
+
+
+# common mode and extremes of a pair
+
+MID = 0.6
+WINDOW = 2.56e-6
+
+
+def pair(common, swing=0.2, cycles=300, points=40):
+    """Two sides about a common mode with a 1.953125 MHz tone, on a grid that is dense at every clock edge."""
+    edges = 10e-9 * np.arange(cycles)
+    dense = (edges[:, None] + np.linspace(0, 0.2e-9, points)).ravel()
+    t = np.union1d(dense, np.arange(0, 10e-9 * cycles, 0.5e-9))
+    tone = swing * np.sin(2 * np.pi * 1.953125e6 * t)
+    return t, common + tone, common - tone
+
+
+def levels(t, positive, negative):
+    return pair_levels(t, positive, negative, vdd=2 * MID, start=t[-1] - WINDOW)
+
+
+def test_known_common_mode_and_extremes():
+    found = levels(*pair(MID + 0.05))
+    assert found["offset"] == pytest.approx(0.05, abs=1e-6)
+    assert found["offset_magnitude"] == pytest.approx(0.05, abs=1e-6)
+    assert found["positive_max"] == pytest.approx(0.85, abs=1e-4)
+    assert found["positive_min"] == pytest.approx(0.45, abs=1e-4)
+    assert found["negative_max"] == pytest.approx(0.85, abs=1e-4)
+    assert found["negative_min"] == pytest.approx(0.45, abs=1e-4)
+
+
+def test_common_mode_is_averaged_over_time_not_points():
+    # a triangular kick of 0.1 V and 0.2 ns at every edge, where the grid is dense
+    t, positive, negative = pair(MID)
+    kick = 0.1 * np.clip(1 - np.abs(t % 10e-9 - 0.1e-9) / 0.1e-9, 0, None)
+    found = levels(t, positive + kick, negative + kick)
+    assert found["offset"] == pytest.approx(0.1 * 0.1 / 10, abs=0.05e-3)
+
+
+def test_common_mode_offset_twice_as_large():
+    once = levels(*pair(MID + 0.03))["offset"]
+    twice = levels(*pair(MID + 0.06))["offset"]
+    assert twice == pytest.approx(2 * once, rel=1e-4)
+
+
+def test_common_mode_below_mid_rail_is_negative():
+    above = levels(*pair(MID + 0.04))
+    below = levels(*pair(MID - 0.04))
+    assert below["offset"] == pytest.approx(-above["offset"], abs=1e-6)
+    assert below["offset"] < 0
+    assert below["offset_magnitude"] == pytest.approx(above["offset_magnitude"], abs=1e-6)
+
+
+def test_record_shorter_than_the_window_raises():
+    t, positive, negative = pair(MID, cycles=200)
+    with pytest.raises(MeasurementError, match="outside the record"):
+        levels(t, positive, negative)
+
+
+def test_missing_side_raises():
+    t, positive, negative = pair(MID)
+    with pytest.raises(MeasurementError):
+        levels(t, positive, None)
+    with pytest.raises(MeasurementError):
+        levels(t, positive, negative[:-10])

@@ -17,7 +17,9 @@ def test_step_deck_runs_once_on_the_corner(corner):
     includes = [line for line in lines if line.startswith(".include")]
     assert includes[2:] == [f".include {bench.ROOT / 'spice/elerin_int1.spice'}"]
     assert sum(line.startswith("tran ") for line in lines) == 1
-    assert not any(line.startswith(("alterparam", "reset", "shell", "rusage")) for line in lines)
+    assert not any(line.strip().startswith(("alterparam", "reset", "shell", "source", "if", "rusage"))
+                   for line in lines)
+    assert lines[-2].startswith("write integrator_step.raw")
     assert lines[-1] == ".endc"
 
 

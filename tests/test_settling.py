@@ -4,7 +4,7 @@ import pytest
 from conftest import VDD, integrator, logic, truncate, write_raw
 from elerin import MeasurementError
 from elerin.rawfile import RawFileError, read
-from elerin.settling import settle_error
+from elerin.settling import settle_error, step_gain
 
 PERIOD = 10e-9
 WIDTH = 4.5e-9
@@ -201,3 +201,46 @@ def test_truncated_raw_file(tmp_path, keep):
     path = truncate(differential_raw(tmp_path / "step.raw", t, v, phase), keep)
     with pytest.raises(RawFileError):
         from_raw(path)
+
+
+# integrated step against k_in times the input
+
+def test_step_gain_of_a_known_step():
+    t, v, phase = record(steps=(0.398,), long_widths=(40e-9,))
+    gain = step_gain(measure(t, v, phase)["step"], 0.4)
+    assert gain["gain"] == pytest.approx(0.995, abs=2e-5)
+    assert gain["deviation_pct"] == pytest.approx(-0.5, abs=2e-3)
+    assert gain["error_pct"] == pytest.approx(0.5, abs=2e-3)
+
+
+def test_step_gain_of_a_step_twice_as_large():
+    gain = step_gain(0.8, 0.4)
+    assert gain["deviation_pct"] == pytest.approx(100.0)
+    assert gain["error_pct"] == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("step, expected_step", [(-0.4, 0.4), (0.4, -0.4)])
+def test_step_gain_of_a_swapped_sign_is_far_off(step, expected_step):
+    gain = step_gain(step, expected_step)
+    assert gain["deviation_pct"] == pytest.approx(-200.0)
+    assert gain["error_pct"] == pytest.approx(200.0)
+
+
+@pytest.mark.parametrize("step", [0.3990, 0.4010, 0.4030, 0.3970])
+def test_step_gain_error_is_never_negative(step):
+    gain = step_gain(step, 0.4)
+    assert gain["error_pct"] >= 0
+    assert gain["error_pct"] == pytest.approx(abs(gain["deviation_pct"]))
+
+
+@pytest.mark.parametrize("step, expected_step", [(None, 0.4), (float("nan"), 0.4), (0.4, 0.0), ("", 0.4)])
+def test_step_gain_without_a_number_fails(step, expected_step):
+    with pytest.raises(MeasurementError):
+        step_gain(step, expected_step)
+
+
+def test_step_gain_of_a_record_cut_inside_the_stretched_phase_fails():
+    t, v, phase = record()
+    cut = t < 45e-9
+    with pytest.raises(MeasurementError):
+        step_gain(measure(t[cut], v[cut], phase[cut])["step"], 0.4)
