@@ -15,10 +15,10 @@ xr2n1 vt2 vt2 vss vss sg13_lv_nmos w=1.2u l=0.3u as=0.408p ad=0.408p ps=3.08u pd
 xr2p1 vt2 vt2 vdd vdd sg13_lv_pmos w=2.4u l=0.3u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 xcvt2 vt2 vss cap_cmim w=10u l=10u
 
-* dead-zone levels, about 5 uA through 8 kohm each side of the replica node
+* dead-zone levels, about 5 uA through 12 kohm each side of the replica node
 xrnt vdd vbn vss rppd w=0.5u l=24.5u b=9
-xrns vbn vt2 vss rppd w=0.5u l=8u b=1   ; Vos about 40 mV, over four sigma of the stage-two trip difference
-xrps vt2 vbp vss rppd w=0.5u l=8u b=1
+xrns vbn vt2 vss rppd w=0.5u l=12u b=1   ; Vos about 50 mV, so the fine path's overshoot at ss_cold stays inside the dead zone
+xrps vt2 vbp vss rppd w=0.5u l=12u b=1
 xrpb vbp vss vss rppd w=0.5u l=26.5u b=9
 xcbn vbn vss cap_cmim w=31.6u l=31.6u
 xcbp vbp vss cap_cmim w=31.6u l=31.6u
