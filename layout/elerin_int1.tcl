@@ -75,6 +75,28 @@ proc ringamp {name vg out rst rstb vbp vbn} {
     return $a0
 }
 
+# fine path of a ring amplifier, beside its output pair, in the order given from left
+# to right. Each mirror output and each sink pair is one device of two fingers with
+# fo on the middle strip.
+proc fine {name out rst rstb order} {
+    set fin ${name}.fin
+    set fd ${name}.fd
+    set fo ${name}.fo
+    set vfn ${name}.vfn
+    set device(sn) [list n 0.5 0.13 1 $fin $rst $vfn]
+    set device(sp) [list p 1 0.13 1 $fin $rstb $vfn]
+    set device(i) [list n 4 0.3 1 $fd $fin vss]
+    set device(d) [list p 2 0.18 1 $fd $fd vdd]
+    set device(m) [list p 4 0.18 2 vdd $fd $fo]
+    set device(b) [list n 4 0.3 1 $vfn $vfn vss]
+    set device(k) [list n 8 0.3 2 vss $vfn $fo]
+    set device(on) [list n 1 0.13 1 $fo $rstb $out]
+    set device(op) [list p 2 0.13 1 $fo $rst $out]
+    foreach key $order { mos ${name}.f$key {*}$device($key) }
+    lappend ::capacitors [list ${name}.fc 5 ${name}.a1 $fin]
+    lappend ::capacitors [list ${name}.fbc 10 $vfn vss]
+}
+
 # one side of the branches; x is p or n
 proc side {x in fb out other tv tg} {
     tgate sin$x $in sb$x p1n p1nb 50 100
@@ -84,7 +106,7 @@ proc side {x in fb out other tv tg} {
     tgate sfc$x vcm fbb$x p2 p2b 50 100
     mos tv$x p 2 0.13 1 tb$x $tv vdd
     mos tg$x n 1 0.13 1 tb$x $tg vss
-    tgate tm$x vcm tb$x idle idleb 4 8
+    tgate tm$x vcm tb$x tinjb tinj 4 8
     tgate sao$x $out ab$x p2 p2b 4 8
     tgate sam$x vcm ab$x p1 p1b 2 4
     tgate sbo$x $other bb$x p2 p2b 4 8
@@ -92,8 +114,9 @@ proc side {x in fb out other tv tg} {
     mos rst$x n 16 0.13 4 vg$x p1e vcmx
 }
 
-# device row: the test-mode logic, the p side, both ring amplifiers, then the n side
-# in mirrored order, so that each ring amplifier sits beside its own switches
+# device row: the test-mode logic, the p side, both ring amplifiers with a fine path on
+# the outer side of each, then the n side in mirrored order, so that each ring amplifier
+# sits beside its own switches
 mos teb1 n 0.5 0.13 1 teb test_en vss
 mos teb2 p 1 0.13 1 teb test_en vdd
 mos pn1 n 4 0.13 1 p1n p1b vss
@@ -112,8 +135,15 @@ mos id1 n 0.5 0.13 1 idle p1 id1
 mos id2 n 0.5 0.13 1 id1 tinj vss
 mos id3 p 0.5 0.13 1 idle p1 vdd
 mos id4 p 0.5 0.13 1 idle tinj vdd
-mos idb1 n 0.5 0.13 1 idleb idle vss
-mos idb2 p 1 0.13 1 idleb idle vdd
+mos tib1 n 0.5 0.13 1 tinjb tinj vss
+mos tib2 p 1 0.13 1 tinjb tinj vdd
+mos sh1 n 0.5 0.13 1 shareb tinj sh1
+mos sh2 n 0.5 0.13 1 sh1 idle vss
+mos sh3 p 0.5 0.13 1 shareb tinj vdd
+mos sh4 p 0.5 0.13 1 shareb idle vdd
+mos shb1 n 0.5 0.13 1 share shareb vss
+mos shb2 p 1 0.13 1 share shareb vdd
+tgate tsh tbp tbn share shareb 4 8
 mos tp1 n 0.5 0.13 1 tpb tpol vss
 mos tp2 p 1 0.13 1 tpb tpol vdd
 mos hi1 n 0.5 0.13 1 hi idle vss
@@ -130,8 +160,13 @@ mos lob1 n 0.5 0.13 1 lob lo vss
 mos lob2 p 1 0.13 1 lob lo vdd
 
 side p inp fbp outp outn hib lo
+
+# the devices on fin stand next to their amplifier, and no gate driven from below
+# passes its own output on its left
+fine rap outp p2b p2 {k on op b d m i sn sp}
 set a0p [ringamp rap vgp outp p2b p2 vbp vbn]
 set a0n [ringamp ran vgn outn p2b p2 vbp vbn]
+fine ran outn p2b p2 {sn sp i d m b k on op}
 set first [llength $devices]
 side n inn fbn outn outp lob hi
 set devices [concat [lrange $devices 0 $first-1] [lreverse [lrange $devices $first end]]]
@@ -242,7 +277,7 @@ proc riser {net x y} {
 }
 
 # inner nets of the ring amplifiers stay below the row on their own short tracks
-proc local {net} { return [regexp {^ra[pn]\.(a1|in2p|in2n|gp|gn)$} $net] }
+proc local {net} { return [regexp {^ra[pn]\.(a1|in2p|in2n|gp|gn|fin|fd|fo|vfn)$} $net] }
 
 # device row: drains joined on metal3 below each device, sources on metal3 inside its ring
 set risers {}
@@ -414,6 +449,8 @@ foreach x {p n} {
 set unit 7.02
 set unitcell [magic::gencell_makecell sg13g2::cap_cmim w $unit l $unit doports 0]
 set smallcell [magic::gencell_makecell sg13g2::cap_cmim w 2.8 l 2.8 doports 0]
+set finecell [magic::gencell_makecell sg13g2::cap_cmim w 5 l 5 doports 0]
+set decouplingcell [magic::gencell_makecell sg13g2::cap_cmim w 10 l 10 doports 0]
 load elerin_int1
 box values 0 0 0 0
 set drops {}
@@ -436,7 +473,10 @@ proc column {draw y0 cell size x pitch top bottoms} {
         set reach($net) [expr {$y0 + 0.5}]
     }
     if {!$draw} {
-        foreach net $lines { lappend ::pins($net) $line($net) }
+        foreach net $lines {
+            lappend ::pins($net) $line($net)
+            lappend ::arraylines $line($net)
+        }
         return
     }
     set ys [expr {$y0 + 0.5}]
@@ -462,6 +502,7 @@ set plate [expr {$unit / 2 + 0.6}]
 set pitchx [expr {2 * $plate + 0.5 + 0.9 * 8 + 1.2}]
 set pitchy [expr {2 * $plate + 0.6}]
 set arraywidth [expr {($cols + 2) * $pitchx}]
+set arraylines {}
 foreach amp {rap ran} {
     set sum 0.0
     set count 0
@@ -524,6 +565,110 @@ foreach amp {rap ran} {
     set x [expr {$sum / [llength $pins($amp.a1)] - 2.5}]
     lappend offsetlist [list $x $amp.a1 [list $amp.in2p $amp.in2n]]
     offsetpair 0 0 {*}[lindex $offsetlist end]
+}
+
+# coupling capacitor of the fine path beside the offset column, on the side of its
+# fine path, its top plate strapped to the column's on TopMetal1, so a1 gains only the
+# strap
+proc finecap {draw ys x net side} {
+    set plate [expr {5.0 / 2 + 0.6}]
+    set xc [expr {$side < 0 ? $x - 2.6 - $plate : [linex $x 2.0 2] + 0.6 + $plate}]
+    set line [expr {$xc + $side * ($plate + 0.5)}]
+    if {!$draw} {
+        lappend ::pins($net) $line
+        return [list [expr {$xc - $plate}] [expr {$xc + $plate}]]
+    }
+    set y [expr {$ys - 3.1}]
+    place $::finecell $xc $y
+    rect m6 $x [expr {$y - 0.85}] $xc [expr {$y + 0.85}]
+    rect m5 [expr {$xc + $side * ($plate - 0.1)}] [expr {$y - 0.5}] [expr {$line + $side * 0.15}] [expr {$y + 0.5}]
+    via v4 m4 m5 $line $y
+    lappend ::drops [list $net $line $y]
+}
+
+# a line that rises through the row to the channel must miss the array's drops there
+proc rising {net x} {
+    foreach line $::arraylines {
+        if {abs($x - $line) < 0.65} { error "the $net line at $x um meets a drop of the array" }
+    }
+    lappend ::pins($net) $x
+}
+
+# decoupling capacitor of vfn, with the vfn line and the vss line on its outer side
+proc decoupling {draw ys x net side} {
+    set plate [expr {10.0 / 2 + 0.6}]
+    set metal [expr {10.0 / 2 - 0.2}]
+    set top [expr {$x + $side * ($plate + 0.5)}]
+    set bottom [expr {$top + $side * 0.9}]
+    if {!$draw} {
+        lappend ::pins($net) $top
+        rising vss $bottom
+        return
+    }
+    set y [expr {$ys - 1.1 - $plate}]
+    place $::decouplingcell $x $y
+    rect m6 [expr {$x - $metal}] [expr {$y - $metal}] [expr {$x + $metal}] [expr {$ys + 0.82}]
+    rect m5 [expr {$x - $side * 0.5}] [expr {$ys - 0.5}] [expr {$top + $side * 0.15}] [expr {$ys + 0.5}]
+    via v5 m5 m6 $x $ys 0.31 0.41
+    via v4 m4 m5 $top $ys
+    lappend ::drops [list $net $top $ys]
+    rect m5 [expr {$x + $side * ($plate - 0.1)}] [expr {$y - 0.5}] [expr {$bottom + $side * 0.15}] [expr {$y + 0.5}]
+    via v4 m4 m5 $bottom $y
+    lappend ::drops [list vss $bottom $y]
+}
+
+# replica resistor, two legs 0.48 um apart and one bend at the far end, both heads
+# towards the amplifier. x is the contact of the head on net, and the vdd head lies
+# 0.8 um further in, so its line clears the other head; that line runs out below the
+# head to rise through the row at x = rise, clear of the array's drops.
+# Legs of 159.95 and 160.75 um give a centre line of 321.18 um, the schematic's
+# 2 l + 2 w + ps, which is the length that LVS compares.
+proc resistor {draw ys x net side rise} {
+    if {!$draw} {
+        lappend ::pins($net) $x
+        rising vdd $rise
+        return
+    }
+    set far [expr {$x + $side * (0.28 + 159.95)}]
+    set inner [expr {$x - $side * 0.8}]
+    set low [expr {$ys - 0.98}]
+    foreach {line xc y} [list $net $x $ys vdd $inner $low] {
+        set end [expr {$xc + $side * 0.28}]
+        rect pres $end [expr {$y - 0.25}] $far [expr {$y + 0.25}]
+        rect poly $end [expr {$y - 0.25}] [expr {$end - $side * 0.43}] [expr {$y + 0.25}]
+        rect pc [expr {$end - $side * 0.2}] [expr {$y - 0.18}] [expr {$end - $side * 0.36}] [expr {$y + 0.18}]
+        rect m1 [expr {$end - $side * 0.095}] [expr {$y - 0.23}] [expr {$end - $side * 0.385}] [expr {$y + 0.23}]
+        via v1 m1 m2 $xc $y
+        via v2 m2 m3 $xc $y 0.1 0.2
+        via v3 m3 m4 $xc $y
+    }
+    rect pres [expr {$far - $side * 0.5}] [expr {$low - 0.25}] $far [expr {$ys + 0.25}]
+    lappend ::drops [list $net $x $ys]
+    rect m4 $inner [expr {$low - 0.15}] $rise [expr {$low + 0.15}]
+    lappend ::drops [list vdd $rise $low]
+
+    # Magic writes no EXTBlock over rppd, so each resistor gets it as a mask hint
+    lappend ::extblock [snap [expr {min($far, $inner) - 0.5}]] [snap [expr {$low - 0.45}]] \
+        [snap [expr {max($far, $inner) + 0.5}]] [snap [expr {$ys + 0.45}]]
+}
+
+# passives of each fine path: the coupling capacitor by the offset column, the
+# decoupling capacitor beyond the outer end of the fine path, where only the vfn track
+# passes above it, and the resistor from under the vfn diode outwards, beneath the
+# decoupling capacitor
+set finelist {}
+set extblock {}
+foreach amp {rap ran} side {-1 1} outer {fk fop} entry $offsetlist {
+    set x [lindex $entry 0]
+    set rise [expr {$where($amp.$outer) + $side * 2.0}]
+    set xb [expr {$where($amp.$outer) + $side * 8.5}]
+    set xr $where($amp.fb)
+    lassign [finecap 0 0 $x $amp.fin $side] left right
+    set left [expr {min($left, $x - 2.0)}]
+    set right [expr {max($right, [linex $x 2.0 2] + 0.15)}]
+    decoupling 0 0 $xb $amp.vfn $side
+    resistor 0 0 $xr $amp.vfn $side $rise
+    lappend finelist [list $amp $side $x $left $right $xb $xr $rise]
 }
 
 # channel: one metal3 track a net at a wide pitch against coupling. The ring
@@ -591,21 +736,36 @@ foreach item $found {
 set channeltop [expr {$rowtop + 1.2 + 0.9 * $count}]
 puts "channel: $count tracks for [llength $spans] nets"
 
-# the second stage's inputs keep an empty track on either side, against Miller
-# coupling from its outputs
+# the second stage's inputs and fin keep an empty track on either side, against
+# Miller coupling from the outputs. The amplifiers' own nets are placed before those of
+# the fine paths, so they keep the tracks nearest the row.
 set ordered {}
 foreach span [lsort -real -index 1 $localspans] {
     lassign $span net left right
-    lappend ordered [list $net $left $right [regexp {in2[pn]$} $net]]
+    lappend ordered [list $net $left $right [regexp {in2[pn]$|fin$} $net] [regexp {f(in|d|o)$|vfn$} $net]]
 }
-lassign [assign $ordered] found count
+lassign [assign [lsort -integer -index 4 $ordered]] found count
 foreach item $found {
     lassign $item net left right track
     set tracky($net) [expr {$rowbottom - 0.9 - 0.9 * $track}]
     rect m3 [expr {$left - 0.15}] [expr {$tracky($net) - 0.15}] [expr {$right + 0.15}] [expr {$tracky($net) + 0.15}]
 }
-set localbottom [expr {$rowbottom - 0.9 * $count}]
 puts "below the row: $count tracks for [llength $localspans] nets"
+
+# via row on top of a part from x0 to x1 below the row, 1.4 um under the lowest track
+# that passes above it
+proc under {x0 x1} {
+    set lowest 0
+    set track 0
+    foreach taken $::used {
+        foreach span $taken {
+            lassign $span left right
+            if {$left - 0.15 < $x1 && $right + 0.15 > $x0} { set lowest $track }
+        }
+        incr track
+    }
+    return [expr {$::rowbottom - 2.3 - 0.9 * $lowest}]
+}
 
 foreach item $risers {
     lassign $item net x y
@@ -614,7 +774,15 @@ foreach item $risers {
 }
 
 set drops {}
-foreach entry $offsetlist { offsetpair 1 [expr {$localbottom - 1.4}] {*}$entry }
+foreach entry $offsetlist fine $finelist {
+    lassign $fine amp side x left right xb xr rise
+    set ys [under $left $right]
+    offsetpair 1 $ys {*}$entry
+    finecap 1 $ys $x $amp.fin $side
+    decoupling 1 [under [expr {$xb - 7.2}] [expr {$xb + 7.2}]] $xb $amp.vfn $side
+    set far [expr {$xr + $side * 161}]
+    resistor 1 [under [expr {min($xr, $far) - 1}] [expr {max($xr, $far) + 1}]] $xr $amp.vfn $side $rise
+}
 foreach item $drops {
     lassign $item net x y
     rect m4 [expr {$x - 0.15}] $tracky($net) [expr {$x + 0.15}] [expr {$y - 0.15}]
@@ -647,6 +815,9 @@ foreach net $ports {
     label $net c metal3
     port make $index
 }
+
+units microns
+property MASKHINTS_EXTBLOCK {*}$extblock
 
 select top cell
 puts "top cell: [box values]"

@@ -11,8 +11,8 @@ GDS = ROOT / "build/layout/elerin_int1.gds"
 PNG = ROOT / "doc/int1_layout.png"
 LAYERS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
-# drawn layers only: active, poly, metal1 to TopMetal1, MIM
-SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (36, 0), (31, 0)}
+# drawn layers only: active, poly and the poly resistors, metal1 to TopMetal1, MIM
+SHOWN = {(1, 0), (5, 0), (128, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (36, 0), (31, 0)}
 
 
 def main():
