@@ -62,8 +62,8 @@ proc ringamp {name vg out rst rstb vbp vbn} {
     mos ${name}.m2pn n 1.2 0.3 1 $gp $in2p vss
     mos ${name}.az1n n 1 0.13 1 $a1 $rst $a0
     mos ${name}.az1p p 2 0.13 1 $a1 $rstb $a0
-    mos ${name}.m1n n 6 0.18 2 vss $a0 $a1
-    mos ${name}.m1p p 12 0.18 3 $a1 $a0 vdd
+    mos ${name}.m1n n 5 0.18 1 vss $a0 $a1
+    mos ${name}.m1p p 10 0.18 2 $a1 $a0 vdd
     mos ${name}.m2np p 2.4 0.3 1 $gn $in2n vdd
     mos ${name}.setnp p 1 0.13 1 $in2n $rstb $vbn
     mos ${name}.m2nn n 1.2 0.3 1 $gn $in2n vss
@@ -138,9 +138,9 @@ mos id4 p 0.5 0.13 1 idle tinj vdd
 mos tib1 n 0.5 0.13 1 tinjb tinj vss
 mos tib2 p 1 0.13 1 tinjb tinj vdd
 mos sh1 n 0.5 0.13 1 shareb tinj sh1
-mos sh2 n 0.5 0.13 1 sh1 idle vss
+mos sh2 n 0.5 0.13 1 sh1 p2 vss
 mos sh3 p 0.5 0.13 1 shareb tinj vdd
-mos sh4 p 0.5 0.13 1 shareb idle vdd
+mos sh4 p 0.5 0.13 1 shareb p2 vdd
 mos shb1 n 0.5 0.13 1 share shareb vss
 mos shb2 p 1 0.13 1 share shareb vdd
 tgate tsh tbp tbn share shareb 4 8

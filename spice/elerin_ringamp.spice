@@ -26,8 +26,8 @@ xcc20 vg a0 cap_cmim w=7.02u l=7.02u
 * stage one, full supply, auto-zeroed in reset
 * 5/10 um, the most that the power line leaves once the fine paths are in; its current sets
 * the loop delay at ss_cold, where the trip-point overdrive is under 0.1 V
-xm1n a1 a0 vss vss sg13_lv_nmos w=5u l=0.18u ng=2 as=1.05p ad=1.05p ps=6.2u pd=6.2u
-xm1p a1 a0 vdd vdd sg13_lv_pmos w=10u l=0.18u ng=3 as=2.0p ad=2.0p ps=11.2u pd=11.2u
+xm1n a1 a0 vss vss sg13_lv_nmos w=5u l=0.18u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xm1p a1 a0 vdd vdd sg13_lv_pmos w=10u l=0.18u ng=2 as=2.1p ad=2.1p ps=12.3u pd=12.3u
 xaz1n a0 rst a1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xaz1p a0 rstb a1 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
