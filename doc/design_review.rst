@@ -8,7 +8,9 @@ covers it. Rows named as ``bench.figure`` are in the project's sign-off configur
 state at every corner is in the sign-off report, and rows not yet met are on the pending
 list. Figures given for the restructured design are from the clean-clone
 CI run of 2026-12-23 on the schematic, unless the row names another run; those of the first
-cut are from its own CI run.
+cut are from its own CI run. The third review was read against the measured restructure, and
+the figures of its rows come from single-corner runs of the design with the fine path, each
+named in the failures log.
 
 First review
 ------------
@@ -255,3 +257,90 @@ Second review, cases
        where a healthy one brings it, over twice the largest allowed threshold.
      - ``test_mode.failures`` for the healthy filter at every corner, and the planted fault
        int1_ringamp_held_in_reset, which must make it count failures
+
+Third review, the restructured design measured
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The settling timeline does not close at ss_cold. The output slews at psi I_ramp /
+       C_load, so 150 to 200 uA move the 173 mV step in 1.6 to 2.1 ns, and a tail sized
+       without psi leaves 3.7 mV at 4.0 ns.
+     - serious
+     - A fine path from a1 to the output beside the pair, so the phase ends at the loop's
+       linear equilibrium. It had to be non-inverting (a mirror), since one inverter from
+       a1 closes a positive loop (failures log). Its current comes from a local rppd
+       replica of about 5 uA. The loop product stays at 0.21 to 0.27 at every corner, under
+       the 0.45 of the plan, because a larger one rang against the dead zone at ss_cold, and
+       stage one stays at 0.32 to 0.39 ns at the slow corners. Row open at ss_hot and
+       ss_cold.
+     - ``integrator_step.settle_error_mv`` and its mismatch row, ``ringamp.fine_loop_product``
+       (project row, at most 0.5), ``ringamp.k_fine_ms``, ``t_fine_*``, ``fine_tau_*``
+   * - U2
+     - The dead-zone ratio's bound builds in a beta of one half, while the second integrator
+       has 0.57, and the larger of the two currents sets the overshoot.
+     - serious
+     - Both integrators' ratios are printed, with the larger current beside the row's
+       smaller one. At the measured loop delay the dead zone that the row needs is far wider
+       than the settling row allows (failures log, attempt 4). Settling comes first. Row
+       open.
+     - ``ringamp.delay_ratio_deadzone`` and ``delay_ratio_deadzone_larger_*``
+   * - U3
+     - A fine path beside an unchanged pair leaves the linear row where it is, since the row
+       holds the pair's own slope.
+     - serious
+     - No fix. The bench fits the pair alone (the fine path is left out of its V-I sweep),
+       and the pair's slope of 38 to 78 mS stays well over pi C_load / T_d. Row open.
+     - ``ringamp.delay_ratio_linear``
+   * - U4
+     - The noise line does not close within the power line. Stage one's noise, sampled over
+       its own bandwidth, makes most of the estimate.
+     - serious
+     - The estimate is split into capacitor, Cc and stage-one terms for each integrator,
+       and stage one's noise is taken over the fine loop's noise bandwidth, with a
+       closed-loop .noise of the locked fine loop beside it. The estimate fell from about
+       530 to about 375 uV. Closing 250 uV needs a Cc five to eight times larger and three
+       to five times the stage-one current, 1.8 mW and more (failures log). Row open.
+     - ``noise.input_noise_uvrms`` and its terms
+   * - U5
+     - The power budget summed over 2 mW while the noise and settling lines both ask for
+       stage-one current.
+     - serious
+     - The fine paths are paid for by the mid-rail and virtual-ground dividers at three
+       times their resistance, one stage-two replica instead of two, and stage one at
+       5/10 um.
+     - ``filter_thd.power_mw`` at tt
+   * - U6
+     - The output common mode sits 0.11 to 0.18 V above mid-rail, and the self-test's
+       injections pump it at ff_cold.
+     - serious
+     - The output and first-integrator common modes and the extremes of each output are
+       printed, and a project row holds the output common mode within 20 mV. The two Ct
+       meet at the midpoint of the rails they sampled on an inject cycle, switched on p2
+       after the rail switches open. The common-mode decay now meets its 0.9 row, but the
+       offset stays at 0.16 to 0.23 V and the healthy self-test still fails. Rows open.
+     - ``filter_thd.output_cm_error_mv`` (project row), ``cm_step.cm_decay``,
+       ``test_mode.failures``
+   * - U7
+     - The integrator's gain error is trimmed away with Cd.
+     - serious
+     - integrator_step prints the step against k_in times the input, and a project row holds
+       it within 0.5%. The step still reads 4 to 9% low, and the cause is not found
+       (failures log). With the more accurate integrators of this round the 10 MHz gain
+       left its window at three corners, so Cd was moved to 2% over its LDI value, where
+       the row is met again.
+     - ``integrator_step.step_gain_error_pct`` (project row), ``filter_gain.gain_10m_rel_db``
+   * - U8
+     - The 150 MS/s record runs in every mismatch sample.
+     - minor
+     - The locked stretch row names its figure under the integrator_step bench, so the
+       record stays in that deck, which now runs it in nominal runs only.
+     - the CPU time printed by the CI log

@@ -5,9 +5,199 @@ Elerin's integrators are bottom-plate-sampled switched-capacitor integrators, ea
 ring amplifier per side. In the present design the top plates of every branch capacitor form
 the virtual ground itself, an nmos resets it to vcmx (a quarter of the supply) while the
 early phase is high, and the ring amplifier's stage one is AC-coupled from it through a
-1.5 pF capacitor and auto-zeroed in reset. The failures below are kept with their cause and
+1.5 pF capacitor and auto-zeroed in reset. A fine path from stage one's output ends each
+phase at the loop's linear equilibrium. The failures below are kept with their cause and
 fix. Figures name the run that gave them. Unless stated, every run is a schematic run of
 ``signoff sim signoff/elerin.toml BENCH --samples 0`` at the corner named, one run a corner.
+
+Linear final settling
+---------------------
+
+The ring amplifier now has a fine path beside its dead-zone pair. Stage one's output a1
+drives, through a 5 um cap_cmim, the gate of a 4/0.3 um nmos whose drain current is mirrored
+twice by 2/0.18 um pmos devices into the output, against two 4/0.3 um nmos sinks. In reset
+the input gate is set to a local replica (the same nmos as a diode, fed about 5 uA by a
+160 um rppd), and a transmission gate cuts the fine path's output off, so the hold is
+unchanged. Inside the dead zone the fine path alone pulls the virtual ground back to stage
+one's auto-zero point. The entries below were run on variants of the design, each described
+in its entry, with ``signoff sim`` of the bench named at the corner named. Figures of the
+landed design come from the runs named in the row entries.
+
+Fine path as one inverter from a1
+    The plan's fine path, a small inverter from a1 to the integrator output, was built first
+    with its gates set to replica levels and a header and footer cutting it off in reset.
+    integrator_step at tt gave a settled error of 18.6 mV and a step of 0.340 V. The record
+    showed the output held at the pair's sourcing edge while the fine path sank about
+    50 uA. Cause: the main path from the virtual ground to the output has three inversions
+    (stage one, stage two and the output device), so one more inversion from a1 makes the
+    fine path's loop positive. A self-biased inverter from a1 (auto-zeroed on itself, with
+    its output cut off by a transmission gate) behaved the same, with 2.4 to 42 mV at tt and
+    23 to 29 mV at ss_cold for three sizes. Fix: a1 reaches the output non-inverted, through
+    a mirror.
+
+Gate offsets from a header and footer
+    In the first cut the header and footer that cut the fine path off in reset switched the
+    sources of its devices, and their gate-source capacitance moved the floating gates by
+    44 to 53 mV each time the phase started (integrator_step at tt, gates saved). The fine
+    path's zero then lay outside the dead zone. Fix: the fine path's devices conduct in
+    both phases, and only its output is switched.
+
+Two inverters from a1
+    A second inverter chain from a1 (an auto-zeroed small inverter driving a second one)
+    has the right sign, but its first inverter saturates for a few millivolts at a1, so it
+    acts as a relay. integrator_step gave 1.2 mV at tt and 7.4 mV at ss_cold with 0.5/1 um
+    devices, and a limit cycle of 50 mV at ss_cold with 1/2 um ones. Not kept.
+
+Mirror biased from vbn
+    The mirror with its input set to vbn (the dead-zone level, about 0.58 V) carried 60 uA
+    per 2/0.3 um device at tt. With a mirror of two it gave 0.61 mV at tt, 6.0 mV at ss_hot,
+    6.1 mV at ss_cold and 0.37 mV at ff_cold (integrator_step), THD of -44.7 dBc and 2.87 mW
+    at tt (filter_thd). Fix: a local replica fed about 5 uA from an rppd, which puts the
+    input and the sinks in weak inversion (5.4 uA at tt, 4.2 uA at ss_cold, 4.5 uA at
+    ss_hot and 6.5 uA at ff_cold in a one-device operating point).
+
+Power over the line with the fine paths
+    The four fine paths took about 31 uA each (63 uA for the two of the first integrator in
+    the integrator_step fixture, from its supply current at tt), and the mid-rail and
+    virtual-ground dividers at three times their resistance saved 56 uA (startup at tt).
+    filter_thd then read 2.056 mW at tt, over the 2 mW limit. Fix: one stage-two replica in
+    the bias (26 uA less in the fixture) and stage one at 5/10 um instead of 6/12 um (27 uA
+    less per amplifier). filter_thd then read 1.896 mW at tt, with THD of -41.75 dBc.
+
+Fine path at ss_cold
+    With the offset resistors at 8 um the integrator rang at ss_cold after the pair locked:
+    a1 swung by 150 mV, the pair's nmos came on at the sinking edge, and the settled error
+    read 13.4 mV (integrator_step; 0.53 mV at tt, 2.55 mV at ss_hot, 1.00 mV at ff_cold).
+    The fine loop's overshoot reached the dead-zone edge and the pair answered with its own
+    delay. Offset resistors of 12, 16 and 20 um gave 5.6, 2.0 and 2.5 mV at ss_cold, but
+    0.17, 1.6 and 6.0 mV at tt, 5.1, 9.4 and 15.8 mV at ss_hot and 0.17, 3.1 and 13.3 mV at
+    ff_cold, since the tail then starts from a wider edge. Removing one of the two mirror
+    outputs gave 11.8 mV at ss_cold and 2.05 mV at tt. Kept: 12 um, a stored offset of
+    about 50 mV.
+
+End-of-phase kick in the settling reference
+    The settling extractor takes the final value 50 ps before phase 2 falls, which is after
+    the early phase has opened the next stage's top-plate switch. In every record of this
+    round the differential output moves by 1.6 mV at ss_cold, 3.3 mV at ss_hot and about
+    0.5 to 0.7 mV at tt and ff_cold in those last 150 ps, and that move is part of every
+    settled error quoted here. The extractor was not changed.
+
+Stage one's auto-zero at the early phase (row step_gain_error, attempt 1)
+    The integrated 0.4 V step reads 5.8 to 8.8% low on the design of this round, and the
+    output common mode 160 to 240 mV high (see those rows). Between the early phase and
+    phase 2 the bottom plates float and move by 20 to 55 mV, signal-dependent, from the
+    input switches' charge, while stage one is still auto-zeroing. Releasing stage one's
+    auto-zero, the offset-capacitor set switches and the fine path's set switch at the early
+    phase, with the output clamps and the fine path's output gate still released at phase 2,
+    was tried through a new pair of ring-amplifier ports driven by p1e and p2e.
+    integrator_step then read a step 11.7% low at tt, 9.9% at ss_cold, 9.1% at ss_hot and
+    12.8% at ff_cold, with settled errors of 1.16, 3.65, 7.48 and 2.06 mV, so the release
+    time is not the cause. Not kept. The loss is not explained yet.
+
+Settling (row settling), attempt 4
+    The fine path with a 50 mV stored offset gave a settled error at 4.0 ns of 0.31 mV at
+    tt, 5.88 mV at ss_hot, 4.65 mV at ss_cold and 0.10 mV at ff_cold (integrator_step),
+    against 3.98, 20.3, 1.68 and 4.46 mV before it. The creep at 85 C is gone: at ss_hot the
+    output now stops moving 10 ns into the phase, and 3.3 mV of the figure is the
+    end-of-phase kick above. At the slow corners the tail takes 1.6 ns (fine_tau from the
+    ringamp bench) and starts from the dead-zone edge, so it has not finished by 4.0 ns.
+    Kept, row open.
+
+Lock residue spread (row lock_residue_spread), attempt 4: fine path against a soft characteristic
+    Both were compared on the ringamp bench's kick sweep. The soft characteristic was the
+    pair alone with its stored offset cut to about 10 mV (offset resistors of 2 um), so
+    that it idles at the current that the stage-two replica sets. It gave a spread of
+    12.0 mV at tt, 6.2 mV at ss_cold and 6.6 mV at ss_hot, a lock of 3.8, 2.5 and 3.0 mV
+    and a settled error of 0.18, 5.0 and 5.7 mV. The fine path gave 6.8, 5.9 and 4.6 mV
+    of spread (14.5 mV at ff_cold), a lock of 0.70, 1.23 and 0.91 mV, and the settled
+    errors of attempt 4 on settling. The fine kicks (0.2 mV steps through zero) now spread
+    by about 0.2 mV at tt. The full-scale kicks still move the residue with the output
+    level, because a 5 ns phase ends before the tail has finished. The fine path is kept
+    and the soft characteristic is not. Row open.
+
+THD (row thd), attempt 2
+    filter_thd read -39.1 dBc at tt, -34.3 dBc at ss_hot, -36.4 dBc at ss_cold and
+    -46.5 dBc at ff_cold, against -32.1, -30.8, -28.2 and -29.0 dBc before the fine path.
+    With an 8 um offset resistor it read -41.8 dBc at tt and -30.9 dBc at ss_cold. The
+    residue at the end of the phase still depends on the output level (see the lock
+    residue). Row open.
+
+Lock (row ringamp_lock), attempt 2
+    0.70 mV at tt, 0.91 mV at ss_hot, 1.23 mV at ss_cold and 0.56 mV at ff_cold over the
+    last 10 ns of a 20 ns phase (ringamp), against 3.96, 4.95, 1.85 and 2.78 mV. At
+    ss_cold the fine loop still moves late in the phase. Row open at ss_cold.
+
+Loop delay, attempt 4 (rows ringamp_delay_linear and ringamp_delay_deadzone)
+    The bench now fits the pair alone, with the fine path left out of its V-I sweep and of
+    its fast ramps. The ratios read 5.8 and 3.3 at tt and 14.8 and 4.0 at ss_cold (first
+    integrator; the second reads lower). With the larger of the two currents the dead-zone
+    ratio reads 5.3 at tt and 7.1 at ss_cold. At ss_cold the loop delay is 0.63 ns on
+    1.05 pF with psi of 0.573 and a slope of 78 mS. The linear row needs a slope under
+    pi C_load / T_d = 5.3 mS, fifteen times less, which takes a gain of about 5 from the
+    virtual ground to the output gates where the creep needs 80. The dead-zone row needs
+    V_dz over T_d psi I_ramp / (2 C_load) = 62 mV with the 364 uA of the smaller current,
+    or 110 mV with the 642 uA of the larger. The edge error of a 62 mV dead zone is 66 mV
+    at the output, and the fine path's 1.6 ns tail needs about 6.3 ns to bring it to
+    1.25 mV, after the lock. Settling, the specification's accuracy row, is kept first,
+    and both delay rows stay open.
+
+Noise (row noise), attempt 2
+    The estimate now splits each integrator into its capacitor, Cc and stage-one terms, and
+    takes stage one's noise over the fine loop's noise bandwidth psi beta k_f / (4 C_load)
+    (twice, for the auto-zero). A closed-loop .noise of the locked fine loop agrees with
+    that term within about 10%. The noise bench read 374 uV at tt, 383 uV at ss_hot,
+    332 uV at ss_cold and 362 uV at ff_cold, against 548, 603, 470 and 533 uV. On paper at
+    ss_hot, the capacitor terms take 200 uV of the 250 uV, the Cc terms 189 uV and stage
+    one 268 uV. With stage one's noise at zero the line is still not closed with Cc 3.6
+    times larger and Ct, Ca and Cb off the first virtual ground (234 uV). It closes at
+    about 249 uV with Cc five times larger (8.2 pF) and 4.5 times the stage-one current
+    (about 680 uA per amplifier, 2.5 mW more at tt), or with Cc eight times larger and 3.5
+    times the current (1.8 mW more). Neither fits the 2 mW row, so nothing was built beyond
+    the split. The replica's noise on the fine path's input and the noise of the fine
+    path's own devices are not in the estimate. The closed loop puts the latter near
+    86 uV at ss_hot. Row open.
+
+Healthy self-test (rows selftest_healthy and selftest_pass), attempt 1
+    The two Ct now meet at the midpoint of the rails they sampled, so the injection is
+    differential whatever vcm is. In the first build the gate that joins them opened as
+    phase 1 fell, while the rail switches were still on, and the healthy filter failed 8
+    of 32 injections at tt. The joining gate now opens on p2. With the final design the
+    test-mode run gave 21 failures at tt, 7 at ss_hot, none at ss_cold and 28 at ff_cold.
+    With an 8 um offset resistor it gave none at tt and 6 at ss_hot. Over the run the
+    residue grows with the output swing to about +-45 mV at tt, and the first virtual
+    ground's common mode rises from 0.25 to 0.38 V. The outputs reach the supply as the
+    alternating steps build up on an output common mode 0.16 to 0.23 V above mid-rail.
+    Rows open. The fix lies with the output common mode.
+
+10 MHz gain (row gain_10mhz), attempt 4
+    With the fine path and Cd at 29.0 um the integrators came closer to their ideal
+    gain, and the 10 MHz gain read -1.96 dB at tt, -2.20 dB at ss_cold, -2.09 dB at ss_hot
+    and -1.74 dB at ff_cold, so three corners left the -3.8 to -2.2 dB window
+    (filter_gain). At 29.22 um (the LDI value) tt read -2.43 dB. At 29.5 um, 2% over the
+    LDI value, filter_gain read -2.77 dB at tt, -3.02 dB at ss_hot, -2.77 dB at ss_cold
+    and -2.49 dB at ff_cold, with the 1 MHz gain at +0.18 to +0.30 dB. Kept. Cd
+    returns to its LDI value once the integrated step meets its row.
+
+Common-mode decay (row cm_decay), attempt 3
+    With the fine path the per-cycle decay read 0.843 at tt, 0.830 at ss_hot, 0.683 at
+    ss_cold and 0.865 at ff_cold (cm_step). The row is met at every corner.
+
+Output common mode (row output_cm), attempt 1
+    filter_thd read the output common mode 187 mV above mid-rail at tt, 174 mV at ss_hot,
+    157 mV at ss_cold and 227 mV at ff_cold, and the first integrator's 144 to 202 mV.
+    At ff_cold outp reaches 1.27 V. The per-cycle common-mode charge that sets this offset
+    has not been found. Row open.
+
+Drawn first integrator (row int1_settling), attempt 3
+    The layout now holds each ring amplifier's fine path in the row beside its output pair,
+    with its nets on the tracks below the row. DRC gives no error and LVS matches 268
+    devices and 25 ports. On the extraction the settled error read 14.9 mV at tt, 16.6 mV
+    at ss_hot, 3.9 mV at ss_cold and 13.5 mV at ff_cold (``signoff sim
+    signoff/elerin_int1.toml integrator_step``). Runs of the tt deck with groups of
+    extracted capacitors left out show that the tail slows from 1.1 ns to 1.7 to 2.0 ns
+    with the array's wiring on vg and out (about 200 fF each), and not with the fine
+    path's nets. Row open, and the extraction does not replace the schematic in the whole
+    filter.
 
 Attempts at rows that are still missed
 --------------------------------------
