@@ -3,7 +3,7 @@ Design failures
 
 Elerin's integrators are bottom-plate-sampled switched-capacitor integrators, each with one
 ring amplifier per side. In the present design the top plates of every branch capacitor form
-the virtual ground itself, an nmos resets it to vcmx (a quarter of the supply) while the
+the virtual ground itself, an nmos resets it to vcmx (about 0.22 V, under a fifth of the supply) while the
 early phase is high, and the ring amplifier's stage one is AC-coupled from it through a
 1.5 pF capacitor and auto-zeroed in reset. A fine path from stage one's output ends each
 phase at the loop's linear equilibrium. The failures below are kept with their cause and

@@ -5,7 +5,7 @@ xrcmt vdd vcm vss rppd w=1u l=69u b=1
 xrcmb vcm vss vss rppd w=1u l=69u b=1
 xccm vcm vss cap_cmim w=36.5u l=36.5u
 
-* virtual-ground level, a quarter of the supply, where an nmos reset switch still conducts at ss_cold
+* virtual-ground level, under a fifth of the supply, where an nmos reset switch still conducts at ss_cold
 xrcxt vdd vcmx vss rppd w=1u l=103.5u b=2
 xrcxb vcmx vss vss rppd w=1u l=34.5u b=1
 xccmx vcmx vss cap_cmim w=36.5u l=36.5u

@@ -6,9 +6,11 @@ with unity passband gain, and is built in IHP SG13G2 on sg13_lv devices for 1.14
 and -20 to 85 C. Each side of the pseudo-differential pair is a damped LDI biquad of two
 bottom-plate integrators, and every integrator uses one ring amplifier per side. The top
 plates of each integrator's capacitors form its virtual ground, which an nmos resets to
-vcmx (a quarter of the supply) in the reset phase. The ring amplifier's first stage is
+vcmx (about 0.22 V, under a fifth of the supply) in the reset phase. The ring amplifier's first stage is
 AC-coupled from the virtual ground and auto-zeroed in reset, so its offset and flicker
-noise cancel. A settling self-test injects a known charge step into the first integrator
+noise cancel. A fine path, a weak-inversion current mirror from the first stage's output to
+the integrator output, ends each phase at the loop's linear equilibrium inside the dead zone
+of the output pair. A settling self-test injects a known charge step into the first integrator
 and judges the change of its virtual-ground residue with a two-latch error window.
 
 ```
@@ -136,6 +138,18 @@ reached from above. A gate driven from below passes its left neighbour, so no st
 own output on that side. The tracks of in2p and in2n, and in
 the channel those of a0, keep an empty track on either side. Every femtofarad on these nets
 adds to the loop delay, and a neighbour that carries a stage output adds Miller feedback.
+
+Each ring amplifier's fine path stands in the row on the outer side of its output pair, that
+of rap to the left and that of ran to the right, with the devices on fin next to the
+amplifier. The mirror outputs and the sinks are each one device of two fingers with fo on the
+middle strip. The fine path's nets (fin, fd, fo, vfn) take the tracks below the row after
+the amplifier's own nets, which keep their tracks, and fin keeps an empty track on either side
+as in2p and in2n do. The fine path's coupling capacitor stands beside the offset column, and
+its top plate is joined to the column's on TopMetal1, so a1 gains only that strap. The
+decoupling capacitor of vfn lies below the row beyond the outer end of the fine path. The
+replica resistor has two legs of 0.5 um with one bend and runs outwards from under the vfn
+diode, beneath the decoupling capacitor. Magic writes no EXTBlock over rppd, so the script
+adds it over each resistor as a mask hint.
 
 ![first integrator](doc/int1_layout.png)
 
