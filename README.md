@@ -53,9 +53,9 @@ sg13g2_stdcell at the slow and fast corners with a 5% derate.
 
 ## Results
 
-The table gives the figures of the CI run of commit 7b70b2c on a clean clone on 2026-12-23
+The table gives the figures of the CI run of commit df53779 on a clean clone on 2026-12-24
 (`.ci/run`, signoff 1.6c). Both configurations ended in SIGNOFF OPEN. `signoff/elerin.toml`
-passed 19 of its 36 spec items and two of its three planted faults, and
+passed 21 of its 39 spec items and two of its three planted faults, and
 `signoff/elerin_int1.toml` passed DRC, LVS, extraction and its planted fault with its
 settling row open. The whole-filter and block figures come from schematic netlists of the
 blocks on transistors, with the kit's capacitors and resistors and estimated wire loads. The
@@ -68,53 +68,59 @@ every row of the same run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| gain at 1 MHz (dB) | -1 to 1 | -0.59 | -0.46 | +0.02 | -0.73 | met |
-| gain at 10 MHz relative to 1 MHz (dB) | -3.8 to -2.2 | -3.15 | -3.52 | -2.41 | -3.27 | met |
-| settled error at 4.0 ns (mV) | at most 2.5 | 3.98 | 20.3 | 1.68 | 4.46 | missed |
-| settled error at 4.0 ns, extracted first integrator (mV) | at most 2.5 | 2.11 | 15.6 | 0.31 | 10.7 | missed |
-| settled error over 10 samples (mV) | at most 2.5 | | | 0.32 to 6.64 over both | | missed |
-| THD, 1 Vpp at 1.953 MHz (dBc) | at most -50 | -32.1 | -30.8 | -28.2 | -29.0 | missed |
-| input noise in 10 MHz, estimate (uV) | at most 250 | 548 | 603 | 470 | 533 | missed |
-| supply power (mW) | at most 2 | 1.92 | | | | met |
+| gain at 1 MHz (dB) | -1 to 1 | +0.27 | +0.18 | +0.30 | +0.26 | met |
+| gain at 10 MHz relative to 1 MHz (dB) | -3.8 to -2.2 | -2.77 | -3.02 | -2.77 | -2.49 | met |
+| settled error at 4.0 ns (mV) | at most 2.5 | 0.31 | 5.88 | 4.65 | 0.10 | missed |
+| settled error at 4.0 ns, extracted first integrator (mV) | at most 2.5 | 14.9 | 16.6 | 3.86 | 13.5 | missed |
+| settled error over 10 samples (mV) | at most 2.5 | | | 0.06 to 10.2 over both | | missed |
+| integrated step against k_in, deviation (%) | at most 0.5 | 6.44 | 6.50 | 8.87 | 4.24 | missed |
+| THD, 1 Vpp at 1.953 MHz (dBc) | at most -50 | -39.1 | -34.3 | -36.4 | -46.5 | missed |
+| output common mode from mid-rail (mV) | at most 20 | 187 | 174 | 157 | 227 | missed |
+| input noise in 10 MHz, estimate (uV) | at most 250 | 374 | 383 | 332 | 362 | missed |
+| supply power (mW) | at most 2 | 1.907 | | | | met |
 | window thresholds, 3 sigma of 40 samples (mV) | 8 to 32, -32 to -8 | +16.2 to +23.0, -22.5 to -16.4 | | | | met |
-| model against transistors, settle_agreement | at most 1 | 3.32 | 2.29 | 226 | 3.28 | missed |
-| model's dead zone (mV) | at least 11 | 13.6 | 12.8 | 12.8 | 14.8 | met |
-| ring amplifier lock, peak-to-peak (mV) | at most 1 | 3.96 | 4.95 | 1.85 | 2.78 | missed |
-| lock over 10 samples (mV) | at most 1 | | | 1.83 to 4.33 over both | | missed |
-| delay ratio, linear bound | at most 1 | 6.24 | 7.08 | 14.1 | 4.76 | missed |
-| delay ratio, dead-zone bound | at most 1 | 3.97 | 3.96 | 4.61 | 4.04 | missed |
-| start-up of the references (us) | at most 5 | 1.05 | 1.06 | 1.06 | 1.04 | met |
-| residue spread over swept kicks (mV) | at most 0.3 | 7.18 | 10.4 | 9.61 | 7.60 | missed |
-| common-mode decay per cycle | at most 0.9 | 0.939 | 0.951 | 0.954 | 0.939 | missed |
-| hold drift over a 20 ns reset (mV) | at most 0.3 | 3.33 | 2.67 | | 5.96 | missed |
+| model against transistors, settle_agreement | at most 1 | 0.62 | 1.79 | 17.1 | 0.37 | missed |
+| model's dead zone (mV) | at least 13 | 17.3 | 16.0 | 15.5 | 19.0 | met |
+| ring amplifier lock, peak-to-peak (mV) | at most 1 | 0.70 | 0.91 | 1.23 | 0.56 | missed at ss_cold |
+| lock over 10 samples (mV) | at most 1 | | | 0.56 to 1.40 over both | | missed |
+| fine loop product psi beta k_f T_f / C_load | at most 0.5 | 0.23 | 0.23 | 0.27 | 0.22 | met |
+| delay ratio, linear bound | at most 1 | 5.81 | 7.01 | 14.8 | 4.78 | missed |
+| delay ratio, dead-zone bound | at most 1 | 3.32 | 3.35 | 4.03 | 3.34 | missed |
+| start-up of the references (us) | at most 5 | 1.22 | 1.27 | 1.26 | 1.18 | met |
+| residue spread over swept kicks (mV) | at most 0.3 | 6.82 | 4.65 | 5.94 | 14.5 | missed |
+| common-mode decay per cycle | at most 0.9 | 0.843 | 0.830 | 0.683 | 0.865 | met |
+| hold drift over a 20 ns reset (mV) | at most 0.3 | 1.37 | 2.42 | | 2.21 | missed |
 | clock: non-overlap plus early lead (ns) | at most 0.5 | 0.32 | 0.45 | 0.43 | 0.24 | met |
-| clock: phase rise to early fall (ns) | at least 4.25 | 4.66 | 4.53 | 4.55 | 4.75 | met |
+| clock: phase rise to early fall (ns) | at least 4.25 | 4.69 | 4.53 | 4.59 | 4.75 | met |
 | switch time constants, Cs branches (ns) | at most 0.25 | | | 0.235 | | met |
-| switch time constants, C12, reset, Cd (ns) | at most 0.25 | | | 0.47, 0.45, 1.67 | | missed |
-| self-test failures of a healthy filter, 32 injections | 0 | 0 | 0 | 0 | 22 | missed at ff_cold |
-| test_pass of a healthy filter | 1 | 1 | 1 | 1 | 0 | missed at ff_cold |
+| switch time constants, C12, reset, Cd (ns) | at most 0.25 | | | 0.47, 0.45, 1.71 | | missed |
+| self-test failures of a healthy filter, 32 injections | 0 | 21 | 7 | 0 | 28 | missed |
+| test_pass of a healthy filter | 1 | 0 | 0 | 1 | 0 | missed |
 | sequencer count against the window's waveforms | 0 | 0 | 0 | 0 | 0 | met |
 | sequencer testbench and reset test, failures | 0 | 0 | | | | met |
 | sequencer slack, slow and fast Liberty corners (ns) | at least 0 | 0.085 | | | | met |
 | sequencer routing and antenna violations | 0 | 0 | | | | met |
-| THD run, ngspice time (s) | at most 900 | 509 | | | | met |
+| THD run, ngspice time (s) | at most 900 | 517 | | | | met |
+
+The fine path carries the changes against the previous landing. It ends the creep after lock
+at 85 C (the settled error at ss_hot fell from 20.3 to 5.88 mV), brings the lock under 1 mV
+at three corners and lowers the THD by 3.5 to 17.5 dB, and the common-mode decay meets its row. It
+also took the healthy self-test from passing at three corners to passing at ss_cold only,
+because the residue now follows the output swing, which reaches the supply in test mode on
+an output common mode that sits 157 to 227 mV above mid-rail. The failures log gives the
+attempts, including the variant with an 8 um offset resistor that keeps the self-test at tt.
 
 The planted faults are a bias resistor drawn at a tenth of its length (caught on the model's
 dead zone), a sequencer that reads the window in the inject cycle itself (caught by its
 testbench), a missing via in the drawn first integrator (caught by LVS) and a ring amplifier
-held in reset. The last gives 32 failures in 32 injections at tt, but its row fails at
-ff_cold without the fault too, so it stands on the pending list. The whole-filter benches
-simulate the first integrator's schematic. With its extraction in their place, the 1 MHz
-gain read -1.25 dB at ss_hot and -2.18 dB at ff_cold and the 10 MHz bin was not coherent at
-ss_cold, ss_hot and ff_cold, so that step stands on the pending list too. The crossings of
-the ranges that the corners leave out are in doc/crossings.rst.
+held in reset, whose row fails without the fault too, so it stands on the pending list. The
+whole-filter benches simulate the first integrator's schematic, since its extraction settles
+to 13 to 17 mV at three corners. The crossings of the ranges that the corners leave out are
+in doc/crossings.rst, from a run of the design before the fine path.
 
-The CI log of that run prints `make test: wall time 1263.092 s, CPU time 7471.372 s user +
-52.009 s system` and `ngspice CPU time of the sign-off: 7285 s = 121.4 min summed over 139
-runs (budget 150 min)`. A second clean-clone CI run, of commit 171efd3 after the ring
-amplifier and model benches came to share their fixture code, gave the same figures in every
-row except the THD run's ngspice time (502 s). Its log prints `make test: wall time 1273.808 s`
-and `ngspice CPU time of the sign-off: 7262 s = 121.0 min summed over 139 runs`. Every deck prints the CPU time of its own ngspice process, every
+The CI log of that run prints `make test: wall time 1349.261 s, CPU time 7664.897 s user +
+55.623 s system` and `ngspice CPU time of the sign-off: 7481 s = 124.7 min summed over 139
+runs (budget 150 min)`. Every deck prints the CPU time of its own ngspice process, every
 command bench that of the ngspice runs it starts, and `make signoff` sums them over the run
 folders of both configurations, planted faults included.
 
@@ -176,37 +182,38 @@ virtual ground, or vss in the outer columns), so LVS drops it.
 against `spice/elerin_int1.spice` with its ring amplifiers and switches, extraction of
 capacitance only, and the settling row on the extracted netlist. Its fault
 `int1_layout_missing_via` leaves out the Via4 under every column's top-plate stack, and LVS
-must fail. The table and the figure are from `signoff run signoff/elerin_int1.toml -j 2
---out build/lay_run` on the layout with the grouped ring amplifiers.
+must fail. The table is from the CI run of commit df53779 above.
 
 | Check | Result |
 |---|---|
 | DRC, kit deck, one thread | 0 errors |
-| LVS | 232 devices and 25 ports match |
-| settled error at 4.0 ns, extracted (mV), limit 2.5 | 2.11 at tt, 15.6 at ss_hot, 0.31 at ss_cold, 10.7 at ff_cold |
-| area (um2) | 1.106e5 |
+| LVS | 268 devices and 25 ports match |
+| settled error at 4.0 ns, extracted (mV), limit 2.5 | 14.9 at tt, 16.6 at ss_hot, 3.86 at ss_cold, 13.5 at ff_cold |
+| area (um2) | 1.302e5 |
 
-The extracted loads of each ring amplifier are listed below. The schematic estimated 3 fF on
-a1 and 2 fF on gp and gn. The a0 line runs from the Cc rows of the array to the amplifier,
-and 54 fF of its load is to the virtual ground, in parallel with Cc.
+The extracted loads of each ring amplifier are listed below, summed from the extracted
+netlist of the same run (rap, ran). The a0 line runs from the Cc rows of the array to the
+amplifier, and most of its load is to the virtual ground, in parallel with Cc.
 
 | Net | Extracted (fF) |
 |---|---|
-| a0 | 108 to 110 |
-| a1 | 9.4 |
-| in2p | 7.7 |
-| in2n | 7.2 |
-| gp | 5.1 |
-| gn | 4.6 |
+| a0 | 109.6, 107.4 |
+| a1 | 11.2, 11.6 |
+| in2p | 8.1, 8.0 |
+| in2n | 7.3, 7.6 |
+| gp | 5.0, 5.3 |
+| gn | 4.7, 4.7 |
+| fin | 8.3, 8.0 |
+| fd | 5.6, 5.0 |
+| fo | 7.1, 6.4 |
+| vfn | 15.1, 14.5 |
 
-With these loads the integrator locks at ss_cold. The output still rings after the step, by
-about 19 mV at 3 ns into the phase and 10 mV at 4.5 ns, and is within 2 mV of its final value
-from 7 ns on, so the 0.31 mV at 4.0 ns falls close to a zero crossing of that ringing. The
-load on a1 sets the ringing: with the extracted capacitors of a1 left out, the same netlist
-is within 1 mV of its final value from 4.5 ns on. At ss_hot the output creeps after lock as
-the schematic does. At ff_cold it stands about 10 mV from its final value at 4.0 ns and
-creeps the rest of the phase. That error does not come from wiring, because it stays at
-7.9 mV with every extracted capacitor left out.
+On the extraction the fine path's tail is slower than on the schematic. Runs of the tt deck
+with groups of extracted capacitors left out (before stage one was cut to 5/10 um) showed a
+tail time constant of 1.7 to 2.0 ns with every capacitor, 1.7 ns without those of the fine
+path's nets, 1.2 to 1.6 ns without the wiring of vg and out (about 200 fF each from the
+array) and 1.1 ns on the schematic. The wiring of the array, not the fine path's layout,
+slows the tail, and the lock point moves with the loads on a1, in2p and in2n.
 
 The second integrator stays a schematic and keeps only
 the wire loads of its ring amplifiers on vg and out, since its amplifiers' inner nets are
@@ -222,7 +229,7 @@ make test     # the tests, then the sign-off of every configuration in signoff/
 ```
 
 `make` runs the gain, THD and settling benches side by side on three cores and takes about
-9 minutes, set by the THD run. `make test` took 21.1 minutes of wall time on 8 cores in
+9 minutes, set by the THD run. `make test` took 22.5 minutes of wall time on 8 cores in
 the CI run above, and `make layout` draws the first integrator into build/layout.
 `make crossings` runs each block's shortest bench at the
 crossings of the ranges, outside CI. `make sequencer` runs the sequencer's Icarus benches and
