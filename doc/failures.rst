@@ -21,7 +21,8 @@ the input gate is set to a local replica (the same nmos as a diode, fed about 5 
 unchanged. Inside the dead zone the fine path alone pulls the virtual ground back to stage
 one's auto-zero point. The entries below were run on variants of the design, each described
 in its entry, with ``signoff sim`` of the bench named at the corner named. Figures of the
-landed design come from the runs named in the row entries.
+landed design come from single-corner runs that the CI run of commit df53779 repeated to the
+last digit.
 
 Fine path as one inverter from a1
     The plan's fine path, a small inverter from a1 to the integrator output, was built first
@@ -198,6 +199,12 @@ Drawn first integrator (row int1_settling), attempt 3
     with the array's wiring on vg and out (about 200 fF each), and not with the fine
     path's nets. Row open, and the extraction does not replace the schematic in the whole
     filter.
+
+Over mismatch (rows settling_mismatch, attempt 3, and ringamp_lock_mismatch, attempt 2)
+    In the CI run of commit df53779 the settled error over the 10 samples at ss_cold and the
+    10 at ff_cold ran from 0.06 to 10.2 mV, 9 samples over 2.5 mV, and the lock from 0.56 to
+    1.40 mV, 10 samples over 1 mV, all of the misses at ss_cold. The nominal figures of the
+    same run are 4.65 mV and 1.23 mV there. Rows open.
 
 Attempts at rows that are still missed
 --------------------------------------
