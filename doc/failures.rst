@@ -63,7 +63,9 @@ Power over the line with the fine paths
     virtual-ground dividers at three times their resistance saved 56 uA (startup at tt).
     filter_thd then read 2.056 mW at tt, over the 2 mW limit. Fix: one stage-two replica in
     the bias (26 uA less in the fixture) and stage one at 5/10 um instead of 6/12 um (27 uA
-    less per amplifier). filter_thd then read 1.896 mW at tt, with THD of -41.75 dBc.
+    less per amplifier). filter_thd then read 1.896 mW at tt, with THD of -41.75 dBc. With the
+    12 um offset resistors and Cd at 29.5 um the CI run of commit df53779 read 1.907 mW,
+    7 uW over the plan's 1.9 mW and within the 2 mW row. Not mended.
 
 Fine path at ss_cold
     With the offset resistors at 8 um the integrator rang at ss_cold after the pair locked:
