@@ -24,9 +24,12 @@ def measure(raw, t_settle):
 
 
 result = measure("integrator_step.raw", 4.0e-9)
-gain = step_gain(result["step"], EXPECTED_STEP)
+# the gain is judged on the increment over the whole cycle, what the next stage samples; the
+# step from 50 ps before the stretched phase leaves out the held output's move between phases
+gain = step_gain(result["increment"], EXPECTED_STEP)
 print(f"settle_error_mv = {result['error_abs'] * 1e3:.4f}")
 print(f"step_v = {result['step']:.4f}")
+print(f"increment_v = {result['increment']:.4f}")
 print(f"step_gain = {gain['gain']:.5f}")
 print(f"step_gain_deviation_pct = {gain['deviation_pct']:.3f}")
 print(f"step_gain_error_pct = {gain['error_pct']:.3f}")

@@ -14,7 +14,12 @@ def settle_error(t, v, phase, *, vdd, t_settle, expected_step, step_tolerance=0.
 
     v is the differential output and phase the clock phase in which the integrator is
     active. Returns error = v(rise + t_settle) - v(fall - 50 ps), its magnitude, the step
-    v(fall - 50 ps) - v(rise - 50 ps) and the edge times of the stretched phase.
+    v(fall - 50 ps) - v(rise - 50 ps), the increment v(fall - 50 ps) - v(previous fall - 50 ps)
+    over the whole cycle, and the edge times of the stretched phase.
+
+    The increment is what the next stage samples from one cycle to the next. The step leaves
+    out whatever moves the held output between the phases, and that move is part of the
+    integration when the virtual ground's charge is fixed before it.
     """
     t, v, phase = check_record(t, v, phase)
     if expected_step == 0:
@@ -66,11 +71,18 @@ def settle_error(t, v, phase, *, vdd, t_settle, expected_step, step_tolerance=0.
             f"step is {step * 1e3:.1f} mV, expected {expected_step * 1e3:.1f} mV"
         )
 
+    # the active phase before the stretched one, for the increment over the whole cycle
+    before = ends[ends < t_rise]
+    if not len(before):
+        raise MeasurementError("no active phase ends before the stretched phase")
+    increment = v_end - value_at(t, v, [before[-1] - GUARD])[0]
+
     error = v_at - v_end
     return {
         "error": error,
         "error_abs": abs(error),
         "step": step,
+        "increment": increment,
         "t_rise": t_rise,
         "t_fall": t_fall,
     }

@@ -163,10 +163,11 @@ side p inp fbp outp outn hib lo
 
 # the devices on fin stand next to their amplifier, and no gate driven from below
 # passes its own output on its left
-fine rap outp p2b p2 {k on op b d m i sn sp}
-set a0p [ringamp rap vgp outp p2b p2 vbp vbn]
-set a0n [ringamp ran vgn outn p2b p2 vbp vbn]
-fine ran outn p2b p2 {sn sp i d m b k on op}
+# the ring amplifiers are reset by the early phase, as in the schematic
+fine rap outp p1e p1eb {k on op b d m i sn sp}
+set a0p [ringamp rap vgp outp p1e p1eb vbp vbn]
+set a0n [ringamp ran vgn outn p1e p1eb vbp vbn]
+fine ran outn p1e p1eb {sn sp i d m b k on op}
 set first [llength $devices]
 side n inn fbn outn outp lob hi
 set devices [concat [lrange $devices 0 $first-1] [lreverse [lrange $devices $first end]]]
@@ -804,7 +805,7 @@ set index 0
 foreach net $ports {
     incr index
     if {![info exists tracky($net)]} {
-        # p1eb and p2e drive nothing in this block; their labels sit on their own stubs
+        # p2e drives nothing in this block; its label sits on its own stub
         set y [expr {$rowtop + 1.2 - 2.0 - 0.6 * $index}]
         set tracky($net) $y
         set trackleft($net) [expr {-4.0}]

@@ -90,7 +90,7 @@ xsbmn vcm bbn p1 p1b vdd vss elerin_tgate wn=2u wp=4u
 xrstp vgp p1e vcmx vss sg13_lv_nmos w=16u l=0.13u ng=4 as=2.96p ad=2.96p ps=20.7u pd=20.7u
 xrstn vgn p1e vcmx vss sg13_lv_nmos w=16u l=0.13u ng=4 as=2.96p ad=2.96p ps=20.7u pd=20.7u
 
-* integrating capacitors and ring amplifiers, active in phase 2
+* integrating capacitors and ring amplifiers, transferring in phase 2
 * Ci1, 15 units (1.125 pF), k_in = Cs/Ci1 = 0.4
 xcip1 vgp outp cap_cmim w=7.02u l=7.02u
 xcip2 vgp outp cap_cmim w=7.02u l=7.02u
@@ -122,8 +122,12 @@ xcin12 vgn outn cap_cmim w=7.02u l=7.02u
 xcin13 vgn outn cap_cmim w=7.02u l=7.02u
 xcin14 vgn outn cap_cmim w=7.02u l=7.02u
 xcin15 vgn outn cap_cmim w=7.02u l=7.02u
-xrap vgp outp p2b p2 vbp vbn vdd vss elerin_ringamp
-xran vgn outn p2b p2 vbp vbn vdd vss elerin_ringamp
+* the ring amplifiers run while the virtual ground floats, from the early phase's fall to its
+* rise: their auto-zero and fine-path references are taken while the reset still holds the
+* virtual ground, before any switch kicks it, and they still drive when phase 2 ends, so the
+* second integrator's input switch opening on the output does not move the charge on Ci1
+xrap vgp outp p1e p1eb vbp vbn vdd vss elerin_ringamp
+xran vgn outn p1e p1eb vbp vbn vdd vss elerin_ringamp
 
 * test-mode gating: the input is replaced by vcm, Ct samples a rail on inject cycles
 * the p1n drivers are sized for the 40/80 um input gates

@@ -27,11 +27,12 @@ xcbn vgn ebn cap_cmim w=19.85u l=19.85u
 xrstp vgp p2e vcmx vss sg13_lv_nmos w=16u l=0.13u ng=4 as=2.96p ad=2.96p ps=20.7u pd=20.7u
 xrstn vgn p2e vcmx vss sg13_lv_nmos w=16u l=0.13u ng=4 as=2.96p ad=2.96p ps=20.7u pd=20.7u
 
-* integrating capacitors and ring amplifiers, active in phase 1
+* integrating capacitors and ring amplifiers, transferring in phase 1
 xcip vgp outp cap_cmim w=18.2u l=18.2u   ; 500 fF, rho = Ci2/(Ci2+Cd-Cb) = 0.43
 xcin vgn outn cap_cmim w=18.2u l=18.2u
-xrap vgp outp p1b p1 vbp vbn vdd vss elerin_ringamp
-xran vgn outn p1b p1 vbp vbn vdd vss elerin_ringamp
+* as in the first integrator, the ring amplifiers run from the early phase's fall to its rise
+xrap vgp outp p2e p2eb vbp vbn vdd vss elerin_ringamp
+xran vgn outn p2e p2eb vbp vbn vdd vss elerin_ringamp
 
 * wire load estimate
 cw1 vgp vss 30f

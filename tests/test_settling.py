@@ -205,6 +205,32 @@ def test_truncated_raw_file(tmp_path, keep):
 
 # integrated step against k_in times the input
 
+def test_increment_keeps_a_move_of_the_held_output():
+    """The held output moves up by 20 mV in the last 0.3 ns before the stretched phase, and
+    the phase ends where it would have without the move: the step from 50 ps before the
+    phase reads 20 mV short, the increment over the cycle does not."""
+    rises, falls, stop = phases((25e-9,))
+    t = np.arange(0, stop, 2e-12)
+    start = -0.2
+    targets = start + np.cumsum([0.01, 0.01, 0.01, 0.4, 0.01])
+    v = integrator(t, rises, falls, targets, start, TAU)
+    kick = rises[3] - 0.3e-9
+    moved = (t >= kick) & (t < rises[3])
+    v = np.where(moved, v + 0.02, v)
+    result = measure(t, v, logic(t, rises, falls))
+    late = np.exp(-(25e-9 - GUARD) / TAU)
+    assert result["increment"] == pytest.approx(0.4, abs=2e-4)
+    assert result["step"] == pytest.approx(0.38 - 0.4 * late, abs=2e-4)
+
+
+def test_increment_needs_an_earlier_phase():
+    t, v, phase = record()
+    rises, falls, _ = phases((25e-9,))
+    keep = t > falls[2] + 1e-9
+    with pytest.raises(MeasurementError, match="no active phase ends before"):
+        measure(t[keep] - t[keep][0], v[keep], phase[keep])
+
+
 def test_step_gain_of_a_known_step():
     t, v, phase = record(steps=(0.398,), long_widths=(40e-9,))
     gain = step_gain(measure(t, v, phase)["step"], 0.4)
