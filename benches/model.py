@@ -7,12 +7,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.ringamp import (INT1, INT2, THRESHOLD, Runner, SimulationError, corner_loads, fast_ramps,
-                             pair_netlist, stage_one_output, static_sweeps)
+from benches.ringamp import (FINE_SPAN, INT1, INT2, THRESHOLD, Runner, SimulationError, corner_loads, fast_ramps,
+                             pair_netlist, stage_one_output, static_sweeps, vi_sweeps)
 from elerin import MeasurementError
-from elerin.model import Ringamp, dead_zone, fit_timing, settled_error
+from elerin.model import Ringamp, dead_zone, fine_limits, fit_timing, settled_error
 from elerin.rawfile import read
-from elerin.ringamp import loop_delay
+from elerin.residue import crossings, slowest
+from elerin.ringamp import fine_slope, loop_delay
 from elerin.settling import settle_error
 
 SETTLE_INSTANT = 4.0e-9
@@ -79,8 +80,14 @@ def main():
         fit, a1_low, a1_high, sweeps = static_sweeps(runner, a1, pair)
         tail, floor = dead_zone(sweeps, fit, THRESHOLD)
         rate = load.beta * load.psi * fit.i_ramp / load.load
-        (t, v, _, i), = fast_ramps(runner, a1, [rate], pair)
+        (t, v, stage, i), = fast_ramps(runner, a1, [rate], pair)
         td_source, td_sink = loop_delay(t, v, i, fit)
+
+        # fine path from the whole amplifier; its loop delay is stage one's lag alone
+        whole, _ = vi_sweeps(runner, "vi_fine", a1, netlist)
+        k_fine, zero = fine_slope(whole, FINE_SPAN)
+        fine_source, fine_sink = fine_limits(whole, sweeps)
+        t_fine = slowest(crossings(t, v, stage, i, fit, a1_low, a1_high)).lag_one
 
         # transistors
         measured = transistor_step(runner, vdd)
@@ -91,7 +98,11 @@ def main():
     try:
         static = Ringamp(fit.low, fit.high, fit.k_source, fit.k_sink, fit.i_source, fit.i_sink, THRESHOLD, tail, floor)
         source, sink, misfit = fit_timing(t, v, i, static)
-        ringamp = replace(static, source=source, sink=sink)
+        # the sweep's zero is where the pair and the fine path together carry no current,
+        # so the pair's own current there is taken out of the path's zero
+        own_zero = float(zero - static.current(zero) / k_fine)
+        ringamp = replace(static, source=source, sink=sink, k_fine=k_fine, fine_zero=own_zero, fine_delay=t_fine,
+                          fine_source=fine_source, fine_sink=fine_sink)
         # each side's input branch takes half of the differential input step
         step = load.inputs["in"] * INPUT_STEP / load.feedback
         end = measured["t_fall"] - measured["t_rise"] - GUARD
@@ -129,6 +140,11 @@ def main():
         "ramp_misfit_ua": misfit * 1e6,
         "tail_mv": tail * 1e3,
         "floor_na": floor * 1e9,
+        "k_fine_ms": k_fine * 1e3,
+        "fine_zero_mv": zero * 1e3,
+        "t_fine_ps": t_fine * 1e12,
+        "fine_source_ua": fine_source * 1e6,
+        "fine_sink_ua": fine_sink * 1e6,
         "cvg_ff": load.vg * 1e15,
         "cfb_ff": load.feedback * 1e15,
         "cload_ff": load.load * 1e15,

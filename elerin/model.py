@@ -6,7 +6,7 @@ from numpy.lib.stride_tricks import sliding_window_view
 
 from elerin import MeasurementError, check_record
 from elerin.noise import BOLTZMANN, kelvin
-from elerin.ringamp import Characteristic
+from elerin.ringamp import END_SPAN, Characteristic
 
 SAMPLE_RATE = 100e6
 TIME_STEP = 1e-12
@@ -32,7 +32,8 @@ class Timing:
 
 @dataclass(frozen=True)
 class Ringamp(Characteristic):
-    """Ring amplifier as two delayed, lagging voltage-controlled current sources.
+    """Ring amplifier as two delayed, lagging voltage-controlled current sources of the
+    output pair and a delayed fine path beside them, linear about its zero.
 
     Voltages are at the input, from its auto-zero level, and the current is sourced into
     the output. Outside the dead zone (low to high) the current leaves edge_current with
@@ -40,6 +41,10 @@ class Ringamp(Characteristic):
     in weak inversion, so each side's current falls from edge_current by e every `tail`
     volts, and a constant `floor` flows as well. source and sink hold the timing of each
     half of the output stage.
+
+    The fine path sources k_fine (fine_zero - v), with v the input fine_delay earlier, and
+    clips at fine_source and fine_sink. fine_zero is the path's own zero, where its current
+    alone vanishes.
     """
 
     edge_current: float = 0.0
@@ -47,6 +52,11 @@ class Ringamp(Characteristic):
     floor: float = 0.0
     source: Timing = Timing()
     sink: Timing = Timing()
+    k_fine: float = 0.0
+    fine_zero: float = 0.0
+    fine_delay: float = 0.0
+    fine_source: float = math.inf
+    fine_sink: float = math.inf
 
     def __post_init__(self):
         for name in ("k_source", "k_sink", "i_source", "i_sink", "tail"):
@@ -56,6 +66,14 @@ class Ringamp(Characteristic):
             raise MeasurementError(f"dead zone runs backwards: {self.low * 1e3:.3f} to {self.high * 1e3:.3f} mV")
         if not self.edge_current >= 0:
             raise MeasurementError("edge current must not be negative")
+        if not (self.k_fine >= 0 and self.fine_delay >= 0):
+            raise MeasurementError(f"fine path slope and delay must not be negative, got {self.k_fine!r} "
+                                   f"and {self.fine_delay!r}")
+        if not math.isfinite(self.fine_zero):
+            raise MeasurementError(f"fine path zero must be finite, got {self.fine_zero!r}")
+        if not (self.fine_source > 0 and self.fine_sink > 0):
+            raise MeasurementError(f"fine path currents must be positive, got {self.fine_source!r} "
+                                   f"and {self.fine_sink!r}")
 
     def source_current(self, v):
         below = self.low - np.asarray(v, dtype=float)
@@ -67,8 +85,11 @@ class Ringamp(Characteristic):
         return np.where(above > 0, np.minimum(self.edge_current + self.k_sink * above, self.i_sink),
                         self.edge_current * np.exp(np.minimum(above, 0) / self.tail))
 
+    def fine_current(self, v):
+        return np.clip(self.k_fine * (self.fine_zero - np.asarray(v, dtype=float)), -self.fine_sink, self.fine_source)
+
     def current(self, v):
-        return self.source_current(v) - self.sink_current(v) + self.floor
+        return self.source_current(v) - self.sink_current(v) + self.floor + self.fine_current(v)
 
     def halves(self):
         """(static current, rises with v, timing) of the source and the sink half."""
@@ -172,10 +193,12 @@ def settle(integrator, ringamp, step, duration, time_step=TIME_STEP):
     The input charge step*feedback reaches the virtual ground at t = 0 and the output
     follows it through the feedback capacitor. From then on the charge balance of the
     virtual ground holds vg - beta out constant, and the output moves as
-    dout/dt = psi (i_source - i_sink + floor) / C_load. Each half's current i obeys
+    dout/dt = psi (i_source - i_sink + floor + i_fine) / C_load. Each half's current i obeys
     lag di/dt = I(vg) - i, with I(vg) the half's share of the V-I characteristic as its
-    turn-on and turn-off delays present it (see `called`). The output is returned from its
-    level before the phase.
+    turn-on and turn-off delays present it (see `called`). The fine path's current is
+    k_fine (fine_zero - vg(t - fine_delay)), clipped. Its input conducts in reset as well,
+    so until the delay has run it still sees the auto-zero level. The output is returned
+    from its level before the phase.
     """
     if not (duration > 0 and time_step > 0):
         raise MeasurementError("phase duration and time step must be positive")
@@ -184,6 +207,7 @@ def settle(integrator, ringamp, step, duration, time_step=TIME_STEP):
     rate = integrator.psi * time_step / integrator.load
     halves = ringamp.halves()
     keeps = [_keep(timing.lag, time_step) for _, _, timing in halves]
+    fine_lead = ringamp.fine_delay / time_step
 
     vg = np.empty((count + 1,) + step.shape)
     out = np.empty_like(vg)
@@ -193,7 +217,9 @@ def settle(integrator, ringamp, step, duration, time_step=TIME_STEP):
     for n in range(count):
         for k, ((curve, rising, timing), keep) in enumerate(zip(halves, keeps)):
             currents[k] = currents[k] + (1 - keep) * (called(curve, rising, vg, n, timing, time_step) - currents[k])
-        drive = rate * (currents[0] - currents[1] + ringamp.floor)
+        place = round(n - fine_lead, 6)
+        fine = ringamp.fine_current(_at(vg, place) if place >= 0 else np.zeros(step.shape))
+        drive = rate * (currents[0] - currents[1] + ringamp.floor + fine)
         out[n + 1] = out[n] + drive
         vg[n + 1] = vg[n] + integrator.beta * drive
     return Trajectory(np.arange(count + 1) * time_step, vg, out)
@@ -338,6 +364,50 @@ def dead_zone(sweeps, fit, edge_current):
     if not all(tail > 0 for tail in tails):
         raise MeasurementError("dead-zone tail does not fall inward from the edges")
     return float(np.mean(tails)), float(np.mean(floors))
+
+
+# fine-path currents from the slow V-I sweeps
+
+def fine_limits(whole, pair):
+    """Currents (source, sink) at which the fine path clips, from sweeps of the whole
+    amplifier and of the pair alone over the same input range.
+
+    The pair's current is taken from the whole amplifier's at the whole sweep's inputs, and
+    what is left is averaged over the outer tenth of the common range at each end.
+    """
+    if not whole or len(whole) != len(pair):
+        raise MeasurementError(f"{len(whole)} sweeps of the whole amplifier against {len(pair)} of the pair")
+    sources, sinks = [], []
+    for (v, i), (v_pair, i_pair) in zip(whole, pair):
+        v, i = _rising(v, i)
+        v_pair, i_pair = _rising(v_pair, i_pair)
+        first, last = max(v[0], v_pair[0]), min(v[-1], v_pair[-1])
+        span = END_SPAN * (last - first)
+        if not span > 0:
+            raise MeasurementError("the sweeps of the whole amplifier and of the pair do not overlap")
+        fine = i - np.interp(v, v_pair, i_pair)
+        low = (v >= first) & (v <= first + span)
+        high = (v >= last - span) & (v <= last)
+        if np.count_nonzero(low) < 3 or np.count_nonzero(high) < 3:
+            raise MeasurementError("fewer than three points at an end of the common sweep range")
+        sources.append(float(np.mean(fine[low])))
+        sinks.append(float(-np.mean(fine[high])))
+    source, sink = float(np.mean(sources)), float(np.mean(sinks))
+    if not (source > 0 and sink > 0):
+        raise MeasurementError(f"the fine path does not source at low input and sink at high input "
+                               f"({source * 1e6:.2f} and {-sink * 1e6:.2f} uA)")
+    return source, sink
+
+
+def _rising(v, i):
+    v = np.asarray(v, dtype=float)
+    i = np.asarray(i, dtype=float)
+    if v.ndim == 1 and len(v) > 1 and v[-1] < v[0]:
+        v, i = v[::-1], i[::-1]
+    try:
+        return check_record(v, i)
+    except MeasurementError as error:
+        raise MeasurementError(f"sweep: {error} (voltage must run one way)") from None
 
 
 # output-stage timing from the fast ramp

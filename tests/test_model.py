@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from elerin import MeasurementError
-from elerin.model import (Integrator, Loop, PhaseMap, Ringamp, Timing, dead_zone, fit_timing, ktc_charges, record,
-                          response, ringing_period, settle, settled_error)
+from elerin.model import (Integrator, Loop, PhaseMap, Ringamp, Timing, dead_zone, fine_limits, fit_timing, ktc_charges,
+                          record, response, ringing_period, settle, settled_error)
 from elerin.noise import BOLTZMANN, kelvin
 from elerin.ringamp import characteristic
 
@@ -17,6 +17,9 @@ RINGAMP = Ringamp(low=-5.7e-3, high=7.9e-3, k_source=46e-3, k_sink=51e-3, i_sour
 STEP = 0.33
 PHASE = 20e-9
 INSTANT = 4e-9
+# short delays, so the pair locks at its first return, and a fine path as the bench measures it at tt
+QUICK = replace(RINGAMP, source=Timing(on=60e-12, off=50e-12, lag=20e-12), sink=Timing(on=50e-12, off=50e-12, lag=20e-12))
+FINE = replace(QUICK, k_fine=3.5e-3, fine_zero=0.3e-3, fine_delay=210e-12, fine_source=180e-6, fine_sink=13e-6)
 
 
 def ideal_ringamp():
@@ -80,6 +83,123 @@ def test_shorter_delay_rings_faster_and_decays():
                      source=Timing(delay, delay), sink=Timing(delay, delay))
     run = settle(SIDE, linear, np.array([1e-3]), 4e-9, 0.5e-12)
     assert abs(run.vg[-1, 0]) < 1e-3 * abs(run.vg[0, 0])
+
+
+# fine path
+
+def fine_alone(k_fine, fine_zero=0.0, fine_delay=0.0, **clips):
+    # the pair's dead zone spans the whole record and its edge current is zero, so it never conducts
+    return Ringamp(low=-1.0, high=1.0, k_source=1.0, k_sink=1.0, i_source=1.0, i_sink=1.0,
+                   k_fine=k_fine, fine_zero=fine_zero, fine_delay=fine_delay, **clips)
+
+
+def loop_rate(product, delay):
+    """k_fine that gives the loop product psi beta k_f T_f / C_load with T_f = delay."""
+    return product * SIDE.load / (SIDE.psi * SIDE.beta * delay)
+
+
+def test_fine_path_alone_settles_exponentially_to_its_zero():
+    k_fine, zero = 2e-3, 0.4e-3
+    run = settle(SIDE, fine_alone(k_fine, zero), np.array([0.2, -0.1]), 6e-9)
+    tau = SIDE.load / (SIDE.psi * SIDE.beta * k_fine)
+    expected = zero + (run.vg[0] - zero) * np.exp(-run.time[:, None] / tau)
+    assert run.vg - zero == pytest.approx(expected - zero, rel=2e-3, abs=1e-9)
+    assert run.out - run.out[0] == pytest.approx((run.vg - run.vg[0]) / SIDE.beta, rel=1e-9)
+
+
+def test_fine_path_slews_at_its_clipped_current():
+    source, sink = 50e-6, 10e-6
+    run = settle(SIDE, fine_alone(3e-3, fine_source=source, fine_sink=sink), np.array([0.3, -0.3]), 0.3e-9)
+    # the kick of about 200 mV calls for some 600 uA, far past either clip
+    slope = SIDE.psi / SIDE.load * np.array([source, -sink])
+    assert run.out[-1] - run.out[0] == pytest.approx(slope * 0.3e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("product, rings", [(0.25, False), (0.32, False), (0.45, True), (0.6, True)])
+def test_fine_loop_rings_above_a_product_of_one_over_e(product, rings):
+    delay = 200e-12
+    run = settle(SIDE, fine_alone(loop_rate(product, delay), fine_delay=delay), np.array([0.1]), 12e-9)
+    crossed = np.any(np.signbit(run.vg[:, 0]) != np.signbit(run.vg[0, 0]))
+    assert crossed == rings
+
+
+def test_fine_loop_rings_at_the_period_of_its_characteristic_root():
+    # s T = W(-psi beta k_f T / C_load); the principal branch of Lambert's W at -1 is -0.3181 + 1.3372j
+    delay = 200e-12
+    run = settle(SIDE, fine_alone(loop_rate(1.0, delay), fine_delay=delay), np.array([0.1]), 8e-9, 0.5e-12)
+    assert ringing_period(run, since=0.5e-9) == pytest.approx(2 * math.pi * delay / 1.3372357014, rel=0.01)
+
+
+def test_fine_path_ends_the_phase_at_its_zero():
+    pair = nominal_error(QUICK)
+    run = settle(SIDE, QUICK, np.array([STEP / 2, -STEP / 2]), PHASE, 2e-12)
+    assert np.all(np.abs(run.vg[-1] - FINE.fine_zero) > 0.5e-3)
+    run = settle(SIDE, FINE, np.array([STEP / 2, -STEP / 2]), PHASE, 2e-12)
+    assert run.vg[-1] == pytest.approx([FINE.fine_zero, FINE.fine_zero], abs=1e-6)
+    assert abs(nominal_error(FINE) - pair) > 0.1e-3
+
+
+@pytest.mark.parametrize("name", ["k_fine", "fine_delay"])
+def test_a_factor_of_two_in_the_fine_path_moves_the_settled_error(name):
+    base = nominal_error(FINE)
+    changed = nominal_error(replace(FINE, **{name: 2 * getattr(FINE, name)}))
+    assert abs(changed - base) > 0.05 * abs(base)
+
+
+def test_no_fine_path_gives_the_pair_model_exactly():
+    inert = replace(RINGAMP, k_fine=0.0, fine_zero=2e-3, fine_delay=150e-12, fine_source=20e-6, fine_sink=5e-6)
+    steps = np.array([STEP / 2, -STEP / 2])
+    old = settle(SIDE, RINGAMP, steps, 6e-9, 2e-12)
+    new = settle(SIDE, inert, steps, 6e-9, 2e-12)
+    assert np.array_equal(old.vg, new.vg) and np.array_equal(old.out, new.out)
+    # figures of the pair model before the fine path was added
+    assert new.out[-1, 0] == pytest.approx(0.156542061073963, rel=1e-12)
+    assert new.vg[-1, 1] == pytest.approx(-0.002721424527868081, rel=1e-12)
+    assert new.out[1500, 1] == pytest.approx(-0.1742655824980931, rel=1e-12)
+    assert nominal_error(inert) == pytest.approx(-0.0004316112551323581, rel=1e-12)
+
+
+@pytest.mark.parametrize("name, value", [("k_fine", -1e-3), ("fine_delay", -1e-12), ("fine_source", 0.0),
+                                         ("fine_sink", -1e-6), ("fine_zero", math.nan)])
+def test_bad_fine_path_fails(name, value):
+    with pytest.raises(MeasurementError):
+        replace(FINE, **{name: value})
+
+
+def test_current_includes_the_fine_path():
+    linear = Ringamp(low=-5e-3, high=5e-3, k_source=10e-3, k_sink=20e-3, i_source=100e-6, i_sink=200e-6,
+                     k_fine=2e-3, fine_zero=1e-3, fine_source=30e-6, fine_sink=4e-6)
+    assert linear.current([-10e-3, 0.0, 3e-3, 10e-3]) == pytest.approx([72e-6, 2e-6, -4e-6, -104e-6])
+
+
+def fine_sweeps(fine, v):
+    pair = replace(fine, k_fine=0.0)
+    return [(v, fine.current(v)), (v[::-1], fine.current(v[::-1]))], [(v, pair.current(v)), (v[::-1], pair.current(v[::-1]))]
+
+
+def test_fine_limits_of_known_sweeps():
+    whole, pair = fine_sweeps(FINE, np.linspace(-80e-3, 80e-3, 3201))
+    source, sink = fine_limits(whole, pair)
+    assert source == pytest.approx(FINE.fine_source, rel=1e-6)
+    assert sink == pytest.approx(FINE.fine_sink, rel=1e-6)
+
+
+def test_fine_limits_of_a_reversed_fine_path_fail():
+    whole, pair = fine_sweeps(FINE, np.linspace(-80e-3, 80e-3, 3201))
+    reversed_path = [(v, 2 * i_pair - i) for (v, i), (_, i_pair) in zip(whole, pair)]
+    with pytest.raises(MeasurementError):
+        fine_limits(reversed_path, pair)
+
+
+def test_fine_limits_of_unmatched_sweeps_fail():
+    whole, pair = fine_sweeps(FINE, np.linspace(-80e-3, 80e-3, 3201))
+    with pytest.raises(MeasurementError):
+        fine_limits(whole, pair[:1])
+    v, i = whole[0]
+    v = v.copy()
+    v[100] = v[99]
+    with pytest.raises(MeasurementError):
+        fine_limits([(v, i), whole[1]], pair)
 
 
 # output-stage timing
