@@ -6,9 +6,102 @@ ring amplifier per side. In the present design the top plates of every branch ca
 the virtual ground itself, an nmos resets it to vcmx (about 0.22 V, under a fifth of the supply) while the
 early phase is high, and the ring amplifier's stage one is AC-coupled from it through a
 1.5 pF capacitor and auto-zeroed in reset. A fine path from stage one's output ends each
-phase at the loop's linear equilibrium. The failures below are kept with their cause and
-fix. Figures name the run that gave them. Unless stated, every run is a schematic run of
+phase at the loop's linear equilibrium. Each ring amplifier runs while its virtual ground
+floats, from the fall of its integrator's early reset phase to its rise. The failures below
+are kept with their cause and fix. Figures name the run that gave them. Unless stated, every run is a schematic run of
 ``signoff sim signoff/elerin.toml BENCH --samples 0`` at the corner named, one run a corner.
+
+Ring-amplifier reset and the common mode
+----------------------------------------
+
+The runs of this section are single-corner runs of commit 815fd2f (the reset on the early
+phase) and of its successor with the switches below, unless an entry names a diagnostic
+copy of a bench deck. Such a copy is the deck of a ``signoff sim`` run folder with more
+nodes saved, and changed only as the entry says.
+
+References taken while the virtual ground is kicked
+    Each ring amplifier used to leave reset with phase 2, so its auto-zero, its stored
+    dead zone and its fine path's zero were all taken as the bottom plates, floating since
+    phase 1 fell, were switched to vcm. A diagnostic copy of the cm_step deck at tt showed
+    the second integrator's stage one leaving reset with a1 160 mV below its auto-zero
+    level, and the virtual ground then locked 5.7 mV above vcmx. The lock point therefore
+    moved with every kick, and the kicks depend on the signal. In integrator_step at tt
+    the first integrator's differential output moved by 5.2 to 5.6 mV every cycle with no
+    input charge. Fix: the ring amplifiers are reset by the early phase (p1e for the first
+    integrator, p2e for the second). Their references are taken while the reset switch
+    still holds the virtual ground, and they still drive when phase 2 ends, as the second
+    integrator's input switch opens on v1. integrator_step at tt then moved the output by
+    0.01 to 0.06 mV a cycle at rest. test_mode gave no failure at tt (21 before), ss_hot
+    (7) and ff_cold (28), ringamp at tt a lock residue spread of 2.38 mV (6.82 mV), and
+    filter_thd at tt -43.3 dBc (-39.1 dBc) with the output common mode 140 mV high
+    (187 mV). The settled error at 4.0 ns read 1.01 mV at tt, 6.92 mV at ss_hot, 3.81 mV
+    at ss_cold and 2.31 mV at ff_cold (integrator_step), against 0.31, 5.88, 4.65 and
+    0.10 mV. Part of the step used to be taken into the references as phase 2 began, so
+    the amplifier had less to move. The pair now stops at its dead-zone edge and the fine
+    path's tail covers the rest. The layout follows. DRC gives no error and LVS matches.
+    The entry on stage one's auto-zero at the early phase below read the step from 50 ps
+    before phase 2, after the kicks had moved the held output, so its figures do not
+    judge the release time.
+
+Integrator step over the whole cycle (row step_gain_error), attempt 2
+    The step was read from 50 ps before the stretched phase, after the held output had
+    been kicked by the switches of the non-overlap. That kick is part of the cycle, since
+    the virtual ground's charge is fixed before it. The extractor now also gives the
+    increment from the end of the active phase before, which is what the next stage
+    samples, and the row is judged on it. On 815fd2f integrator_step read -1.0% at tt,
+    +0.22% at ss_hot, +0.14% at ss_cold and -1.27% at ff_cold. At tt the lock point
+    moves by about 1.2 mV differential for the 0.4 V step, a loop gain of about 330 set
+    by the fine path's output conductance. Row open at tt and ff_cold.
+
+Output common mode (row output_cm), attempt 2: switch charge on the integrator outputs
+    A diagnostic copy of the cm_step deck at tt with vcm and vcmx from ideal sources read
+    the output common mode 64 mV and v1's 139 mV above mid-rail 95 ns into the run. With
+    every transmission gate and reset switch made ideal, it read 10 and 24 mV. Making
+    groups ideal showed most of it in two switches: the second integrator's input switch
+    on v1 and the first integrator's feedback switch on the second integrator's output.
+    Each opens on an output while that output's amplifier has 0.2 ns left of its active
+    window, too little to answer, so the charge stays on the held output. Their pmos
+    halves were twice their nmos halves, so they left net hole charge at mid-rail. Fix:
+    equal halves, 100/100 um for the feedback switch and 80/80 um for the input switch.
+    The same copy then read 36 and 67 mV. switch_ron at ss_cold read 0.17 ns for the
+    feedback switch (0.23 ns before) and 0.34 ns for the input switch (0.47 ns). Kept.
+
+vcm as a reference (row output_cm), attempt 3
+    The branches that reset to vcm load it with about 0.8 mS of switched capacitance
+    toward the integrators' common modes, against the divider's 0.11 mS, so vcm follows
+    the filter's common mode rather than holding mid-rail. In a diagnostic copy of the
+    cm_step deck at tt it rose from 0.65 to 0.71 V as the outputs settled. A divider of a
+    third the resistance changed this by 6 to 15 mV. A shunt regulator was tried: the
+    divider's upper rppd as a pull-up, an 8/0.5 um nmos shunt, and a 4 uA amplifier that
+    holds vcm against a clean rhigh divider. It held vcm within about 20 mV of mid-rail
+    and the output common mode about 26 mV high before the step, but the common-mode decay
+    read 0.8995 at tt (cm_step), against 0.797 with the divider, too close to the 0.9 row.
+    Not kept. A servo of the output common mode has the same limit, since each of its
+    poles is an eigenvalue of the common-mode loop and must stay under 0.9.
+
+THD (row thd), attempt 3
+    With the early reset filter_thd read -43.3 dBc at tt. A diagnostic copy of the
+    filter_thd deck at tt with ideal vcm and vcmx and every switch ideal read -38.8 dBc
+    with the common modes within 5 mV of mid-rail, so neither the common mode nor the
+    switches' charge sets the distortion. The ringamp bench at tt points at the tail:
+    after a full-scale positive kick the first integrator's virtual ground ends the phase
+    1.9 mV off its lock, after a negative one 0.25 mV, and after the fine kicks within
+    0.5 mV. Row open.
+
+Healthy self-test (rows selftest_healthy and selftest_pass), attempt 2
+    With the early reset test_mode counted no failure and set test_pass at tt, ss_hot and
+    ff_cold, against 21, 7 and 28 failures before. The residue no longer follows the
+    output level, and the outputs stay off the supply.
+
+Model with the fine path (row model_agreement), attempt 3
+    The model now carries the fine path as k_f (zero - v), with v the virtual ground one
+    stage-one lag earlier, clipped at the currents that the difference of the whole
+    amplifier's and the pair's V-I sweeps shows (13.5 uA sinking and 176 uA sourcing at
+    tt). A linear fine path without the clip rang at the slow corners. The model bench
+    read an agreement of 1.49 at tt (1.76 mV against 1.01 mV) and 3.19 at ss_hot (13.5 mV
+    against 6.92 mV). The pair's model overshoots where the transistors approach without
+    overshoot, and at ss_cold it keeps a limit cycle of about 40 mV at the virtual ground
+    with no fine path at all. Row open.
 
 Linear final settling
 ---------------------
