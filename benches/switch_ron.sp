@@ -35,7 +35,7 @@ xcs cs_t 0 cap_cmim w=17.27u l=17.27u
 vc12 ramp c12_t 0
 xc12 c12_t 0 cap_cmim w=21.86u l=21.86u
 vcd ramp cd_t 0
-xcd cd_t 0 cap_cmim w=29.5u l=29.5u
+xcd cd_t 0 cap_cmim w=29.0u l=29.0u
 * the first integrator's virtual ground: Cs, Cfb, Ct, Ca, Cb and Ci1
 vcvg ramp cvg_t 0
 xvg1 cvg_t 0 cap_cmim w=17.27u l=17.27u

@@ -7,7 +7,7 @@ xscmp vcm c12bp p1 p1b vdd vss elerin_tgate wn=40u wp=80u
 xc12p vgp c12bp cap_cmim w=21.86u l=21.86u   ; 720 fF, k2 = C12/(Ci2+Cd-Cb) = 0.617
 xsdop outp dbp p1 p1b vdd vss elerin_tgate wn=20u wp=40u
 xsdmp vcm dbp p2 p2b vdd vss elerin_tgate wn=20u wp=40u
-xcdp vgp dbp cap_cmim w=29.5u l=29.5u   ; 1.30 pF, damping and most of the common-mode leak, 2% over the LDI value to centre the 10 MHz gain over the corners
+xcdp vgp dbp cap_cmim w=29.0u l=29.0u   ; 1.26 pF, damping and most of the common-mode leak, 1.5% under the LDI value to centre the 10 MHz gain over the corners
 xsbop outn ebp p1 p1b vdd vss elerin_tgate wn=12u wp=24u
 xsbmp vcm ebp p2 p2b vdd vss elerin_tgate wn=12u wp=24u
 xcbp vgp ebp cap_cmim w=19.85u l=19.85u   ; 594 fF, cross-coupled, leaves rho = 0.43 for the difference
@@ -18,7 +18,7 @@ xscmn vcm c12bn p1 p1b vdd vss elerin_tgate wn=40u wp=80u
 xc12n vgn c12bn cap_cmim w=21.86u l=21.86u
 xsdon outn dbn p1 p1b vdd vss elerin_tgate wn=20u wp=40u
 xsdmn vcm dbn p2 p2b vdd vss elerin_tgate wn=20u wp=40u
-xcdn vgn dbn cap_cmim w=29.5u l=29.5u
+xcdn vgn dbn cap_cmim w=29.0u l=29.0u
 xsbon outp ebn p1 p1b vdd vss elerin_tgate wn=12u wp=24u
 xsbmn vcm ebn p2 p2b vdd vss elerin_tgate wn=12u wp=24u
 xcbn vgn ebn cap_cmim w=19.85u l=19.85u
