@@ -11,12 +11,12 @@ xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb strobe vdd vss elerin_clkgen
 xbias vcm vcmx vbp vbn vdd vss elerin_bias
 xint1 inp inn fbp fbn v1p v1n vg1p vg1n p1 p1b p1e p1eb p2 p2b p2e p2eb
 + vss vss vss vcm vcmx vbp vbn vdd vss elerin_int1
-xs2p v1p c12bp p2 p2b vdd vss elerin_tgate wn=80u wp=80u
+xs2p v1p c12bp p2 p2b vdd vss elerin_tgate wn=40u wp=80u
 xm2p vcm c12bp p1 p1b vdd vss elerin_tgate wn=40u wp=80u
 xc12p vg2p c12bp cap_cmim w=21.86u l=21.86u
 xr2p vg2p p2e vcmx vss sg13_lv_nmos w=16u l=0.13u ng=4 as=2.96p ad=2.96p ps=20.7u pd=20.7u
 xcr2p vg2p vcm cap_cmim w=48.6u l=48.6u
-xs2n v1n c12bn p2 p2b vdd vss elerin_tgate wn=80u wp=80u
+xs2n v1n c12bn p2 p2b vdd vss elerin_tgate wn=40u wp=80u
 xm2n vcm c12bn p1 p1b vdd vss elerin_tgate wn=40u wp=80u
 xc12n vg2n c12bn cap_cmim w=21.86u l=21.86u
 xr2n vg2n p2e vcmx vss sg13_lv_nmos w=16u l=0.13u ng=4 as=2.96p ad=2.96p ps=20.7u pd=20.7u

@@ -3,8 +3,8 @@ switch on-resistance per use
 * switch sizes as the integrators place them
 .param wn_in=50u wp_in=100u
 .param wn_cm=50u wp_cm=100u
-.param wn_fb=100u wp_fb=100u
-.param wn_v1=80u wp_v1=80u
+.param wn_fb=50u wp_fb=100u
+.param wn_v1=40u wp_v1=80u
 .param wn_rst=20u wp_rst=40u
 .csparam vtop={vdd}
 

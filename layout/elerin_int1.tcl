@@ -102,7 +102,7 @@ proc side {x in fb out other tv tg} {
     tgate sin$x $in sb$x p1n p1nb 50 100
     tgate stc$x vcm sb$x p1t p1tb 4 8
     tgate scm$x vcm sb$x p2 p2b 50 100
-    tgate sfb$x $fb fbb$x p1 p1b 100 100
+    tgate sfb$x $fb fbb$x p1 p1b 50 100
     tgate sfc$x vcm fbb$x p2 p2b 50 100
     mos tv$x p 2 0.13 1 tb$x $tv vdd
     mos tg$x n 1 0.13 1 tb$x $tg vss

@@ -13,7 +13,7 @@ xcsp3 vgp sbp cap_cmim w=7.02u l=7.02u
 xcsp4 vgp sbp cap_cmim w=7.02u l=7.02u
 xcsp5 vgp sbp cap_cmim w=7.02u l=7.02u
 xcsp6 vgp sbp cap_cmim w=7.02u l=7.02u
-xsfbp fbp fbbp p1 p1b vdd vss elerin_tgate wn=100u wp=100u   ; equal halves, so opening on the second integrator's output adds no charge at mid-rail
+xsfbp fbp fbbp p1 p1b vdd vss elerin_tgate wn=50u wp=100u
 xsfcp vcm fbbp p2 p2b vdd vss elerin_tgate wn=50u wp=100u
 * Cfb, 6 units, k1 = Cfb/Ci1 = 0.4
 xcfbp1 vgp fbbp cap_cmim w=7.02u l=7.02u
@@ -54,7 +54,7 @@ xcsn3 vgn sbn cap_cmim w=7.02u l=7.02u
 xcsn4 vgn sbn cap_cmim w=7.02u l=7.02u
 xcsn5 vgn sbn cap_cmim w=7.02u l=7.02u
 xcsn6 vgn sbn cap_cmim w=7.02u l=7.02u
-xsfbn fbn fbbn p1 p1b vdd vss elerin_tgate wn=100u wp=100u
+xsfbn fbn fbbn p1 p1b vdd vss elerin_tgate wn=50u wp=100u
 xsfcn vcm fbbn p2 p2b vdd vss elerin_tgate wn=50u wp=100u
 xcfbn1 vgn fbbn cap_cmim w=7.02u l=7.02u
 xcfbn2 vgn fbbn cap_cmim w=7.02u l=7.02u

@@ -2,7 +2,7 @@
 
 * branches, p side; the top plates are the virtual ground itself
 * every capacitor is 1.8 times the first cut's for the noise line
-xsinp inp c12bp p2 p2b vdd vss elerin_tgate wn=80u wp=80u   ; equal halves, so opening on v1 adds no charge at mid-rail
+xsinp inp c12bp p2 p2b vdd vss elerin_tgate wn=40u wp=80u
 xscmp vcm c12bp p1 p1b vdd vss elerin_tgate wn=40u wp=80u
 xc12p vgp c12bp cap_cmim w=21.86u l=21.86u   ; 720 fF, k2 = C12/(Ci2+Cd-Cb) = 0.617
 xsdop outp dbp p1 p1b vdd vss elerin_tgate wn=20u wp=40u
@@ -13,7 +13,7 @@ xsbmp vcm ebp p2 p2b vdd vss elerin_tgate wn=12u wp=24u
 xcbp vgp ebp cap_cmim w=19.85u l=19.85u   ; 594 fF, cross-coupled, leaves rho = 0.43 for the difference
 
 * branches, n side
-xsinn inn c12bn p2 p2b vdd vss elerin_tgate wn=80u wp=80u
+xsinn inn c12bn p2 p2b vdd vss elerin_tgate wn=40u wp=80u
 xscmn vcm c12bn p1 p1b vdd vss elerin_tgate wn=40u wp=80u
 xc12n vgn c12bn cap_cmim w=21.86u l=21.86u
 xsdon outn dbn p1 p1b vdd vss elerin_tgate wn=20u wp=40u
