@@ -2,6 +2,7 @@ import argparse
 import re
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -54,9 +55,17 @@ def model_of(found):
     try:
         source, sink = (Timing(*(found[f"{half}_{name}_ps"] * 1e-12 for name in ("on", "off", "lag")))
                         for half in ("source", "sink"))
-        ringamp = Ringamp(found["vdz_low_mv"] * 1e-3, found["vdz_high_mv"] * 1e-3, found["k_source_ms"] * 1e-3,
-                          found["k_sink_ms"] * 1e-3, found["isource_ua"] * 1e-6, found["isink_ua"] * 1e-6,
-                          EDGE_CURRENT, found["tail_mv"] * 1e-3, found["floor_na"] * 1e-9, source, sink)
+        pair = Ringamp(found["vdz_low_mv"] * 1e-3, found["vdz_high_mv"] * 1e-3, found["k_source_ms"] * 1e-3,
+                       found["k_sink_ms"] * 1e-3, found["isource_ua"] * 1e-6, found["isink_ua"] * 1e-6,
+                       EDGE_CURRENT, found["tail_mv"] * 1e-3, found["floor_na"] * 1e-9, source, sink)
+        k_fine, sweep_zero = found["k_fine_ms"] * 1e-3, found["fine_zero_mv"] * 1e-3
+        if not k_fine > 0:
+            raise MeasurementError(f"the model bench gave a fine path slope of {found['k_fine_ms']} mS")
+        # the bench prints the sweep's zero, where the pair and the fine path together carry
+        # no current, so the pair's current there comes off as in benches/model.py
+        own_zero = float(sweep_zero - pair.current(sweep_zero) / k_fine)
+        ringamp = replace(pair, k_fine=k_fine, fine_zero=own_zero, fine_delay=found["t_fine_ps"] * 1e-12,
+                          fine_source=found["fine_source_ua"] * 1e-6, fine_sink=found["fine_sink_ua"] * 1e-6)
         first = Integrator(found["cvg_ff"] * 1e-15, found["cfb_ff"] * 1e-15, found["cload_ff"] * 1e-15)
         second = Integrator(found["cvg_int2_ff"] * 1e-15, found["cfb_int2_ff"] * 1e-15,
                             found["cload_int2_ff"] * 1e-15)
@@ -143,12 +152,19 @@ def write(rows, params, run_name, path):
         "=============",
         "",
         "These figures come from the Python model of errors and noise, not from transistors. The",
-        "model takes the ring amplifier's V-I fit and dead-zone current, the timing of its output",
-        "stage and the capacitors of both integrators from the model bench at each corner. It",
-        "integrates each active phase in the charge balance of its virtual ground, with each half",
-        "of the output stage following its share of the V-I characteristic after a turn-on or",
-        "turn-off delay and through a first-order lag, all three fitted to a fast ramp of the",
-        "ring amplifier at the corner. kT/C of every switched capacitor is added to each sample",
+        "model takes the V-I fit and dead-zone current of the ring amplifier's dead-zone pair, the",
+        "timing of its output stage, its fine path and the capacitors of both integrators from the",
+        "model bench at each corner. It integrates each active phase in the charge balance of its",
+        "virtual ground, with each half of the output stage following its share of the V-I",
+        "characteristic after a turn-on or turn-off delay and through a first-order lag, all three",
+        "fitted to a fast ramp of the ring amplifier at the corner. The fine path adds a current",
+        "proportional to the distance of the virtual ground from the path's own zero, seen through",
+        "the lag of the amplifier's first stage and clipped at the path's source and sink currents.",
+        "Its slope and zero come from a V-I sweep of the whole amplifier, and its clipping currents",
+        "from that sweep against the pair's own.",
+        f"Each active phase lasts {ACTIVE * 1e9:.2f} ns, from the rise of the integrator's transfer phase,",
+        "which brings the step, to the fall of the next stage's early phase, which freezes the",
+        "charge that stage has taken. kT/C of every switched capacitor is added to each sample",
         f"with a fixed seed ({SEED}).",
         "",
         f"Each record holds {COUNT} samples at 100 MS/s after {SETTLE_COUNT} samples of start-up, with a",
@@ -164,10 +180,12 @@ def write(rows, params, run_name, path):
     for corner, found in params.items():
         timing = lambda half: "/".join(f"{found[f'{half}_{name}_ps']:.0f}" for name in ("on", "off", "lag"))
         summary.append((corner, timing("source"), timing("sink"), f"{found['vdz_mv']:.2f}",
-                        f"{min(found['isource_ua'], found['isink_ua']):.0f}",
+                        f"{min(found['isource_ua'], found['isink_ua']):.0f}", f"{found['k_fine_ms']:.2f}",
+                        f"{found['t_fine_ps']:.0f}", f"{found['fine_source_ua']:.1f}/{found['fine_sink_ua']:.1f}",
                         f"{found['settle_error_model_mv']:.2f}", f"{found['settle_error_transistors_mv']:.2f}"))
     lines += table(["Corner", "Source on/off/lag (ps)", "Sink on/off/lag (ps)", "V_dz (mV)", "I_ramp (uA)",
-                    "Model (mV)", "Transistors (mV)"], summary)
+                    "k_fine (mS)", "t_fine (ps)", "Fine source/sink (uA)", "Model (mV)", "Transistors (mV)"],
+                   summary)
     missed = [corner for corner, found in params.items() if not found["settle_agreement"] <= 1.0]
     if missed:
         lines += ["", f"The model misses the transistors' settled error by more than the specification allows at "
