@@ -53,6 +53,13 @@ Integrator step over the whole cycle (row step_gain_error), attempt 2
     moves by about 1.2 mV differential for the 0.4 V step, a loop gain of about 330 set
     by the fine path's output conductance. Row open at tt and ff_cold.
 
+Fine path's mirror and sinks at twice their length (row step_gain_error), attempt 3
+    To raise the fine path's output resistance, its pmos mirror went from 0.18 to 0.36 um
+    and its nmos sinks and replica from 0.3 to 0.6 um. integrator_step read the step
+    0.18% low at tt, 0.83% high at ss_cold and 0.79% low at ff_cold, but settled errors
+    of 4.9, 7.1 and 8.2 mV, since the mirror's pole now adds to the fine loop's delay.
+    Not kept.
+
 Output common mode (row output_cm), attempt 2: switch charge on the integrator outputs
     A diagnostic copy of the cm_step deck at tt with vcm and vcmx from ideal sources read
     the output common mode 64 mV and v1's 139 mV above mid-rail 95 ns into the run. With
@@ -61,10 +68,16 @@ Output common mode (row output_cm), attempt 2: switch charge on the integrator o
     on v1 and the first integrator's feedback switch on the second integrator's output.
     Each opens on an output while that output's amplifier has 0.2 ns left of its active
     window, too little to answer, so the charge stays on the held output. Their pmos
-    halves were twice their nmos halves, so they left net hole charge at mid-rail. Fix:
-    equal halves, 100/100 um for the feedback switch and 80/80 um for the input switch.
-    The same copy then read 36 and 67 mV. switch_ron at ss_cold read 0.17 ns for the
-    feedback switch (0.23 ns before) and 0.34 ns for the input switch (0.47 ns). Kept.
+    halves were twice their nmos halves, so they left net hole charge at mid-rail. Equal
+    halves were built, 100/100 um for the feedback switch and 80/80 um for the input
+    switch. The same copy then read 36 and 67 mV, and switch_ron at ss_cold read 0.17 ns
+    for the feedback switch (0.23 ns before) and 0.34 ns for the input switch (0.47 ns).
+    But integrator_step read a settled error of 7.47 mV at tt and 4.12 mV at ff_cold
+    (1.01 and 2.31 mV without them), because the pair now stopped about 21 mV short of
+    the end and left the rest to the fine path's tail. Either switch alone gave 1.45 or
+    3.65 mV at tt. filter_gain at tt read a passband gain of +0.74 dB against +0.44 dB,
+    since the equal halves leave a larger charge in proportion to the output's swing.
+    Not kept. Settling at tt and ff_cold, met before, comes first.
 
 vcm as a reference (row output_cm), attempt 3
     The branches that reset to vcm load it with about 0.8 mS of switched capacitance
@@ -78,6 +91,19 @@ vcm as a reference (row output_cm), attempt 3
     read 0.8995 at tt (cm_step), against 0.797 with the divider, too close to the 0.9 row.
     Not kept. A servo of the output common mode has the same limit, since each of its
     poles is an eigenvalue of the common-mode loop and must stay under 0.9.
+
+Common-mode decay (row cm_decay), attempt 4
+    With the early reset cm_step read 0.819 at tt and 0.806 at ss_hot, but 0.990 at
+    ss_cold and 1.019 at ff_cold, all on the first integrator's common mode. After the
+    step v1's common mode creeps by a few millivolts over 250 ns, with vcmx drifting by
+    4 mV and vcm by about 1 mV a cycle. Diagnostic copies of the ss_cold deck read 0.895
+    with vcmx from an ideal source, 0.828 with vcm from an ideal source, and 1.023 and a
+    record that no two decays fit with the vcm divider at a half and a third of its
+    resistance. In those records v1's common mode reaches 0.77 to 0.90 V at 1.14 V, where
+    the ring amplifiers' outputs leave their linear range. The references carry the slow
+    mode, and the common-mode offset of the first integrator drives them. Row open at
+    ss_cold and ff_cold; it was met at every corner before the early reset, which is kept
+    for the self-test, the fault it uncovers and the residue.
 
 THD (row thd), attempt 3
     With the early reset filter_thd read -43.3 dBc at tt. A diagnostic copy of the
