@@ -19,5 +19,7 @@ xcln lbn vss cap_cmim w=16.28u l=16.28u
 .nodeset v(xdut.azd)={vdd} v(xdut.azdb)=0 v(xdut.az)={vdd} v(xdut.strobeb)={vdd} v(xdut.strobet)=0
 
 * whole-filter runs at reltol 1e-3: against the reference THD run at 1e-4 it moved THD by
-* 0.08 dB and halved the ngspice time
-.option reltol=1e-3
+* 0.08 dB and halved the ngspice time. Trapezoidal integration in place of gear moved the
+* 10 MHz gain at tt by 0.004 dB and THD by 0.7 dB, and cut the ngspice time by a fifth,
+* which keeps the sign-off inside its CPU budget
+.option reltol=1e-3 method=trap

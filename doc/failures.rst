@@ -105,6 +105,17 @@ Common-mode decay (row cm_decay), attempt 4
     ss_cold and ff_cold; it was met at every corner before the early reset, which is kept
     for the self-test, the fault it uncovers and the residue.
 
+Sign-off over its ngspice budget
+    The CI run of commit 7aa54b0 summed 156.2 minutes of ngspice CPU time over 139 runs,
+    against 150, and took 27.6 minutes. The whole-filter decks took about a third longer
+    than in the run of df53779 (filter_thd 659 to 742 s a corner against 518 to 553 s),
+    and the held-in-reset fault, now caught, runs the test-mode deck at four corners
+    (770 s). Single runs at tt showed the ngspice time of one deck rising by about 30%
+    when eight runs share the machine. Fix: the whole-filter decks integrate with the
+    trapezoidal rule. At tt filter_gain then took 242 s against 307 s with gear under the
+    same load, with the passband and 10 MHz gains within 0.006 dB, and filter_thd 529 s
+    against 692 s, with THD at -42.9 dBc against -43.6 dBc.
+
 THD (row thd), attempt 3
     With the early reset filter_thd read -43.3 dBc at tt. A diagnostic copy of the
     filter_thd deck at tt with ideal vcm and vcmx and every switch ideal read -38.8 dBc

@@ -10,7 +10,9 @@ vcmx (about 0.22 V, under a fifth of the supply) in the reset phase. The ring am
 AC-coupled from the virtual ground and auto-zeroed in reset, so its offset and flicker
 noise cancel. A fine path, a weak-inversion current mirror from the first stage's output to
 the integrator output, ends each phase at the loop's linear equilibrium inside the dead zone
-of the output pair. A settling self-test injects a known charge step into the first integrator
+of the output pair. Each ring amplifier runs from the fall of its integrator's early reset
+phase to its rise, so its references are taken while the reset still holds the virtual
+ground, and it still drives when the next stage's switch opens on its output. A settling self-test injects a known charge step into the first integrator
 and judges the change of its virtual-ground residue with a two-latch error window.
 
 ```
