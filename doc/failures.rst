@@ -103,7 +103,10 @@ Common-mode decay (row cm_decay), attempt 4
     the ring amplifiers' outputs leave their linear range. The references carry the slow
     mode, and the common-mode offset of the first integrator drives them. Row open at
     ss_cold and ff_cold; it was met at every corner before the early reset, which is kept
-    for the self-test, the fault it uncovers and the residue.
+    for the self-test, the fault it uncovers and the residue. In the CI run of commit
+    404dabe, with the whole-filter decks on the trapezoidal rule, the decay read 0.825 at
+    tt, 0.802 at ss_hot and 0.822 at ff_cold, and at ss_cold the record departed from a
+    sum of two decays by 4.05 mV rms on a 72 mV step, so the bench gave no figure.
 
 Sign-off over its ngspice budget
     The CI run of commit 7aa54b0 summed 156.2 minutes of ngspice CPU time over 139 runs,
@@ -138,7 +141,8 @@ Model with the fine path (row model_agreement), attempt 3
     read an agreement of 1.49 at tt (1.76 mV against 1.01 mV) and 3.19 at ss_hot (13.5 mV
     against 6.92 mV). The pair's model overshoots where the transistors approach without
     overshoot, and at ss_cold it keeps a limit cycle of about 40 mV at the virtual ground
-    with no fine path at all. Row open.
+    with no fine path at all. The CI run of commit 404dabe read 1.49 at tt, 3.19 at ss_hot,
+    248 at ss_cold and 3.33 at ff_cold. Row open, three attempts recorded.
 
 Linear final settling
 ---------------------

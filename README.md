@@ -55,9 +55,9 @@ sg13g2_stdcell at the slow and fast corners with a 5% derate.
 
 ## Results
 
-The table gives the figures of the CI run of commit df53779 on a clean clone on 2026-12-24
+The table gives the figures of the CI run of commit 404dabe on a clean clone on 2026-12-24
 (`.ci/run`, signoff 1.6c). Both configurations ended in SIGNOFF OPEN. `signoff/elerin.toml`
-passed 21 of its 39 spec items and two of its three planted faults, and
+passed 22 of its 39 spec items and all three of its planted faults, and
 `signoff/elerin_int1.toml` passed DRC, LVS, extraction and its planted fault with its
 settling row open. The whole-filter and block figures come from schematic netlists of the
 blocks on transistors, with the kit's capacitors and resistors and estimated wire loads. The
@@ -70,61 +70,72 @@ every row of the same run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| gain at 1 MHz (dB) | -1 to 1 | +0.27 | +0.18 | +0.30 | +0.26 | met |
-| gain at 10 MHz relative to 1 MHz (dB) | -3.8 to -2.2 | -2.77 | -3.02 | -2.77 | -2.49 | met |
-| settled error at 4.0 ns (mV) | at most 2.5 | 0.31 | 5.88 | 4.65 | 0.10 | missed |
-| settled error at 4.0 ns, extracted first integrator (mV) | at most 2.5 | 14.9 | 16.6 | 3.86 | 13.5 | missed |
-| settled error over 10 samples (mV) | at most 2.5 | | | 0.06 to 10.2 over both | | missed |
-| integrated step against k_in, deviation (%) | at most 0.5 | 6.44 | 6.50 | 8.87 | 4.24 | missed |
-| THD, 1 Vpp at 1.953 MHz (dBc) | at most -50 | -39.1 | -34.3 | -36.4 | -46.5 | missed |
-| output common mode from mid-rail (mV) | at most 20 | 187 | 174 | 157 | 227 | missed |
-| input noise in 10 MHz, estimate (uV) | at most 250 | 374 | 383 | 332 | 362 | missed |
-| supply power (mW) | at most 2 | 1.907 | | | | met |
+| gain at 1 MHz (dB) | -1 to 1 | +0.42 | +0.29 | +0.34 | +0.40 | met |
+| gain at 10 MHz relative to 1 MHz (dB) | -3.8 to -2.2 | -3.07 | -3.11 | -2.83 | -3.00 | met |
+| settled error at 4.0 ns (mV) | at most 2.5 | 1.01 | 6.92 | 3.81 | 2.31 | missed |
+| settled error at 4.0 ns, extracted first integrator (mV) | at most 2.5 | 19.8 | 19.6 | 5.09 | 15.1 | missed |
+| settled error over 10 samples (mV) | at most 2.5 | | | 0.66 to 8.87 over both | | missed |
+| integrated step against k_in over the cycle, deviation (%) | at most 0.5 | 1.03 | 0.22 | 0.14 | 1.27 | missed |
+| THD, 1 Vpp at 1.953 MHz (dBc) | at most -50 | -42.9 | -38.9 | -34.4 | -49.4 | missed |
+| output common mode from mid-rail (mV) | at most 20 | 143 | 146 | 141 | 128 | missed |
+| input noise in 10 MHz, estimate (uV) | at most 250 | 385 | 394 | 341 | 373 | missed |
+| supply power (mW) | at most 2 | 1.895 | | | | met |
 | window thresholds, 3 sigma of 40 samples (mV) | 8 to 32, -32 to -8 | +16.2 to +23.0, -22.5 to -16.4 | | | | met |
-| model against transistors, settle_agreement | at most 1 | 0.62 | 1.79 | 17.1 | 0.37 | missed |
+| model against transistors, settle_agreement | at most 1 | 1.49 | 3.19 | 248 | 3.33 | missed |
 | model's dead zone (mV) | at least 13 | 17.3 | 16.0 | 15.5 | 19.0 | met |
-| ring amplifier lock, peak-to-peak (mV) | at most 1 | 0.70 | 0.91 | 1.23 | 0.56 | missed at ss_cold |
-| lock over 10 samples (mV) | at most 1 | | | 0.56 to 1.40 over both | | missed |
-| fine loop product psi beta k_f T_f / C_load | at most 0.5 | 0.23 | 0.23 | 0.27 | 0.22 | met |
+| ring amplifier lock, peak-to-peak (mV) | at most 1 | 0.71 | 0.93 | 1.22 | 0.55 | missed at ss_cold |
+| lock over 10 samples (mV) | at most 1 | | | 0.53 to 1.39 over both | | missed |
+| fine loop product psi beta k_f T_f / C_load | at most 0.5 | 0.23 | 0.23 | 0.26 | 0.22 | met |
 | delay ratio, linear bound | at most 1 | 5.81 | 7.01 | 14.8 | 4.78 | missed |
 | delay ratio, dead-zone bound | at most 1 | 3.32 | 3.35 | 4.03 | 3.34 | missed |
 | start-up of the references (us) | at most 5 | 1.22 | 1.27 | 1.26 | 1.18 | met |
-| residue spread over swept kicks (mV) | at most 0.3 | 6.82 | 4.65 | 5.94 | 14.5 | missed |
-| common-mode decay per cycle | at most 0.9 | 0.843 | 0.830 | 0.683 | 0.865 | met |
-| hold drift over a 20 ns reset (mV) | at most 0.3 | 1.37 | 2.42 | | 2.21 | missed |
+| residue spread over swept kicks (mV) | at most 0.3 | 2.38 | 3.02 | 8.70 | 2.30 | missed |
+| common-mode decay per cycle | at most 0.9 | 0.825 | 0.802 | no fit | 0.822 | missed at ss_cold |
+| hold drift over a 20 ns reset (mV) | at most 0.3 | 1.55 | 2.22 | | 2.79 | missed |
 | clock: non-overlap plus early lead (ns) | at most 0.5 | 0.32 | 0.45 | 0.43 | 0.24 | met |
-| clock: phase rise to early fall (ns) | at least 4.25 | 4.69 | 4.53 | 4.59 | 4.75 | met |
+| clock: phase rise to early fall (ns) | at least 4.25 | 4.66 | 4.53 | 4.55 | 4.75 | met |
 | switch time constants, Cs branches (ns) | at most 0.25 | | | 0.235 | | met |
-| switch time constants, C12, reset, Cd (ns) | at most 0.25 | | | 0.47, 0.45, 1.71 | | missed |
-| self-test failures of a healthy filter, 32 injections | 0 | 21 | 7 | 0 | 28 | missed |
-| test_pass of a healthy filter | 1 | 0 | 0 | 1 | 0 | missed |
+| switch time constants, C12, reset, Cd (ns) | at most 0.25 | | | 0.47, 0.45, 1.65 | | missed |
+| self-test failures of a healthy filter, 32 injections | 0 | 0 | 0 | 0 | 0 | met |
+| test_pass of a healthy filter | 1 | 1 | 1 | 1 | 1 | met |
 | sequencer count against the window's waveforms | 0 | 0 | 0 | 0 | 0 | met |
 | sequencer testbench and reset test, failures | 0 | 0 | | | | met |
 | sequencer slack, slow and fast Liberty corners (ns) | at least 0 | 0.085 | | | | met |
 | sequencer routing and antenna violations | 0 | 0 | | | | met |
-| THD run, ngspice time (s) | at most 900 | 517 | | | | met |
+| THD run, ngspice time (s) | at most 900 | 522 | | | | met |
 
-The fine path carries the changes against the previous landing. It ends the creep after lock
-at 85 C (the settled error at ss_hot fell from 20.3 to 5.88 mV), brings the lock under 1 mV
-at three corners and lowers the THD by 3.5 to 17.5 dB, and the common-mode decay meets its row. It
-also took the healthy self-test from passing at three corners to passing at ss_cold only,
-because the residue now follows the output swing, which reaches the supply in test mode on
-an output common mode that sits 157 to 227 mV above mid-rail. The failures log gives the
-attempts, including the variant with an 8 um offset resistor that keeps the self-test at tt.
+The change against the previous landing is the reset of the ring amplifiers. Each now runs
+from the fall of its integrator's early phase to its rise, so its auto-zero, stored dead
+zone and fine-path zero are taken while the reset still holds the virtual ground, and it
+still drives when the next stage's input switch opens on its output. Before, these
+references were taken as the bottom plates kicked the floating virtual ground, so the lock
+point moved with the signal and the output moved by about 5 mV a cycle at rest. The healthy
+self-test now passes at every corner (it failed at three), the residue spread fell at tt,
+ss_hot and ff_cold (6.8, 4.6 and 14.5 mV to 2.4, 3.0 and 2.3 mV) and rose at ss_cold (5.9
+to 8.7 mV), THD improved by 2.9 to 4.6 dB at three corners and fell by 2.0 dB at ss_cold,
+and the integrated step reads within 1.3% of k_in over the cycle. The settled error at tt and ff_cold grew to
+1.01 and 2.31 mV (0.31 and 0.10 mV before), still within the row, because part of the step
+used to be taken into the references. Cd is now 1.5% under its LDI value, which centres the
+10 MHz gain. The common-mode decay, met before at every corner, gives no fit at ss_cold,
+where the first integrator's common mode reaches 0.77 V and creeps with vcm and vcmx. The
+failures log gives the attempts, including a vcm regulator and equal-halved output switches
+that were built and not kept.
 
 The planted faults are a bias resistor drawn at a tenth of its length (caught on the model's
-dead zone), a sequencer that reads the window in the inject cycle itself (caught by its
-testbench), a missing via in the drawn first integrator (caught by LVS) and a ring amplifier
-held in reset, whose row fails without the fault too, so it stands on the pending list. The
-whole-filter benches simulate the first integrator's schematic, since its extraction settles
-to 13 to 17 mV at three corners. The crossings of the ranges that the corners leave out are
-in doc/crossings.rst, from a run of the design before the fine path.
+dead zone), a ring amplifier of the first integrator held in reset (caught by the self-test,
+32 failures in 32 injections), a sequencer that reads the window in the inject cycle itself
+(caught by its testbench) and a missing via in the drawn first integrator (caught by LVS).
+The whole-filter benches simulate the first integrator's schematic, since its extraction
+settles to 15 to 20 mV at three corners. The crossings of the ranges that the corners leave
+out are in doc/crossings.rst, from a run of the design before the fine path.
 
-The CI log of that run prints `make test: wall time 1349.261 s, CPU time 7664.897 s user +
-55.623 s system` and `ngspice CPU time of the sign-off: 7481 s = 124.7 min summed over 139
+The CI log of that run prints `make test: wall time 1452.727 s, CPU time 8505.255 s user +
+64.380 s system` and `ngspice CPU time of the sign-off: 8263 s = 137.7 min summed over 139
 runs (budget 150 min)`. Every deck prints the CPU time of its own ngspice process, every
 command bench that of the ngspice runs it starts, and `make signoff` sums them over the run
-folders of both configurations, planted faults included.
+folders of both configurations, planted faults included. The whole-filter decks integrate
+with the trapezoidal rule, which kept the run inside its budget (156.2 min with gear in the
+CI run of commit 7aa54b0).
 
 ## Layout
 
@@ -184,17 +195,18 @@ virtual ground, or vss in the outer columns), so LVS drops it.
 against `spice/elerin_int1.spice` with its ring amplifiers and switches, extraction of
 capacitance only, and the settling row on the extracted netlist. Its fault
 `int1_layout_missing_via` leaves out the Via4 under every column's top-plate stack, and LVS
-must fail. The table is from the CI run of commit df53779 above.
+must fail. The table is from the CI run of commit 404dabe above.
 
 | Check | Result |
 |---|---|
 | DRC, kit deck, one thread | 0 errors |
 | LVS | 268 devices and 25 ports match |
-| settled error at 4.0 ns, extracted (mV), limit 2.5 | 14.9 at tt, 16.6 at ss_hot, 3.86 at ss_cold, 13.5 at ff_cold |
-| area (um2) | 1.302e5 |
+| settled error at 4.0 ns, extracted (mV), limit 2.5 | 19.8 at tt, 19.6 at ss_hot, 5.09 at ss_cold, 15.1 at ff_cold |
+| area (um2) | 1.308e5 |
 
 The extracted loads of each ring amplifier are listed below, summed from the extracted
-netlist of the same run (rap, ran). The a0 line runs from the Cc rows of the array to the
+netlist of the CI run of commit df53779 (rap, ran), before the reset phases of the ring
+amplifiers moved to the early phase. They were not summed again. The a0 line runs from the Cc rows of the array to the
 amplifier, and most of its load is to the virtual ground, in parallel with Cc.
 
 | Net | Extracted (fF) |
