@@ -119,6 +119,16 @@ Sign-off over its ngspice budget
     same load, with the passband and 10 MHz gains within 0.006 dB, and filter_thd 529 s
     against 692 s, with THD at -42.9 dBc against -43.6 dBc.
 
+Common-mode decay (row cm_decay), attempt 5: a longer start
+    To see whether the record before the step had not settled, a copy of the cm_step bench
+    with the step at 300 ns instead of 100 ns (and the run to 700 ns) was run at every
+    corner. It read 0.826 at tt, 0.799 at ss_hot and 1.023 at ff_cold. At ss_cold the
+    output's common mode moved by only 11.9 mV, overshot and came back, so no two decays
+    fit it; v1's common mode rose from 0.706 to 0.793 V and fell back to 0.788 V. At
+    ff_cold the approach is about 0.8 a cycle, but the common mode still creeps by about
+    1 mV over the last 15 samples, and that creep is the fitted slowest mode. The bench
+    was not changed. Row open.
+
 THD (row thd), attempt 3
     With the early reset filter_thd read -43.3 dBc at tt. A diagnostic copy of the
     filter_thd deck at tt with ideal vcm and vcmx and every switch ideal read -38.8 dBc
