@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 from benches.ringamp import (FINE_SPAN, INT1, INT2, THRESHOLD, Runner, SimulationError, corner_loads, fast_ramps,
                              pair_netlist, stage_one_output, static_sweeps, vi_sweeps)
 from elerin import MeasurementError
-from elerin.model import Ringamp, dead_zone, fine_limits, fit_timing, settled_error
+from elerin.model import Ringamp, dead_zone, fine_limits, fit_timing, settled_error, with_fine_path
 from elerin.rawfile import read
 from elerin.residue import crossings, slowest
 from elerin.ringamp import fine_slope, loop_delay
@@ -98,11 +98,8 @@ def main():
     try:
         static = Ringamp(fit.low, fit.high, fit.k_source, fit.k_sink, fit.i_source, fit.i_sink, THRESHOLD, tail, floor)
         source, sink, misfit = fit_timing(t, v, i, static)
-        # the sweep's zero is where the pair and the fine path together carry no current,
-        # so the pair's own current there is taken out of the path's zero
-        own_zero = float(zero - static.current(zero) / k_fine)
-        ringamp = replace(static, source=source, sink=sink, k_fine=k_fine, fine_zero=own_zero, fine_delay=t_fine,
-                          fine_source=fine_source, fine_sink=fine_sink)
+        ringamp = with_fine_path(replace(static, source=source, sink=sink), k_fine, zero, t_fine,
+                                 fine_source, fine_sink)
         # each side's input branch takes half of the differential input step
         step = load.inputs["in"] * INPUT_STEP / load.feedback
         end = measured["t_fall"] - measured["t_rise"] - GUARD

@@ -2,7 +2,6 @@ import argparse
 import re
 import subprocess
 import sys
-from dataclasses import replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -12,7 +11,7 @@ import numpy as np
 
 from elerin import MeasurementError
 from elerin import noise
-from elerin.model import Integrator, PhaseMap, Ringamp, Loop, Timing, ktc_charges, record
+from elerin.model import Integrator, PhaseMap, Ringamp, Loop, Timing, ktc_charges, record, with_fine_path
 
 CONFIG = "signoff/elerin.toml"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
@@ -58,14 +57,9 @@ def model_of(found):
         pair = Ringamp(found["vdz_low_mv"] * 1e-3, found["vdz_high_mv"] * 1e-3, found["k_source_ms"] * 1e-3,
                        found["k_sink_ms"] * 1e-3, found["isource_ua"] * 1e-6, found["isink_ua"] * 1e-6,
                        EDGE_CURRENT, found["tail_mv"] * 1e-3, found["floor_na"] * 1e-9, source, sink)
-        k_fine, sweep_zero = found["k_fine_ms"] * 1e-3, found["fine_zero_mv"] * 1e-3
-        if not k_fine > 0:
-            raise MeasurementError(f"the model bench gave a fine path slope of {found['k_fine_ms']} mS")
-        # the bench prints the sweep's zero, where the pair and the fine path together carry
-        # no current, so the pair's current there comes off as in benches/model.py
-        own_zero = float(sweep_zero - pair.current(sweep_zero) / k_fine)
-        ringamp = replace(pair, k_fine=k_fine, fine_zero=own_zero, fine_delay=found["t_fine_ps"] * 1e-12,
-                          fine_source=found["fine_source_ua"] * 1e-6, fine_sink=found["fine_sink_ua"] * 1e-6)
+        ringamp = with_fine_path(pair, found["k_fine_ms"] * 1e-3, found["fine_zero_mv"] * 1e-3,
+                                 found["t_fine_ps"] * 1e-12, found["fine_source_ua"] * 1e-6,
+                                 found["fine_sink_ua"] * 1e-6)
         first = Integrator(found["cvg_ff"] * 1e-15, found["cfb_ff"] * 1e-15, found["cload_ff"] * 1e-15)
         second = Integrator(found["cvg_int2_ff"] * 1e-15, found["cfb_int2_ff"] * 1e-15,
                             found["cload_int2_ff"] * 1e-15)

@@ -6,7 +6,7 @@ from numpy.lib.stride_tricks import sliding_window_view
 
 from elerin import MeasurementError, check_record
 from elerin.noise import BOLTZMANN, kelvin
-from elerin.ringamp import END_SPAN, Characteristic
+from elerin.ringamp import END_SPAN, Characteristic, _sweep
 
 SAMPLE_RATE = 100e6
 TIME_STEP = 1e-12
@@ -378,9 +378,9 @@ def fine_limits(whole, pair):
     if not whole or len(whole) != len(pair):
         raise MeasurementError(f"{len(whole)} sweeps of the whole amplifier against {len(pair)} of the pair")
     sources, sinks = [], []
-    for (v, i), (v_pair, i_pair) in zip(whole, pair):
-        v, i = _rising(v, i)
-        v_pair, i_pair = _rising(v_pair, i_pair)
+    for whole_sweep, pair_sweep in zip(whole, pair):
+        v, i = _sweep(whole_sweep)
+        v_pair, i_pair = _sweep(pair_sweep)
         first, last = max(v[0], v_pair[0]), min(v[-1], v_pair[-1])
         span = END_SPAN * (last - first)
         if not span > 0:
@@ -399,15 +399,16 @@ def fine_limits(whole, pair):
     return source, sink
 
 
-def _rising(v, i):
-    v = np.asarray(v, dtype=float)
-    i = np.asarray(i, dtype=float)
-    if v.ndim == 1 and len(v) > 1 and v[-1] < v[0]:
-        v, i = v[::-1], i[::-1]
-    try:
-        return check_record(v, i)
-    except MeasurementError as error:
-        raise MeasurementError(f"sweep: {error} (voltage must run one way)") from None
+def with_fine_path(pair, k_fine, sweep_zero, delay, source, sink):
+    """The pair's model with its fine path added.
+
+    sweep_zero is where the whole amplifier's swept current vanishes, pair and fine path
+    together, so the pair's own current there is taken out of the path's zero.
+    """
+    if not k_fine > 0:
+        raise MeasurementError(f"fine path slope must be positive, got {k_fine!r}")
+    own_zero = float(sweep_zero - pair.current(sweep_zero) / k_fine)
+    return replace(pair, k_fine=k_fine, fine_zero=own_zero, fine_delay=delay, fine_source=source, fine_sink=sink)
 
 
 # output-stage timing from the fast ramp

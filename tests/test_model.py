@@ -6,7 +6,7 @@ import pytest
 
 from elerin import MeasurementError
 from elerin.model import (Integrator, Loop, PhaseMap, Ringamp, Timing, dead_zone, fine_limits, fit_timing, ktc_charges,
-                          record, response, ringing_period, settle, settled_error)
+                          record, response, ringing_period, settle, settled_error, with_fine_path)
 from elerin.noise import BOLTZMANN, kelvin
 from elerin.ringamp import characteristic
 
@@ -170,6 +170,18 @@ def test_current_includes_the_fine_path():
     linear = Ringamp(low=-5e-3, high=5e-3, k_source=10e-3, k_sink=20e-3, i_source=100e-6, i_sink=200e-6,
                      k_fine=2e-3, fine_zero=1e-3, fine_source=30e-6, fine_sink=4e-6)
     assert linear.current([-10e-3, 0.0, 3e-3, 10e-3]) == pytest.approx([72e-6, 2e-6, -4e-6, -104e-6])
+
+
+def test_fine_path_zero_leaves_the_whole_current_at_zero_where_the_sweep_does():
+    pair = replace(QUICK, floor=40e-9)
+    ringamp = with_fine_path(pair, 3.5e-3, 0.3e-3, 210e-12, 180e-6, 13e-6)
+    assert float(ringamp.current(0.3e-3)) == pytest.approx(0.0, abs=1e-15)
+    assert ringamp.fine_zero == pytest.approx(0.3e-3 - float(pair.current(0.3e-3)) / 3.5e-3, rel=1e-12)
+
+
+def test_fine_path_without_slope_fails():
+    with pytest.raises(MeasurementError, match="slope must be positive"):
+        with_fine_path(QUICK, 0.0, 0.3e-3, 210e-12, 180e-6, 13e-6)
 
 
 def fine_sweeps(fine, v):
