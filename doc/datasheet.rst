@@ -39,8 +39,9 @@ output to the integrator output through a weak-inversion current mirror. Its inp
 reset to a local replica, so inside the dead zone it pulls the virtual ground back to the
 auto-zero point and each phase ends at the loop's linear equilibrium. Each ring amplifier
 runs from the fall of its integrator's early phase to its rise. Its references are then
-taken while the reset still holds the virtual ground, before any switch kicks it, and it
-still drives when the next stage's input switch opens on its output. The common mode of
+taken while the reset still holds the virtual ground, before any switch kicks it. The
+charge that the next stage's input switch leaves as it opens on the output, about 0.2 ns
+before the amplifier stops, still lands on the held output. The common mode of
 each integrator is set by switched-capacitor feedback (Ca and Cb in INT1, Cd and Cb in
 INT2).
 

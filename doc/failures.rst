@@ -29,8 +29,9 @@ References taken while the virtual ground is kicked
     the first integrator's differential output moved by 5.2 to 5.6 mV every cycle with no
     input charge. Fix: the ring amplifiers are reset by the early phase (p1e for the first
     integrator, p2e for the second). Their references are taken while the reset switch
-    still holds the virtual ground, and they still drive when phase 2 ends, as the second
-    integrator's input switch opens on v1. integrator_step at tt then moved the output by
+    still holds the virtual ground. They also drive for about 0.2 ns after phase 2 ends and
+    the second integrator's input switch opens on v1, but that is too short to take the
+    switch's charge off v1 (see the output common mode, attempt 2). integrator_step at tt then moved the output by
     0.01 to 0.06 mV a cycle at rest. test_mode gave no failure at tt (21 before), ss_hot
     (7) and ff_cold (28), ringamp at tt a lock residue spread of 2.38 mV (6.82 mV), and
     filter_thd at tt -43.3 dBc (-39.1 dBc) with the output common mode 140 mV high
@@ -78,6 +79,27 @@ Output common mode (row output_cm), attempt 2: switch charge on the integrator o
     3.65 mV at tt. filter_gain at tt read a passband gain of +0.74 dB against +0.44 dB,
     since the equal halves leave a larger charge in proportion to the output's swing.
     Not kept. Settling at tt and ff_cold, met before, comes first.
+
+Dummy switches on the virtual-ground resets (row output_cm)
+    Half-size nmos dummies (8 um, gate on the complement of each integrator's early phase,
+    drain and source on the virtual ground) were put beside the reset switches to cancel
+    their channel charge. In a diagnostic copy of the cm_step deck at tt with ideal vcm and
+    vcmx they lowered the output common mode from 64 to 43 mV and v1's from 139 to 98 mV
+    after 95 ns. With the bias block's own dividers, vcmx rose from about 0.22 V to 0.35 V,
+    because every dummy hands its channel charge to vcmx through the reset switch each
+    cycle, and the output common mode did not fall (0.696 V against 0.692 V). Not kept.
+
+Common-mode servo on the second integrator (row output_cm)
+    A servo was tried in the second integrator: rhigh resistors of about 1.1 Mohm from each
+    output to a sense node, a 5-transistor amplifier with an 8 uA tail against a clean rhigh
+    mid-rail divider, and a 9 pF pmos capacitor integrating onto vcf, the level that Cd and
+    Cb took in phase 2 in place of vcm. In a diagnostic copy of the cm_step deck at tt the
+    common mode ran away: vcf and the outputs rose together to 0.9 V within 500 ns, and
+    cm_step read a decay of 1.019. Cause: Cd and Cb load vcf with about 0.38 mS of switched
+    capacitance toward the outputs, so the amplifier's output, a transconductance of a few
+    microamperes, cannot hold vcf, and their refresh current pushed it the wrong way. A
+    servo must drive its level through a low-impedance stage, and each of its poles is an
+    eigenvalue of the common-mode loop that must stay under 0.9. Not kept.
 
 vcm as a reference (row output_cm), attempt 3
     The branches that reset to vcm load it with about 0.8 mS of switched capacitance

@@ -123,9 +123,8 @@ xcin13 vgn outn cap_cmim w=7.02u l=7.02u
 xcin14 vgn outn cap_cmim w=7.02u l=7.02u
 xcin15 vgn outn cap_cmim w=7.02u l=7.02u
 * the ring amplifiers run while the virtual ground floats, from the early phase's fall to its
-* rise: their auto-zero and fine-path references are taken while the reset still holds the
-* virtual ground, before any switch kicks it, and they still drive when phase 2 ends, so the
-* second integrator's input switch opening on the output does not move the charge on Ci1
+* rise, so their auto-zero and fine-path references are taken while the reset still holds the
+* virtual ground, before any switch kicks it
 xrap vgp outp p1e p1eb vbp vbn vdd vss elerin_ringamp
 xran vgn outn p1e p1eb vbp vbn vdd vss elerin_ringamp
 

@@ -12,7 +12,7 @@ noise cancel. A fine path, a weak-inversion current mirror from the first stage'
 the integrator output, ends each phase at the loop's linear equilibrium inside the dead zone
 of the output pair. Each ring amplifier runs from the fall of its integrator's early reset
 phase to its rise, so its references are taken while the reset still holds the virtual
-ground, and it still drives when the next stage's switch opens on its output. A settling self-test injects a known charge step into the first integrator
+ground. A settling self-test injects a known charge step into the first integrator
 and judges the change of its virtual-ground residue with a two-latch error window.
 
 ```
@@ -106,8 +106,9 @@ every row of the same run.
 
 The change against the previous landing is the reset of the ring amplifiers. Each now runs
 from the fall of its integrator's early phase to its rise, so its auto-zero, stored dead
-zone and fine-path zero are taken while the reset still holds the virtual ground, and it
-still drives when the next stage's input switch opens on its output. Before, these
+zone and fine-path zero are taken while the reset still holds the virtual ground. It still
+drives for about 0.2 ns after the next stage's input switch opens on its output, too short
+to take that switch's charge off the held output (failures log). Before, these
 references were taken as the bottom plates kicked the floating virtual ground, so the lock
 point moved with the signal and the output moved by about 5 mV a cycle at rest. The healthy
 self-test now passes at every corner (it failed at three), the residue spread fell at tt,
