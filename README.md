@@ -136,7 +136,11 @@ runs (budget 150 min)`. Every deck prints the CPU time of its own ngspice proces
 command bench that of the ngspice runs it starts, and `make signoff` sums them over the run
 folders of both configurations, planted faults included. The whole-filter decks integrate
 with the trapezoidal rule, which kept the run inside its budget (156.2 min with gear in the
-CI run of commit 7aa54b0).
+CI run of commit 7aa54b0). A second CI run on a clean clone of commit be16736, after a
+refactor of the model's fine-path helpers and comment and document fixes, gave every figure
+of the table again to the last digit, the THD run's ngspice time aside (505 s), and printed
+`make test: wall time 1311.840 s` and `ngspice CPU time of the sign-off: 7494 s = 124.9 min
+summed over 139 runs (budget 150 min)`.
 
 ## Layout
 
