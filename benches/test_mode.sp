@@ -1,4 +1,9 @@
 Self-test mode, the sequencer driving the whole filter through its 64 cycles
+.include spice/elerin_ringamp.spice
+.include spice/elerin_tgate.spice
+.include spice/elerin_clkgen.spice
+.include spice/elerin_bias.spice
+.include spice/elerin_window.spice
 .include spice/elerin_int1.spice
 .include spice/elerin_int2.spice
 .include spice/elerin.spice
@@ -31,9 +36,17 @@ abridge [clk rst_n test_en win_hi win_lo] [dclk drst_n dtest_en dwin_hi dwin_lo]
 aseq [dclk drst_n dtest_en dwin_hi dwin_lo]
 + [dtinj dtpol dtest_done dtest_pass dfail5 dfail4 dfail3 dfail2 dfail1 dfail0] selftest
 .model selftest d_cosim simulation="ivlng" sim_args=["elerin_selftest.vvp"] delay=1p
-aout [dtinj dtpol dtest_done dtest_pass dfail5 dfail4 dfail3 dfail2 dfail1 dfail0]
-+ [tinj0 tpol0 test_done test_pass fail5 fail4 fail3 fail2 fail1 fail0] logic_out
+aout [dtest_done dtest_pass dfail5 dfail4 dfail3 dfail2 dfail1 dfail0]
++ [test_done test_pass fail5 fail4 fail3 fail2 fail1 fail0] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+
+* tinj and tpol leave the sequencer's flops at the clock-to-output delay and with the output
+* edges of the kit's flop at the corner, which the bench command sets from its Liberty
+atinj dtinj dtinjq flop_delay
+atpol dtpol dtpolq flop_delay
+.model flop_delay d_buffer rise_delay={flop_rise_delay} fall_delay={flop_fall_delay}
+aflop [dtinjq dtpolq] [tinj0 tpol0] flop_out
+.model flop_out dac_bridge out_low=0 out_high={vdd} t_rise={flop_rise_ramp} t_fall={flop_fall_ramp}
 rti tinj0 tinj 200
 rtp tpol0 tpol 200
 
@@ -53,5 +66,4 @@ shell iverilog -g2012 -o elerin_selftest.vvp $ROOT/tb/elerin_selftest_cosim.sv $
 save v(xdut.strobe) v(tinj) v(win_hi) v(win_lo) v(xdut.vg1p) v(xdut.vg1n) v(test_done) v(test_pass) v(fail5) v(fail4) v(fail3) v(fail2) v(fail1) v(fail0)
 tran 0.1n 700n
 write test_mode.raw v(xdut.strobe) v(tinj) v(win_hi) v(win_lo) v(xdut.vg1p) v(xdut.vg1n) v(test_done) v(test_pass) v(fail5) v(fail4) v(fail3) v(fail2) v(fail1) v(fail0)
-shell sh $ROOT/benches/ngspice_cpu.sh
 .endc
