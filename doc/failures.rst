@@ -11,6 +11,35 @@ floats, from the fall of its integrator's early reset phase to its rise. The fai
 are kept with their cause and fix. Figures name the run that gave them. Unless stated, every run is a schematic run of
 ``signoff sim signoff/elerin.toml BENCH --samples 0`` at the corner named, one run a corner.
 
+Self-test with the sequencer's flop delays
+------------------------------------------
+
+The runs of this section are ``signoff sim`` runs of commit 9542b73 (the test-mode bench
+with the kit's flop delays) and of its successor, one run a corner, and diagnostic copies of
+the extracted ff_cold deck with vcm, v1, the outputs, the phases and the Ct bottom plates
+saved. tinj and tpol leave the sequencer 164 and 152 ps after the clk edge at ff_cold (kit's
+fast library), 245 and 221 ps at tt and 378 and 348 ps at the ss corners.
+
+Healthy self-test fails on the extracted first integrator (rows int1_selftest_healthy and int1_selftest_pass)
+    The test-mode bench on ``signoff/elerin_int1.toml`` counted 19 failures in 32
+    injections at ff_cold, and none on the schematic at the same corner. The diagnostic copy
+    showed two causes. In test mode the input capacitors stay on vcm in both phases, so the
+    input no longer ties vcm, and the switched branches of both integrators (about 0.7 mS)
+    pull it toward their common mode against the divider's 0.11 mS. vcm rose from 0.74 V
+    when test_en rose to 1.07 V at the end, with v1's common mode at 1.15 V and the output's
+    at 1.16 V on a 1.26 V supply, and the settled virtual-ground difference that the window
+    compares drifted from -2 mV to -15 mV. tinj also fell 182 ps after the clk edge, while
+    p2 stayed high until 405 ps and the ring amplifiers ran until p1e rose at 536 ps, so
+    each Ct bottom plate left the joined midpoint for the run-up vcm while the amplifiers
+    still drove. With a latch that passes tinj to the first integrator only while p1e is
+    high, the copy still counted 16 failures with vcm at 1.05 V. With a 1 mS divider on vcm
+    switched on by test_en, it counted none, with vcm at 0.67 V and the compared difference
+    steady at -1.9 mV. Both were kept: the divider holds the test-mode operating point near
+    that of normal operation, and the latch makes the injection independent of when tinj
+    arrives within phase 1. The test-mode bench then counted no failure and set test_pass at
+    all four corners on the schematic and on the extraction. The divider draws about 0.3 mA
+    while test_en is high and nothing in normal operation.
+
 Ring-amplifier reset and the common mode
 ----------------------------------------
 
