@@ -64,6 +64,8 @@ cwlo win_lo 0 5f
 set num_threads=1
 shell iverilog -g2012 -o elerin_selftest.vvp $ROOT/tb/elerin_selftest_cosim.sv $ROOT/rtl/elerin_selftest.sv
 save v(xdut.strobe) v(tinj) v(win_hi) v(win_lo) v(xdut.vg1p) v(xdut.vg1n) v(test_done) v(test_pass) v(fail5) v(fail4) v(fail3) v(fail2) v(fail1) v(fail0)
-tran 0.1n 700n
+* steps of up to 0.4 ns: against 0.1 ns at tt the residues that the window compares moved
+* by 0.28 mV at most, and the run took a fifth less time
+tran 0.1n 700n 0 0.4n
 write test_mode.raw v(xdut.strobe) v(tinj) v(win_hi) v(win_lo) v(xdut.vg1p) v(xdut.vg1n) v(test_done) v(test_pass) v(fail5) v(fail4) v(fail3) v(fail2) v(fail1) v(fail0)
 .endc

@@ -25,7 +25,7 @@ Healthy self-test fails on the extracted first integrator (rows int1_selftest_he
     injections at ff_cold, and none on the schematic at the same corner. The diagnostic copy
     showed two causes. In test mode the input capacitors stay on vcm in both phases, so the
     input no longer ties vcm, and the switched branches of both integrators (about 0.7 mS)
-    pull it toward their common mode against the divider's 0.11 mS. vcm rose from 0.74 V
+    pull it toward their common mode against the bias divider's 0.11 mS. vcm rose from 0.74 V
     when test_en rose to 1.07 V at the end, with v1's common mode at 1.15 V and the output's
     at 1.16 V on a 1.26 V supply, and the settled virtual-ground difference that the window
     compares drifted from -2 mV to -15 mV. tinj also fell 182 ps after the clk edge, while
@@ -34,11 +34,23 @@ Healthy self-test fails on the extracted first integrator (rows int1_selftest_he
     still drove. With a latch that passes tinj to the first integrator only while p1e is
     high, the copy still counted 16 failures with vcm at 1.05 V. With a 1 mS divider on vcm
     switched on by test_en, it counted none, with vcm at 0.67 V and the compared difference
-    steady at -1.9 mV. Both were kept: the divider holds the test-mode operating point near
-    that of normal operation, and the latch makes the injection independent of when tinj
-    arrives within phase 1. The test-mode bench then counted no failure and set test_pass at
+    steady at -1.9 mV. Both were kept. The divider holds the test-mode operating point near
+    that of normal operation, and the latch keeps the release of Ct out of phase 2 wherever
+    tinj falls after the clk edge. The test-mode bench then counted no failure and set test_pass at
     all four corners on the schematic and on the extraction. The divider draws about 0.3 mA
     while test_en is high and nothing in normal operation.
+
+Sign-off over its ngspice budget with the extracted self-test
+    ``signoff run`` of both configurations on the code of commit 75daad3, one after the
+    other as ``make signoff`` runs them, summed 158.7 minutes of ngspice CPU time over 143
+    runs, against 150. The extracted test-mode run took 268 s a corner, the schematic one
+    156 to 168 s, and the held-in-reset fault 155 s a corner. Fix: the test-mode deck steps
+    by at most 0.4 ns instead of 0.1 ns. At tt on the schematic the residues that the window
+    compares then moved by 0.28 mV at most, the count stayed at none, and the run took
+    130.5 s against 160.8 s. A copy of the extracted ff_cold deck of commit 9542b73 with the
+    longer step still counted 18 failures (19 before). The extracted rows run at ss_cold
+    and ff_cold only, with the reason in their configuration, and the tt and ss_hot runs
+    above stand as the record of those two corners.
 
 Ring-amplifier reset and the common mode
 ----------------------------------------
