@@ -257,6 +257,12 @@ Second review, cases
        where a healthy one brings it, over twice the largest allowed threshold.
      - ``test_mode.failures`` for the healthy filter at every corner, and the planted fault
        int1_ringamp_held_in_reset, which must make it count failures
+   * - 4
+     - At the kit's flop delays the drawn INT1 failed 19 of 32 healthy injections at
+       ff_cold, as vcm ran up and tinj released Ct in phase 2.
+     - serious
+     - Test-mode vcm divider, tinj latched while p1e is high.
+     - ``test_mode.failures``, both configurations
 
 Third review, the restructured design measured
 ----------------------------------------------

@@ -48,18 +48,23 @@ inject cycle and a read cycle alternate, for 32 steps of alternating polarity. t
 change just after a rising edge, and win_hi and win_lo are read at the falling edge of the
 cycle after each injection. test_done rises 65 cycles after the start, and test_pass is set
 with it when fail_count is zero. test_en or rst_n low returns it to idle with every output
-low. The test-mode bench runs it in ngspice through d_cosim with Icarus against the whole
-filter on transistors, and benches/sequencer_bench.py runs its reset test and its
-self-checking testbench in Icarus. flow/run.sh takes it through the stock OpenROAD flow on
+low. The analog core passes tinj to the first integrator through a latch that is open only
+while p1e is high, so Ct leaves its midpoint only while the reset holds the virtual grounds,
+and in test mode a divider switched on by test_en holds vcm near mid-rail. The test-mode
+bench runs the sequencer in ngspice through d_cosim with Icarus against the whole filter on
+transistors, once with the first integrator's schematic and once with its extraction. It
+drives tinj and tpol with the clock-to-output delay and edges of the kit's sg13g2_dfrbp_1,
+read from its Liberty for the corner's process. benches/sequencer_bench.py runs the
+sequencer's reset test and its self-checking testbench in Icarus. flow/run.sh takes it through the stock OpenROAD flow on
 sg13g2_stdcell at the slow and fast corners with a 5% derate.
 
 ## Results
 
-The table gives the figures of the CI run of commit 404dabe on a clean clone on 2026-12-24
+The table gives the figures of the CI run of commit d936fb6 on a clean clone on 2026-12-24
 (`.ci/run`, signoff 1.6c). Both configurations ended in SIGNOFF OPEN. `signoff/elerin.toml`
 passed 22 of its 39 spec items and all three of its planted faults, and
-`signoff/elerin_int1.toml` passed DRC, LVS, extraction and its planted fault with its
-settling row open. The whole-filter and block figures come from schematic netlists of the
+`signoff/elerin_int1.toml` passed DRC, LVS, extraction, its self-test rows and its planted
+fault with its settling row open. The whole-filter and block figures come from schematic netlists of the
 blocks on transistors, with the kit's capacitors and resistors and estimated wire loads. The
 first integrator's schematic is the drawn one's, so its inner nets carry no wire-load
 estimate there. The noise figure is an estimate from .noise plus sampled kT/C, since ngspice
@@ -76,8 +81,8 @@ every row of the same run.
 | settled error at 4.0 ns, extracted first integrator (mV) | at most 2.5 | 19.8 | 19.6 | 5.09 | 15.1 | missed |
 | settled error over 10 samples (mV) | at most 2.5 | | | 0.66 to 8.87 over both | | missed |
 | integrated step against k_in over the cycle, deviation (%) | at most 0.5 | 1.03 | 0.22 | 0.14 | 1.27 | missed |
-| THD, 1 Vpp at 1.953 MHz (dBc) | at most -50 | -42.9 | -38.9 | -34.4 | -49.4 | missed |
-| output common mode from mid-rail (mV) | at most 20 | 143 | 146 | 141 | 128 | missed |
+| THD, 1 Vpp at 1.953 MHz (dBc) | at most -50 | -42.9 | -39.0 | -34.4 | -49.5 | missed |
+| output common mode from mid-rail (mV) | at most 20 | 142 | 145 | 141 | 128 | missed |
 | input noise in 10 MHz, estimate (uV) | at most 250 | 385 | 394 | 341 | 373 | missed |
 | supply power (mW) | at most 2 | 1.895 | | | | met |
 | window thresholds, 3 sigma of 40 samples (mV) | 8 to 32, -32 to -8 | +16.2 to +23.0, -22.5 to -16.4 | | | | met |
@@ -90,57 +95,50 @@ every row of the same run.
 | delay ratio, dead-zone bound | at most 1 | 3.32 | 3.35 | 4.03 | 3.34 | missed |
 | start-up of the references (us) | at most 5 | 1.22 | 1.27 | 1.26 | 1.18 | met |
 | residue spread over swept kicks (mV) | at most 0.3 | 2.38 | 3.02 | 8.70 | 2.30 | missed |
-| common-mode decay per cycle | at most 0.9 | 0.825 | 0.802 | no fit | 0.822 | missed at ss_cold |
-| hold drift over a 20 ns reset (mV) | at most 0.3 | 1.55 | 2.22 | | 2.79 | missed |
+| common-mode decay per cycle | at most 0.9 | 0.824 | 0.805 | no fit | 0.822 | missed at ss_cold |
+| hold drift over a 20 ns reset (mV) | at most 0.3 | 1.55 | 2.21 | | 2.79 | missed |
 | clock: non-overlap plus early lead (ns) | at most 0.5 | 0.32 | 0.45 | 0.43 | 0.24 | met |
 | clock: phase rise to early fall (ns) | at least 4.25 | 4.66 | 4.53 | 4.55 | 4.75 | met |
 | switch time constants, Cs branches (ns) | at most 0.25 | | | 0.235 | | met |
 | switch time constants, C12, reset, Cd (ns) | at most 0.25 | | | 0.47, 0.45, 1.65 | | missed |
 | self-test failures of a healthy filter, 32 injections | 0 | 0 | 0 | 0 | 0 | met |
 | test_pass of a healthy filter | 1 | 1 | 1 | 1 | 1 | met |
+| self-test failures of a healthy filter, extracted first integrator | 0 | | | 0 | 0 | met |
+| test_pass of a healthy filter, extracted first integrator | 1 | | | 1 | 1 | met |
 | sequencer count against the window's waveforms | 0 | 0 | 0 | 0 | 0 | met |
 | sequencer testbench and reset test, failures | 0 | 0 | | | | met |
 | sequencer slack, slow and fast Liberty corners (ns) | at least 0 | 0.085 | | | | met |
 | sequencer routing and antenna violations | 0 | 0 | | | | met |
-| THD run, ngspice time (s) | at most 900 | 522 | | | | met |
+| THD run, ngspice time (s) | at most 900 | 545 | | | | met |
 
-The change against the previous landing is the reset of the ring amplifiers. Each now runs
-from the fall of its integrator's early phase to its rise, so its auto-zero, stored dead
-zone and fine-path zero are taken while the reset still holds the virtual ground. It still
-drives for about 0.2 ns after the next stage's input switch opens on its output, too short
-to take that switch's charge off the held output (failures log). Before, these
-references were taken as the bottom plates kicked the floating virtual ground, so the lock
-point moved with the signal and the output moved by about 5 mV a cycle at rest. The healthy
-self-test now passes at every corner (it failed at three), the residue spread fell at tt,
-ss_hot and ff_cold (6.8, 4.6 and 14.5 mV to 2.4, 3.0 and 2.3 mV) and rose at ss_cold (5.9
-to 8.7 mV), THD improved by 2.9 to 4.6 dB at three corners and fell by 2.0 dB at ss_cold,
-and the integrated step reads within 1.3% of k_in over the cycle. The settled error at tt and ff_cold grew to
-1.01 and 2.31 mV (0.31 and 0.10 mV before), still within the row, because part of the step
-used to be taken into the references. Cd is now 1.5% under its LDI value, which centres the
-10 MHz gain. The common-mode decay, met before at every corner, gives no fit at ss_cold,
-where the first integrator's common mode reaches 0.77 V and creeps with vcm and vcmx. The
-failures log gives the attempts, including a vcm regulator and equal-halved output switches
-that were built and not kept.
+The change against the previous landing is in the self-test. The test-mode bench now drives
+tinj and tpol with the clock-to-output delay and edges of the kit's flop, read from its
+Liberty at each corner, and also runs on the extracted first integrator. There a healthy
+filter failed 19 of 32 injections at ff_cold, because vcm ran up to 1.07 V in test mode and
+tinj released Ct while phase 2 was still high. The analog core now passes tinj to the first
+integrator through a latch open only while p1e is high, and a 1 mS divider holds vcm in
+test mode. The healthy self-test passes at every corner on the schematic, and on the
+extraction at ss_cold and ff_cold in CI and at tt and ss_hot in runs outside it (failures
+log). Neither part acts in normal operation, and their loads on p1e and vcm moved the
+normal-mode figures by less than 0.2 dB of THD and 1.5 mV of output common mode.
 
 The planted faults are a bias resistor drawn at a tenth of its length (caught on the model's
 dead zone), a ring amplifier of the first integrator held in reset (caught by the self-test,
 32 failures in 32 injections), a sequencer that reads the window in the inject cycle itself
 (caught by its testbench) and a missing via in the drawn first integrator (caught by LVS).
-The whole-filter benches simulate the first integrator's schematic, since its extraction
-settles to 15 to 20 mV at three corners. The crossings of the ranges that the corners leave
+The whole-filter benches other than the test-mode bench of the drawn configuration simulate
+the first integrator's schematic, since its extraction settles to 15 to 20 mV at three
+corners. The crossings of the ranges that the corners leave
 out are in doc/crossings.rst, from a run of the design before the fine path.
 
-The CI log of that run prints `make test: wall time 1452.727 s, CPU time 8505.255 s user +
-64.380 s system` and `ngspice CPU time of the sign-off: 8263 s = 137.7 min summed over 139
+The CI log of that run prints `make test: wall time 1564.343 s, CPU time 8951.737 s user +
+66.533 s system` and `ngspice CPU time of the sign-off: 8713 s = 145.2 min summed over 141
 runs (budget 150 min)`. Every deck prints the CPU time of its own ngspice process, every
 command bench that of the ngspice runs it starts, and `make signoff` sums them over the run
 folders of both configurations, planted faults included. The whole-filter decks integrate
-with the trapezoidal rule, which kept the run inside its budget (156.2 min with gear in the
-CI run of commit 7aa54b0). A second CI run on a clean clone of commit be16736, after a
-refactor of the model's fine-path helpers and comment and document fixes, gave every figure
-of the table again to the last digit, the THD run's ngspice time aside (505 s), and printed
-`make test: wall time 1311.840 s` and `ngspice CPU time of the sign-off: 7494 s = 124.9 min
-summed over 139 runs (budget 150 min)`.
+with the trapezoidal rule, the test-mode deck steps by at most 0.4 ns, and the extracted
+self-test runs at two corners, which keeps the run inside its budget (158.7 min with the
+extracted self-test at four corners and 0.1 ns steps, failures log).
 
 ## Layout
 
@@ -198,15 +196,17 @@ virtual ground, or vss in the outer columns), so LVS drops it.
 
 `signoff/elerin_int1.toml` judges the drawn block: KLayout DRC with the kit's deck, LVS
 against `spice/elerin_int1.spice` with its ring amplifiers and switches, extraction of
-capacitance only, and the settling row on the extracted netlist. Its fault
+capacitance only, the settling row on the extracted netlist, and the self-test of the whole
+filter with the extraction in place of the schematic at ss_cold and ff_cold. Its fault
 `int1_layout_missing_via` leaves out the Via4 under every column's top-plate stack, and LVS
-must fail. The table is from the CI run of commit 404dabe above.
+must fail. The table is from the CI run of commit d936fb6 above.
 
 | Check | Result |
 |---|---|
 | DRC, kit deck, one thread | 0 errors |
 | LVS | 268 devices and 25 ports match |
 | settled error at 4.0 ns, extracted (mV), limit 2.5 | 19.8 at tt, 19.6 at ss_hot, 5.09 at ss_cold, 15.1 at ff_cold |
+| self-test of a healthy filter, 32 injections | no failure and test_pass high at ss_cold and ff_cold |
 | area (um2) | 1.308e5 |
 
 The extracted loads of each ring amplifier are listed below, summed from the extracted
@@ -248,7 +248,7 @@ make test     # the tests, then the sign-off of every configuration in signoff/
 ```
 
 `make` runs the gain, THD and settling benches side by side on three cores and takes about
-9 minutes, set by the THD run. `make test` took 22.5 minutes of wall time on 8 cores in
+9 minutes, set by the THD run. `make test` took 26.1 minutes of wall time on 8 cores in
 the CI run above, and `make layout` draws the first integrator into build/layout.
 `make crossings` runs each block's shortest bench at the
 crossings of the ranges, outside CI. `make sequencer` runs the sequencer's Icarus benches and
