@@ -65,7 +65,9 @@ Pins
      - differential input, common mode 0.6 V, 1 Vpp differential full scale
    * - outp, outn
      - analog output
-     - differential output of INT2, valid at the end of phase 1
+     - differential output of INT2, valid at the end of phase 1. It drives the next stage's
+       sampling capacitor of 0.4 pF per side, connected in phase 1 and reset to 0.6 V in
+       phase 2, and the characteristics hold for that load.
    * - rst_n
      - input
      - sequencer reset, active low
@@ -123,6 +125,14 @@ Operating conditions
      -
      - 1
      - Vpp
+   * - Output load per side, a sampling capacitor switched as in the pins table
+     -
+     - 0.4
+     -
+     - pF
+
+A constant 0.5 pF on each output fails the 10 MHz gain row at ss_cold, in runs of the whole
+filter with the extracted first integrator.
 
 The sign-off corners are tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -20 C)
 and ff_cold (1.26 V, -20 C), with typical resistors and capacitors. The crossings that the

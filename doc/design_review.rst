@@ -263,6 +263,11 @@ Second review, cases
      - serious
      - Test-mode vcm divider, tinj latched while p1e is high.
      - ``test_mode.failures``, both configurations
+   * - 5
+     - No document named what outp and outn drive, though the gain rows depend on it.
+     - minor
+     - The datasheet names the benches' switched 0.4 pF sampling capacitor per side.
+     - ``filter_gain`` with that load
 
 Third review, the restructured design measured
 ----------------------------------------------

@@ -67,7 +67,9 @@ passed 22 of its 39 spec items and all three of its planted faults, and
 fault with its settling row open. The whole-filter and block figures come from schematic netlists of the
 blocks on transistors, with the kit's capacitors and resistors and estimated wire loads. The
 first integrator's schematic is the drawn one's, so its inner nets carry no wire-load
-estimate there. The noise figure is an estimate from .noise plus sampled kT/C, since ngspice
+estimate there. The whole-filter figures hold for the output load that the datasheet names,
+the next stage's 0.4 pF sampling capacitor per side, connected in phase 1 and reset to 0.6 V
+in phase 2. The noise figure is an estimate from .noise plus sampled kT/C, since ngspice
 has no periodic noise analysis. The model row compares the Python model with the
 transistors. Rows that are not met stand with their reasons in `signoff/pending`, and the
 attempts at each are numbered in doc/failures.rst. The datasheet (doc/datasheet.rst) holds
