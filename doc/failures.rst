@@ -52,6 +52,15 @@ Sign-off over its ngspice budget with the extracted self-test
     and ff_cold only, with the reason in their configuration, and the tt and ss_hot runs
     above stand as the record of those two corners.
 
+Sign-off over its ngspice budget between two runs of the same design
+    The CI run of commit e22260d, which changed documents only, summed 150.5 minutes of
+    ngspice CPU time over 141 runs against 150, where that of d936fb6 summed 145.2. The
+    same decks took up to a fifth longer (the schematic test-mode run 618 s against about
+    520 s over four corners, ringamp 1348 s against about 1264 s) and others shorter (the
+    window's 40 samples 881 s against about 964 s), as a deck's CPU time rises with the load
+    of the runs beside it. A margin of 3% does not hold that spread. No fix is made yet, and
+    the budget stands on the pending list.
+
 Ring-amplifier reset and the common mode
 ----------------------------------------
 

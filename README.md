@@ -139,8 +139,10 @@ runs (budget 150 min)`. Every deck prints the CPU time of its own ngspice proces
 command bench that of the ngspice runs it starts, and `make signoff` sums them over the run
 folders of both configurations, planted faults included. The whole-filter decks integrate
 with the trapezoidal rule, the test-mode deck steps by at most 0.4 ns, and the extracted
-self-test runs at two corners, which keeps the run inside its budget (158.7 min with the
-extracted self-test at four corners and 0.1 ns steps, failures log).
+self-test runs at two corners (158.7 min with the extracted self-test at four corners and
+0.1 ns steps, failures log). That leaves too little margin. The CI run of commit e22260d,
+with the same circuits and benches, summed 150.5 min over the same 141 runs, so the budget
+stands on the pending list as cpu_budget.
 
 ## Layout
 
